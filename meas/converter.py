@@ -1,0 +1,127 @@
+"""Figures of the whole converter from one transistor run (bench converter) and the lock bench.
+
+One code scale for the DAC, the ideal sampler and these figures: code D stands for the differential
+input -VR + D * 2 VR / 1023 (the array's full scale is 1023/32 Cu). The ideal sample is not quantized.
+Residue and flash: r = x - p in LSB; comparator j (j = -4..4) fires when the amplified residue
+exceeds 12 j LSB, i.e. 75 j mV at the output for a gain of 8; y = p + 12 c - 42.
+"""
+import numpy as np
+
+VR = 0.4                     # V, VREFP - VREFN
+CODES = 1023                 # steps of the full scale 2 VR
+GAIN = 8.0                   # residue gain of the specification
+DELTA = 12                   # quantizer step at the input, LSB
+VTH_OUT = 0.075              # V, flash threshold step at the output (ladder: 6 units of 12.5 mV)
+
+
+class MeasureError(Exception):
+    """The run cannot give the figure (no lock, no conversions, inconsistent input)."""
+
+
+def code_of(vdiff, vr=VR):
+    """Ideal (unquantized) code of a differential input."""
+    return (np.asarray(vdiff, dtype=float) + vr) * CODES / (2 * vr)
+
+
+def lsb_v(vr=VR):
+    """One LSB at the input, V."""
+    return 2 * vr / CODES
+
+
+def bits_to_int(bits, level):
+    """Integer from bit waveforms sampled at one time each: bits[k] is bit k (LSB first)."""
+    out = np.zeros(len(bits[0]), dtype=int)
+    for k, b in enumerate(bits):
+        out |= (np.asarray(b) > level).astype(int) << k
+    return out
+
+
+def ideal_count(r):
+    """Thermometer count c of the seven inner comparators for a residue r in LSB."""
+    r = np.asarray(r, dtype=float)
+    return sum((r > DELTA * j).astype(int) for j in range(-3, 4))
+
+
+def lock_index(locked, dvalid):
+    """First conversion from which LOCKED and DVALID stay high to the end; None if never."""
+    ok = np.asarray(locked, bool) & np.asarray(dvalid, bool)
+    if ok.size == 0:
+        raise MeasureError("no conversions")
+    if not ok[-1]:
+        return None
+    bad = np.nonzero(~ok)[0]
+    return 0 if bad.size == 0 else int(bad[-1]) + 1
+
+
+def err_max(dout, x, k_lock):
+    """Worst |DOUT - x| over conversions k >= k_lock, and the conversion where it falls."""
+    if k_lock is None:
+        raise MeasureError("the converter never locked: no error after lock")
+    e = np.abs(np.asarray(dout, float)[k_lock:] - np.asarray(x, float)[k_lock:])
+    if e.size == 0:
+        raise MeasureError("lock came after the last conversion")
+    k = int(np.argmax(e))
+    return float(e[k]), k_lock + k
+
+
+def first_good(dout, x, over, under, within=12.0):
+    """Lock row: first conversion from which every conversion to the end is in range and within
+    `within` LSB of x; None if the last one is not."""
+    ok = (~np.asarray(over, bool)) & (~np.asarray(under, bool)) & \
+        (np.abs(np.asarray(dout, float) - np.asarray(x, float)) <= within)
+    if ok.size == 0:
+        raise MeasureError("no conversions")
+    if not ok[-1]:
+        return None
+    bad = np.nonzero(~ok)[0]
+    return 0 if bad.size == 0 else int(bad[-1]) + 1
+
+
+def false_locks(locked, dout, x, within=12.0):
+    """Conversions where LOCKED is high while |DOUT - x| > within (review case: a lock on wrong data)."""
+    bad = np.asarray(locked, bool) & (np.abs(np.asarray(dout, float) - np.asarray(x, float)) > within)
+    return int(np.count_nonzero(bad))
+
+
+def budget(x, p, c, vres, k_lock, vr=VR):
+    """Terms of the error budget after lock, LSB at the input.
+
+    gain, offset: a straight-line fit of the residue voltage at the strobe against r = x - p;
+    gain_lsb: the threshold shift at the outermost inner threshold, 36 |8/g - 1|;
+    quant_lsb: worst |p + 12 c_ideal - 42 - x| (c_ideal from r: what an ideal flash gives, <= 6);
+    flash_lsb: worst distance, in input LSB, of the residue voltage from a threshold that the flash
+      put on the wrong side (0 when no conversion was miscoded); miscodes: how many were.
+    """
+    x, p, c, vres = (np.asarray(a, float)[k_lock:] for a in (x, p, c, vres))
+    r = x - p
+    if r.size < 3 or np.ptp(r) < 1.0:
+        raise MeasureError("too few conversions, or too little residue spread, to fit the gain")
+    a, b = np.polyfit(r, vres, 1)
+    g = a / lsb_v(vr)
+    quant = np.abs(p + DELTA * ideal_count(r) - 42 - x)
+    cv = sum((vres > VTH_OUT * j).astype(int) for j in range(-3, 4))
+    miss = np.nonzero(cv != c)[0]
+    flash = 0.0
+    for k in miss:
+        lo, hi = sorted((int(c[k]), int(cv[k])))
+        th = VTH_OUT * (np.arange(lo, hi) - 3)        # thresholds between the two counts
+        flash = max(flash, float(np.min(np.abs(vres[k] - th))) / (a if a > 0 else np.nan))
+    return {
+        "res_gain": float(g),
+        "offset_lsb": float(b / a),
+        "gain_lsb": float(36 * abs(GAIN / g - 1)),
+        "quant_lsb": float(np.max(quant)),
+        "flash_lsb": float(flash),
+        "miscodes": int(miss.size),
+    }
+
+
+def mean_power(t, pins, t0, t1):
+    """Mean power into the IP over [t0, t1] from (pin voltage, current into the pin) pairs, W."""
+    if not t1 > t0:
+        raise MeasureError("empty power window")
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 2:
+        raise MeasureError("too few time points in the power window")
+    p = sum(np.asarray(v) * np.asarray(i) for v, i in pins)
+    return float(np.trapezoid(p[m], t[m]) / (t[m][-1] - t[m][0]))

@@ -1,0 +1,79 @@
+* ip_cmp: one flash comparator of initpredict.
+* Decides VOP - VON > TP - TN at the rising edge of STB and holds the decision on Q (Q = VDDA for
+* "above") until the next strobe's decision.
+*
+* Input network (threshold subtracted in charge, one input pair):
+*   phase 1 (P1): far plates FP/FN of the input caps sit on the ladder taps TP/TN; the gates GP/GN
+*   are held at VCM by the early phase P1E, which opens half a tick before P1 falls, so each cap
+*   stores (VCM - tap). Phase 2 (P2): the far plates move to VOP/VON, and the gates float to
+*   GP - GN = alpha * ((VOP - VON) - (TP - TN)), alpha = Cc / (Cc + Cgate + Cpar) ~ 0.72, around
+*   VCM + alpha * (output common mode - tap common mode) ~ VCM: the threshold does not move the
+*   common mode of the input pair.
+* StrongARM with a PMOS input pair (PMOS delvto mismatch 2.2 mV*um against 3.9 mV*um for NMOS),
+* outputs XP/XN reset low, then a NOR SR latch that holds the decision between strobes.
+* Sizes from the kit's mismatch law sigma(dVth) = A_vt / sqrt(W L) per device (pair: x sqrt 2).
+.subckt ip_cmp VDDA VSSA VCM VOP VON TP TN P1 P1B P1E P1EB P2 P2B STB Q
+
+* ---- far-plate switches: transmission gates on nets at 0.4-0.8 V. L = 0.5u: the kit's lv devices
+* have their lowest threshold near L = 0.5u (reverse short-channel), so at ss_cold (1.08 V, -20 C) a
+* 0.5u/0.5u gate is ~43 kOhm at mid-rail against ~150 kOhm at L = 0.13u; tau with Cc ~ 1.5 ns.
+XS1N FP P1 TP VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS1P FP P1B TP VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS2N FP P2 VOP VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS2P FP P2B VOP VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS3N FN P1 TN VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS3P FN P1B TN VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS4N FN P2 VON VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS4P FN P2B VON VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- input caps: PLUS (top plate, least parasitic) on the floating gate. 4.6u x 4.6u = 32.5 fF
+* ~ 3 x the pair's gate capacitance (10.7 fF at Vgs = -0.6 V, from an ac run of 2.4u/0.5u at tt):
+* alpha ~ 0.72 and ~8 fF series load a side on VOP/VON.
+XCP GP FP cap_cmim w=4.6u l=4.6u
+XCN GN FN cap_cmim w=4.6u l=4.6u
+
+* ---- gate reset to VCM on P1E: transmission gates, 0.3u/0.5u (mid-rail at ss_cold, see above;
+* ~70 kOhm, tau ~3 ns on 42 fF); narrow so that their injection (common to both sides) stays small.
+XR1N GP P1E VCM VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XR1P GP P1EB VCM VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XR2N GN P1E VCM VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XR2P GN P1EB VCM VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* ---- strobe inverter: STBB low turns the tail on; minimum devices, it drives ~3 fF of gates.
+XIN STBB STB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XIP STBB STB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+
+* ---- StrongARM
+* tail: 1u/0.13u, on hard (gate at 0): sets the integration current, ~60 uA peak at tt.
+XMT TAIL STBB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* input pair: 2.4u/0.5u (WL = 1.2 um^2): sigma(dVth) = 2.2/sqrt(1.2) * sqrt 2 = 2.8 mV at the
+* gates, 3.9 mV at VOP/VON after alpha: the main share of the 5 mV budget. At Vgs = -0.6 V it sits in
+* moderate inversion (gm/ID ~ 12 /V), which gives the integration phase its gain over the latch.
+XM1 DP GP TAIL VDDA sg13_lv_pmos w=2.4u l=0.5u ng=2 as=0.41p ad=0.21p ps=4.08u pd=1.54u
+XM2 DN GN TAIL VDDA sg13_lv_pmos w=2.4u l=0.5u ng=2 as=0.41p ad=0.21p ps=4.08u pd=1.54u
+* cross-coupled PMOS (turn on second): 1u/0.3u, sigma(dVth) = 5.7 mV, divided by the integration
+* gain (~|Vtp| gm/ID ~ 4) before it reaches the gates.
+XM3 XP XN DP VDDA sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4 XN XP DN VDDA sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cross-coupled NMOS (turn on last, most gain before them): 0.6u/0.3u, sigma(dVth) = 10 mV raw.
+XM5 XP XN VSSA VSSA sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XM6 XN XP VSSA VSSA sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* reset to VSSA while STB is low: minimum devices (speed of reset is not critical, a tick is 62.5 ns).
+XMR1 XP STBB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMR2 XN STBB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMR3 DP STBB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMR4 DN STBB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* ---- NOR SR latch: XN high (VOP - VON above threshold: GP higher, M1 weaker, DN and XN rise first)
+* sets Q; XP high resets it; XP = XN = 0 (reset) holds. Minimum devices, equal load on XP and XN.
+* QB = NOR(XN, Q)
+XL1A QB XN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XL1B QB Q VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XL1C L1 XN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XL1D QB Q L1 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* Q = NOR(XP, QB)
+XL2A Q XP VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XL2B Q QB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XL2C L2 XP VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XL2D Q QB L2 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+.ends ip_cmp
