@@ -27,6 +27,10 @@ VS3 ibp bp 0
 VS4 icp cp 0
 XO vdda vssa von vop vop von vcm p1 p1b p2 p2b ibn icn ibp icp ip_ota
 
+* Gear integration: with trapezoidal steps the capacitor currents seen by the 0-V sense sources
+* ring from point to point (+-20%), which no real current does.
+.option method=gear
+
 .control
 tran 2n 40u
 meas tran ioff find i(vdd) at=0.9u
@@ -62,6 +66,9 @@ else
   let i2 = f2*1e6
   let i3 = f3*1e6
   let i4 = f4*1e6
+  if settle < 0
+    let settle = 0
+  end
   echo "settle_us = $&settle"
   echo "ibn_ua = $&i1"
   echo "icn_ua = $&i2"

@@ -26,6 +26,10 @@ VS3 ibp bp 0
 VS4 icp cp 0
 XO vdda vssa von vop vop von vcm p1 p1b p2 p2b ibn icn ibp icp ip_ota
 
+* Gear integration: with trapezoidal steps the capacitor currents seen by the 0-V sense sources
+* ring from point to point (+-20%), which no real current does.
+.option method=gear
+
 .control
 tran 2n 50u
 meas tran f1 avg i(vs1) from=49u to=50u
@@ -54,6 +58,9 @@ else
   let em = (ea gt eb)*ea + (ea le eb)*eb
   meas tran ts when em=0.02 cross=last
   let settle = (ts - 10u)*1e6
+  if settle < 0
+    let settle = 0
+  end
   echo "settle_us = $&settle"
 end
 .endc

@@ -1,0 +1,168 @@
+"""Bit-exact reference of rtl/ip_logic.sv at conversion level, and the ideal analog loop around it.
+
+One step of the model is the CLK rising edge that ends tick 15 of a conversion (the conversion
+boundary): the flash result q of the conversion just ended is read, y and the next prediction are
+formed. Conversion 0 starts with P1's first rise after reset; the boundary before it (the end of the
+reset interval) is boundary 0, the boundary ending conversion n is boundary n + 1.
+
+    residue      r = x - p                              (LSB of the 10-bit code)
+    flash        q[j+4] = (r > 12 j), j = -4..4
+    count        c = q[1] + ... + q[7],  under = not q[0],  over = q[8]
+    result       y = p + 12 c - 42,  yc = clamp(y, 0, 1023)
+    prediction   p' = clamp(2 yc - yh + d, 0, 1023)   tracking (yh: previous result)
+                 p' = clamp(yc + d, 0, 1023)           first in-range result after acquisition
+                 p' = clamp(p +- step, 0, 1023)        overrange (over: +), step 256 -> /2 -> 64
+    dither       d = floor(12 * lfsr[15:8] / 256) - 6, the 16-bit LFSR stepping once a CLK (16 a
+                 conversion): at boundary k it has stepped 16 k times from the seed
+"""
+
+import math
+
+SEED = 0xACE1
+MID = 512
+STEP0 = 256
+STEPMIN = 64
+TICKS = 16
+HOLDOFF = 20
+VR = 0.4               # V, differential reference: code D stands for -VR + D * 2 VR / 1023
+
+
+def lfsr_step(s):
+    """One step of x^16 + x^14 + x^13 + x^11 + 1, shifting left, feedback into bit 0."""
+    fb = ((s >> 15) ^ (s >> 13) ^ (s >> 12) ^ (s >> 10)) & 1
+    return ((s << 1) & 0xFFFF) | fb
+
+
+def _step16_tables():
+    # The LFSR is linear over GF(2): 16 steps of s = 16 steps of (s & 0xFF00) xor 16 steps of
+    # (s & 0x00FF). Two 256-entry tables make one conversion's 16 steps two look-ups.
+    def adv(s):
+        for _ in range(TICKS):
+            s = lfsr_step(s)
+        return s
+    hi = [adv(b << 8) for b in range(256)]
+    lo = [adv(b) for b in range(256)]
+    return hi, lo
+
+
+_HI, _LO = _step16_tables()
+
+
+def lfsr_step16(s):
+    return _HI[s >> 8] ^ _LO[s & 0xFF]
+
+
+def dither(s):
+    return (((s >> 8) * 12) >> 8) - 6
+
+
+def clamp10(v):
+    return 0 if v < 0 else 1023 if v > 1023 else v
+
+
+def flash(x, p):
+    """Ideal 3-bit flash on the residue r = x - p: returns q[8:0] as an integer."""
+    r = x - p
+    q = 0
+    for j in range(-4, 5):
+        if r > 12 * j:
+            q |= 1 << (j + 4)
+    return q
+
+
+def decode(q):
+    c = sum((q >> i) & 1 for i in range(1, 8))
+    return c, not (q & 1), bool((q >> 8) & 1)
+
+
+class IpLogic:
+    """State of ip_logic after reset; boundary() applies one conversion boundary."""
+
+    def __init__(self, holdoff=HOLDOFF, use_dither=True):
+        self.holdoff = holdoff
+        self.use_dither = use_dither      # test only: False forces d = 0
+        self.p = MID
+        self.yh = MID
+        self.acq = True
+        self.step = STEP0
+        self.hold = holdoff
+        self.en_q = False
+        self.lfsr = SEED                  # value at boundary 0
+        self.dout = 0
+        self.dvalid = False
+        self.locked = False
+
+    def boundary(self, q, en=True):
+        d = dither(self.lfsr) if self.use_dither else 0
+        c, under, over = decode(q)
+        y = self.p + 12 * c - 42
+        yc = clamp10(y)
+        en_q, self.en_q = self.en_q, en
+        if not en or not en_q or self.hold != 0:
+            self.p, self.yh, self.acq, self.step = MID, MID, True, STEP0
+            self.hold = self.holdoff if (not en or not en_q) else self.hold - 1
+            self.dvalid = self.locked = False
+        elif over or under:
+            self.p = clamp10(self.p + self.step if over else self.p - self.step)
+            self.step = max(self.step >> 1, STEPMIN)
+            self.acq = True
+            self.dvalid = self.locked = False
+        else:
+            self.dout, self.dvalid, self.locked = yc, True, True
+            self.p = clamp10(yc + d if self.acq else 2 * yc - self.yh + d)
+            self.yh = yc
+            self.acq = False
+            self.step = STEP0
+        self.lfsr = lfsr_step16(self.lfsr)
+
+
+def run(xs, en=None, holdoff=HOLDOFF, use_dither=True):
+    """Ideal-analog loop: xs[n] is the input of conversion n (LSB), en[n] the synchronised EN seen at
+    the boundary ending conversion n (EN is high through reset). Returns per conversion n a tuple
+    (D[n], dout, dvalid, locked), the last three as they are during conversion n + 1."""
+    lg = IpLogic(holdoff, use_dither)
+    lg.boundary(0, True)                  # boundary 0: end of the reset interval
+    out = []
+    for n, x in enumerate(xs):
+        p = lg.p
+        lg.boundary(flash(x, p), True if en is None else en[n])
+        out.append((p, lg.dout, lg.dvalid, lg.locked))
+    return out
+
+
+def sine(n, amp, f, fs, ph, n0=0):
+    """Input of conversion n (LSB); the same expression, operation for operation, as the bench's."""
+    return 511.5 + amp * math.sin(2.0 * math.pi * f * (n - n0) / fs + ph)
+
+
+def sndr_db(y, fs, f0, band):
+    """SNDR of a coherently sampled tone (an integer number of cycles in len(y) samples, rectangular
+    window): signal = the tone's bin, noise and distortion = every other bin from 1 to the band
+    edge (DC excluded)."""
+    import numpy as np
+    y = np.asarray(y, dtype=float)
+    n = len(y)
+    k0 = int(round(f0 * n / fs))
+    if abs(f0 * n / fs - k0) > 1e-9:
+        raise ValueError("tone not coherent with the record")
+    spec = np.abs(np.fft.rfft(y - y.mean())) ** 2
+    kmax = int(math.floor(band * n / fs))
+    noise = spec[1:kmax + 1].sum() - spec[k0]
+    return 10.0 * math.log10(spec[k0] / noise)
+
+
+def tone_sndr(f0, fs=1e6, band=20e3, dbfs=-1.0, nrec=200000, nsettle=200, use_dither=True):
+    """SNDR of the ideal-analog loop for a tone at dbfs (0 dBFS = 511.5 LSB amplitude)."""
+    amp = 511.5 * 10.0 ** (dbfs / 20.0)
+    xs = [sine(n, amp, f0, fs, 0.0) for n in range(nsettle + nrec)]
+    out = run(xs, use_dither=use_dither)
+    rec = out[nsettle:]
+    if not all(o[2] for o in rec):
+        raise RuntimeError("overrange inside the record")
+    return sndr_db([o[1] for o in rec], fs, f0, band)
+
+
+if __name__ == "__main__":
+    for f0 in (10.0, 3e3):
+        print("f0 = %g Hz: SNDR = %.2f dB" % (f0, tone_sndr(f0)))
+    print("f0 = 10 Hz, d = 0: SNDR = %.2f dB" % tone_sndr(10.0, use_dither=False))

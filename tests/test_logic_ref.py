@@ -1,0 +1,155 @@
+"""Tests of model/logic_ref.py: agreement with the RTL (Icarus dump), SNDR of the ideal loop, and
+known answers of the SNDR routine. Run: python3 -m unittest tests.test_logic_ref (from the root)."""
+
+import math
+import os
+import struct
+import subprocess
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import logic_ref as ref  # noqa: E402
+
+DUMP = os.path.join(ROOT, "build", "logic", "tb_dump.txt")
+
+
+def bits_to_float(h):
+    return struct.unpack(">d", bytes.fromhex(h))[0]
+
+
+def ensure_dump():
+    """The dump is written by `make logic-test`; build it here when the test runs alone."""
+    if os.path.exists(DUMP):
+        return
+    os.makedirs(os.path.dirname(DUMP), exist_ok=True)
+    vvp = os.path.join(ROOT, "build", "logic", "tb_ip_logic.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "rtl", "ip_logic.sv"),
+                    os.path.join(ROOT, "tests", "logic", "tb_ip_logic.sv")], check=True)
+    subprocess.run(["vvp", "-n", vvp, "+dump=" + DUMP], check=True, stdout=subprocess.DEVNULL)
+
+
+class TestAgainstRtl(unittest.TestCase):
+    """(1) The reference reproduces the Icarus bench's output sequence, conversion by conversion."""
+
+    def test_dump_matches(self):
+        ensure_dump()
+        rows = []
+        with open(DUMP) as f:
+            for line in f:
+                n, xh, en, d, dout, dvalid, locked = line.split()
+                rows.append((int(n), bits_to_float(xh), en == "1", int(d), int(dout),
+                             dvalid == "1", locked == "1"))
+        self.assertEqual(len(rows), 2000)
+        xs = [r[1] for r in rows]
+        out = ref.run(xs, en=[r[2] for r in rows])
+        for r, o in zip(rows, out):
+            self.assertEqual((r[3], r[4], r[5], r[6]), o, "conversion %d" % r[0])
+        # the stimulus exercised tracking, overrange re-acquisition and EN low
+        self.assertGreater(sum(r[5] for r in rows), 1800)
+        self.assertTrue(any(not r[2] for r in rows))
+        # and the bench's input expression is the model's, to the bit
+        same = sum(1 for r in rows if r[1] == ref.sine(r[0], 0.45 * 511.5, 20e3, 1e6, 0.0)
+                   + (200.0 if 600 <= r[0] < 900 else 0.0))
+        self.assertEqual(same, len(rows))
+
+
+class TestSndr(unittest.TestCase):
+    """(2) SNDR of the ideal-analog loop, -1 dBFS, 20 kHz band at 1 MS/s, with the dither."""
+
+    figures = {}
+
+    @classmethod
+    def tearDownClass(cls):
+        for k, v in sorted(cls.figures.items()):
+            print("\n  SNDR %s = %.2f dB" % (k, v), end="")
+        print()
+
+    def test_10hz(self):
+        s = ref.tone_sndr(10.0)
+        self.figures["10 Hz, dither"] = s
+        self.assertGreaterEqual(s, 48.0)
+
+    def test_3khz(self):
+        s = ref.tone_sndr(3e3)
+        self.figures["3 kHz, dither"] = s
+        self.assertGreaterEqual(s, 48.0)
+
+    def test_10hz_without_dither(self):
+        # d forced to 0: the reconstruction grid repeats along the slow input, the error is tonal
+        s = ref.tone_sndr(10.0, use_dither=False)
+        self.figures["10 Hz, d = 0"] = s
+        self.assertLess(s, ref.tone_sndr(10.0) - 3.0)
+
+
+class TestSndrRoutine(unittest.TestCase):
+    """(3) Known answers of sndr_db."""
+
+    FS, N, BAND = 1e6, 200000, 20e3
+
+    def sine(self, amp, f):
+        import numpy as np
+        n = np.arange(self.N)
+        return amp * np.sin(2 * np.pi * f * n / self.FS + 0.3)
+
+    def test_white_error(self):
+        import numpy as np
+        amp, sigma = 400.0, 3.0
+        rng = np.random.default_rng(12345)
+        y = self.sine(amp, 3e3) + 500.0 + rng.normal(0.0, sigma, self.N)
+        expect = 10 * math.log10((amp ** 2 / 2) / (sigma ** 2 * self.BAND / (self.FS / 2)))
+        self.assertAlmostEqual(ref.sndr_db(y, self.FS, 3e3, self.BAND), expect, delta=0.2)
+
+    def test_uniform_error(self):
+        import numpy as np
+        amp, q = 455.7, 12.0
+        rng = np.random.default_rng(7)
+        y = self.sine(amp, 10.0) + rng.uniform(-q / 2, q / 2, self.N)
+        expect = 10 * math.log10((amp ** 2 / 2) / (q ** 2 / 12 * self.BAND / (self.FS / 2)))
+        self.assertAlmostEqual(ref.sndr_db(y, self.FS, 10.0, self.BAND), expect, delta=0.2)
+
+    def test_harmonic_in_band_counts_out_of_band_not(self):
+        y = self.sine(400.0, 3e3) + self.sine(4.0, 9e3) + self.sine(40.0, 100e3)
+        self.assertAlmostEqual(ref.sndr_db(y, self.FS, 3e3, self.BAND), 40.0, delta=0.01)
+
+    def test_incoherent_refused(self):
+        with self.assertRaises(ValueError):
+            ref.sndr_db(self.sine(1.0, 3.1e3), self.FS, 3.1e3 + 0.001, self.BAND)
+
+
+class TestModel(unittest.TestCase):
+    """Small checks of the reference's own pieces."""
+
+    def test_lfsr_period_and_step16(self):
+        s, n = ref.SEED, 0
+        while True:
+            s = ref.lfsr_step(s)
+            n += 1
+            if s == ref.SEED:
+                break
+        self.assertEqual(n, 65535)
+        s = ref.SEED
+        t = ref.SEED
+        for _ in range(100):
+            for _ in range(16):
+                s = ref.lfsr_step(s)
+            t = ref.lfsr_step16(t)
+            self.assertEqual(s, t)
+
+    def test_dither_range(self):
+        ds = {ref.dither(v) for v in range(65536)}
+        self.assertEqual(ds, set(range(-6, 6)))
+
+    def test_reconstruction_error_in_range(self):
+        for k in range(2000):
+            p = 100 + (k * 7) % 800
+            x = p - 47.9 + 95.8 * k / 2000.0
+            c, under, over = ref.decode(ref.flash(x, p))
+            self.assertFalse(under or over)
+            self.assertLessEqual(abs(p + 12 * c - 42 - x), 6.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
