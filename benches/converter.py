@@ -60,6 +60,14 @@ def deck(kind, speed, nconv, vdd, vddd):
     src, what = stimulus(kind, fs, nconv)
     tstop = (T_RST + TICKS * (nconv + 1) + 2) * tck
     en = (f"PWL(0 0 {{trst}} 0 {{trst + 0.3n}} {{vddd}})" if kind == "lock" else "DC {vddd}")
+    q = [f"q{j}" for j in range(8, -1, -1)]                         # flash, q8 first
+    # logic side: digital nodes, d_ prefix; d_cosim takes each vector MSB first, ports in the order
+    # of the generated outputs.h (dout_v_hi, then dout_v_lo)
+    din = [f"d_q{j}" for j in range(8, -1, -1)] + ["d_en", "d_rstn", "d_clk"]
+    dhi = ["d_lk", "d_dv", "d_do9", "d_do8"]
+    dlo = ([f"d_do{k}" for k in range(7, -1, -1)] + [f"d_dn{k}" for k in range(9, -1, -1)]
+           + [f"d_dp{k}" for k in range(9, -1, -1)] + ["d_stb", "d_p2", "d_p1en", "d_p1n"])
+    ana = {n: n[2:] for n in dhi + dlo}                              # analog side of each bridge
     L = [f"initpredict {kind}: transistors with the logic co-simulated; {what}",
          f".include {env('SIGNOFF_HEADER')}",
          f".include {env('SIGNOFF_NETLIST')}",
@@ -75,28 +83,21 @@ def deck(kind, speed, nconv, vdd, vddd):
          f"VIND vind 0 {src}",
          f"BINP inp_s 0 V = {VCM} + 0.5*v(vind)", f"BINN inn_s 0 V = {VCM} - 0.5*v(vind)",
          f"RINP inp_s inp {R_SRC}", f"RINN inn_s inn {R_SRC}",
-         "* ---- pins: EN, SPEED (levels of the logic supply), clock with 0.5 ns edges through 100 ohm",
+         "* ---- pins: EN, SPEED, RST_N and CLK at logic levels, the clock with 0.5 ns edges through 100 ohm",
+         "VCLK clk_s 0 PULSE(0 {vddd} 0 0.5n 0.5n {tck/2 - 0.5n} {tck})", "RCLK clk_s clk 100",
          f"VEN en_s 0 {en}", "REN en_s en 1k",
          "VSPD speed 0 {speed*vdd}",
-         "VCLK clk_s 0 PULSE(0 {vddd} 0 0.5n 0.5n {tck/2 - 0.5n} {tck})", "RCLK clk_s clk 100",
-         "VRST rst_s 0 PWL(0 0 {trst} 0 {trst + 0.5n} {vddd})", "RRST rst_s rst 100",
-         "XCORE vdda 0 vrefp vrefn vcm inp inn en speed p1d p1ed p2d stbd",
+         "VRST rst_s 0 PWL(0 0 {trst} 0 {trst + 0.5n} {vddd})", "RRST rst_s rstn 100",
+         "XCORE vdda 0 vrefp vrefn vcm inp inn en speed rstn p1n p1en p2 stb",
          "+ " + " ".join(f"dp{k}" for k in range(10)) + " " + " ".join(f"dn{k}" for k in range(10)),
          "+ " + " ".join(f"q{j}" for j in range(9)) + " adc_core",
-         "* ---- the logic (ip_logic through its one-vector wrapper), bridges at vddd",
-         "ABIN [clk rst en " + " ".join(f"q{j}" for j in range(9)) + "] [dclk drst den "
-         + " ".join(f"dq{j}" for j in range(9)) + "] ain",
+         "* ---- the logic (ip_logic through its wrapper), bridges at vddd; an unknown bit reads low",
+         "ABIN [" + " ".join(q + ["en", "rstn", "clk"]) + "] [" + " ".join(din) + "] ain",
          ".model ain adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p",
-         "ADUT [dclk drst den " + " ".join(f"dq{j}" for j in range(9)) + "] [dp1 dp1e dp2 dstb "
-         + " ".join(f"ddp{k}" for k in range(10)) + " " + " ".join(f"ddn{k}" for k in range(10)) + " "
-         + " ".join(f"ddo{k}" for k in range(10)) + " ddv dlk] dut",
+         "ADUT [" + " ".join(din) + "] [" + " ".join(dhi + dlo) + "] dut",
          f".model dut d_cosim simulation=\"{SO}\"",
-         "ABOUT [dp1 dp1e dp2 dstb " + " ".join(f"ddp{k}" for k in range(10)) + " "
-         + " ".join(f"ddn{k}" for k in range(10)) + " " + " ".join(f"ddo{k}" for k in range(10))
-         + " ddv dlk] [p1d p1ed p2d stbd " + " ".join(f"dp{k}" for k in range(10)) + " "
-         + " ".join(f"dn{k}" for k in range(10)) + " " + " ".join(f"do{k}" for k in range(10))
-         + " dv lk] aout",
-         ".model aout dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.3n t_fall=0.3n",
+         "ABOUT [" + " ".join(dhi + dlo) + "] [" + " ".join(ana[n] for n in dhi + dlo) + "] aout",
+         ".model aout dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=0.3n t_fall=0.3n",
          ]
     save = (["v(inp_s)", "v(inn_s)", "v(xcore.p1e)", "v(xcore.vop)", "v(xcore.von)", "v(dv)", "v(lk)"]
             + [f"v(q{j})" for j in range(9)] + [f"v(dp{k})" for k in range(10)]
@@ -105,6 +106,7 @@ def deck(kind, speed, nconv, vdd, vddd):
     L += [".save " + " ".join(save),
           f".tran 1n {tstop:.6g} 0 {tck / 12:.4g}",
           ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+          "rusage totiter traniter tranpoints tranaccept tranrejects trantime",
           "wrdata waves.txt " + " ".join(save), ".endc", ".end"]
     return "\n".join(L) + "\n", tck
 
@@ -118,6 +120,8 @@ def main():
     vdd, vddd = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDD"))
     speed = int(round(float(env("SIGNOFF_SPEED")))) if kind == "converter" else 1
     nconv = 128 if kind == "converter" else 40
+    if len(sys.argv) > 2:                                   # while designing: a shorter run
+        nconv = int(sys.argv[2])
     run = env("SIGNOFF_DIR")
     text, tck = deck(kind, speed, nconv, vdd, vddd)
     with open(os.path.join(run, f"{kind}.sp"), "w") as f:

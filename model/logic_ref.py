@@ -2,8 +2,9 @@
 
 One step of the model is the CLK rising edge that ends tick 15 of a conversion (the conversion
 boundary): the flash result q of the conversion just ended is read, y and the next prediction are
-formed. Conversion 0 starts with P1's first rise after reset; the boundary before it (the end of the
-reset interval) is boundary 0, the boundary ending conversion n is boundary n + 1.
+formed. Conversion 0 starts on the third rising CLK edge after RST_N rises (P1 and P1E high from
+reset); that edge is boundary 0 (the end of the reset interval), the boundary ending conversion n is
+boundary n + 1.
 
     residue      r = x - p                              (LSB of the 10-bit code)
     flash        q[j+4] = (r > 12 j), j = -4..4
@@ -14,16 +15,36 @@ reset interval) is boundary 0, the boundary ending conversion n is boundary n + 
                  p' = clamp(p +- step, 0, 1023)        overrange (over: +), step 256 -> /2 -> 64
     dither       d = floor(12 * lfsr[15:8] / 256) - 6, the 16-bit LFSR stepping once a CLK (16 a
                  conversion): at boundary k it has stepped 16 k times from the seed
+    reset        P1 and P1E high, every other output 0
+
+HOLDOFF is read from rtl/ip_logic.sv; `python3 model/logic_ref.py holdoff` prints it.
 """
 
 import math
+import os
+import re
+import sys
+
+RTL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "ip_logic.sv")
+
+
+def rtl_holdoff(path=RTL):
+    """The default of ip_logic's HOLDOFF parameter."""
+    with open(path) as f:
+        m = re.findall(r"\bparameter\s+int\s+HOLDOFF\s*=\s*(\d+)", f.read())
+    if len(m) != 1:
+        raise RuntimeError("%s: %d HOLDOFF defaults found, 1 expected" % (path, len(m)))
+    return int(m[0])
+
 
 SEED = 0xACE1
 MID = 512
 STEP0 = 256
 STEPMIN = 64
 TICKS = 16
-HOLDOFF = 20
+HOLDOFF = rtl_holdoff()
+RESET_OUTPUTS = {"p1": 1, "p1e": 1, "p2": 0, "stb": 0, "dp": 0, "dn": 0, "dout": 0, "dvalid": 0,
+                 "locked": 0}
 VR = 0.4               # V, differential reference: code D stands for -VR + D * 2 VR / 1023
 
 
@@ -130,6 +151,15 @@ def run(xs, en=None, holdoff=HOLDOFF, use_dither=True):
     return out
 
 
+def grid_mod12(ys):
+    """Dither figure: classes of y mod 12 occupied (of 12), and the largest class's share. Without
+    dither a tracking y repeats a, a, a+6, a+6 mod 12: 2 classes, 0.5."""
+    cnt = [0] * 12
+    for y in ys:
+        cnt[y % 12] += 1
+    return sum(1 for c in cnt if c), max(cnt) / len(ys)
+
+
 def sine(n, amp, f, fs, ph, n0=0):
     """Input of conversion n (LSB); the same expression, operation for operation, as the bench's."""
     return 511.5 + amp * math.sin(2.0 * math.pi * f * (n - n0) / fs + ph)
@@ -163,6 +193,9 @@ def tone_sndr(f0, fs=1e6, band=20e3, dbfs=-1.0, nrec=200000, nsettle=200, use_di
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["holdoff"]:
+        print(HOLDOFF)
+        sys.exit(0)
     for f0 in (10.0, 3e3):
         print("f0 = %g Hz: SNDR = %.2f dB" % (f0, tone_sndr(f0)))
     print("f0 = 10 Hz, d = 0: SNDR = %.2f dB" % tone_sndr(10.0, use_dither=False))

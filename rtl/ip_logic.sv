@@ -32,19 +32,23 @@
 // Hold-off: after reset releases or EN rises the converter is held at the start of acquisition
 //   (p = 512, history 512, step 256) for HOLDOFF full conversions (the bias settles) with DVALID and
 //   LOCKED low; the phases keep running. After reset (EN high) conversions 0..HOLDOFF-1 are discarded
-//   (conversion 0 starts with P1's first rise), conversion HOLDOFF is the first acquisition step and
-//   DVALID/LOCKED can rise at the start of conversion HOLDOFF+1 at the earliest. The conversion in
-//   progress when the synchronised EN rises is discarded too, then HOLDOFF full ones.
+//   (conversion 0 starts on the third rising CLK edge after RST_N rises, with P1 and P1E still high
+//   from reset), conversion HOLDOFF is the first acquisition step and DVALID/LOCKED can rise at the
+//   start of conversion HOLDOFF+1 at the earliest. The conversion in progress when the synchronised
+//   EN rises is discarded too, then HOLDOFF full ones. HOLDOFF is set here only: the wrapper, the
+//   benches and model/logic_ref.py take this default.
 // Outputs: DOUT = yc of every in-range conversion, updated on the rising edge that starts the next
 //   conversion. DVALID is a level: high for the conversion period after each new DOUT (continuously
 //   high while tracking), low after an overrange or in the hold-off; DOUT and DVALID change together
 //   on that CLK edge, so a receiver samples DOUT on any later CLK edge of the period where DVALID is
 //   high (e.g. on P1 falling). LOCKED is high while tracking. DVALID and LOCKED drop on the first
 //   CLK edge at which the synchronised EN is low.
-// Reset: RST_N low clears every flop at once (all outputs low); its release is synchronised to CLK
-// (two flops), and EN passes through a two-flop synchroniser. No initial blocks, no X sources.
+// Reset: RST_N low clears every flop at once and holds phase 1 (P1 and P1E high, every other output
+// low), so the core's nodes keep a DC path; its release is synchronised to CLK (two flops), and P1
+// and P1E stay high from reset into conversion 0. EN passes through a two-flop synchroniser. No
+// initial blocks, no X sources.
 module ip_logic #(
-    parameter int HOLDOFF = 20          // conversions held after reset release or EN rising (< 32)
+    parameter int HOLDOFF = 20          // conversions held after reset release or EN rising, 0..31
 ) (
     input  logic       clk,
     input  logic       rst_n,           // asynchronous, active low
@@ -64,7 +68,10 @@ module ip_logic #(
   localparam logic [8:0]  STEP0   = 9'd256;
   localparam logic [8:0]  STEPMIN = 9'd64;
   localparam logic [15:0] SEED    = 16'hACE1;
-  localparam logic [4:0]  HOLD0   = 5'(HOLDOFF);
+  localparam logic [4:0]  HOLD0   = HOLDOFF[4:0];
+  if (HOLDOFF < 0 || HOLDOFF > 31) begin : g_holdoff_range
+    $error("ip_logic: HOLDOFF outside 0..31 (a 5-bit counter)");
+  end
 
   function automatic logic [9:0] clamp10(input logic signed [12:0] v);
     if (v < 13'sd0)         return 10'd0;
@@ -88,7 +95,8 @@ module ip_logic #(
   assign en_s = en_sync[1];
 
   // ---------------------------------------------------------------- sequencer
-  // t is the tick in progress; it is 15 in reset so that the first rising edge starts tick 0.
+  // t is the tick in progress; it is 15 in reset so that the first rising edge after the internal
+  // release starts tick 0.
   logic [3:0] t;
   logic       eoc;                      // this rising edge ends tick 15: read the flash
   assign eoc = (t == 4'd15);
@@ -100,7 +108,7 @@ module ip_logic #(
   logic stb_p;                          // rising-edge half of STB: high over ticks [14, 15)
   always_ff @(posedge clk or negedge rst_i_n)
     if (!rst_i_n) begin
-      p1    <= 1'b0;
+      p1    <= 1'b1;
       stb_p <= 1'b0;
     end else begin
       p1    <= (t == 4'd15) || (t <= 4'd5);        // next tick in 0..6
@@ -111,13 +119,14 @@ module ip_logic #(
   logic [9:0] p;                        // prediction of the conversion in progress (D)
   always_ff @(negedge clk or negedge rst_i_n)
     if (!rst_i_n) begin
-      p1e   <= 1'b0;
+      p1e   <= 1'b1;
       p2    <= 1'b0;
       stb_n <= 1'b0;
       dp    <= '0;
       dn    <= '0;
     end else begin
-      p1e   <= (t <= 4'd5);                        // [0.5, 6.5)
+      p1e   <= (t <= 4'd5) || (eoc && p1);         // [0.5, 6.5); P1 is high in tick 15 only after
+                                                   // reset: P1E then stays high into conversion 0
       p2    <= (t >= 4'd7) && (t <= 4'd14);        // [7.5, 15.5)
       stb_n <= (t == 4'd14);                       // [14.5, 15.5)
       dp    <= ((t >= 4'd7) && (t <= 4'd14)) ? p  : '0;
@@ -138,13 +147,16 @@ module ip_logic #(
   logic signed [4:0] d;                 // -6..5
   assign u12 = {1'b0, lfsr[15:8], 3'b000} + {2'b00, lfsr[15:8], 2'b00};
   assign d   = $signed({1'b0, u12[11:8]}) - 5'sd6;
+  logic signed [12:0] d13;              // d sign-extended
+  assign d13 = {{8{d[4]}}, d};
 
   // ---------------------------------------------------------------- flash decode, reconstruction
   logic [2:0]         c;
   logic               over, under;
   logic signed [12:0] y;                // p + 12 c - 42: -42 .. 1065
   logic [9:0]         yc;
-  assign c     = 3'(q[1]) + 3'(q[2]) + 3'(q[3]) + 3'(q[4]) + 3'(q[5]) + 3'(q[6]) + 3'(q[7]);
+  assign c     = {2'b00, q[1]} + {2'b00, q[2]} + {2'b00, q[3]} + {2'b00, q[4]} + {2'b00, q[5]}
+               + {2'b00, q[6]} + {2'b00, q[7]};
   assign over  = q[8];
   assign under = !q[0];
   assign y     = $signed({3'b000, p}) + $signed({8'd0, c, 2'b00}) + $signed({7'd0, c, 3'b000})
@@ -159,8 +171,8 @@ module ip_logic #(
   logic               en_q;             // EN seen at the previous conversion boundary
   logic signed [12:0] p_lin;            // 2 y[n] - y[n-1] + d, or y[n] + d on the first in-range result
   logic signed [12:0] p_step;           // p +- step
-  assign p_lin  = acq ? ($signed({3'b000, yc}) + 13'(d))
-                      : ($signed({2'b00, yc, 1'b0}) - $signed({3'b000, yh}) + 13'(d));
+  assign p_lin  = acq ? ($signed({3'b000, yc}) + d13)
+                      : ($signed({2'b00, yc, 1'b0}) - $signed({3'b000, yh}) + d13);
   assign p_step = over ? ($signed({3'b000, p}) + $signed({4'b0000, step}))
                        : ($signed({3'b000, p}) - $signed({4'b0000, step}));
 

@@ -1,21 +1,27 @@
-// ip_logic_cosim: ip_logic with one input and one output vector, for ngspice's d_cosim (built with
-// vlnggen), which would otherwise see separate ports in the order the Verilog compiler chose.
-//   din[0] = clk, din[1] = rst_n, din[2] = en, din[11:3] = q[8:0]
-//   dout_v[0] = p1, [1] = p1e, [2] = p2, [3] = stb, [13:4] = dp[9:0], [23:14] = dn[9:0],
-//   [33:24] = dout[9:0], [34] = dvalid, [35] = locked
-// d_cosim numbers a vector's bits from the MSB: the first node of the input list drives din[11], the
-// last drives din[0]; the first node of the output list is dout_v[35], the last dout_v[0].
+// ip_logic_cosim: ip_logic for ngspice's d_cosim (vlnggen, Verilator); P1, P1E leave active low.
+// Outputs as two ports because the shim tests bits with an int (1 << i): bits 32 and up of a wider
+// port would alias bits 0..3. Node lists, MSB first, ports in the order of the generated outputs.h:
+//   inputs  [q8 .. q0 en rst_n clk]
+//   outputs [locked dvalid dout9 dout8 | dout7 .. dout0 dn9 .. dn0 dp9 .. dp0 stb p2 p1e_n p1_n]
 module ip_logic_cosim (
     input  logic [11:0] din,
-    output logic [35:0] dout_v
+    output logic [3:0]  dout_v_hi,
+    output logic [31:0] dout_v_lo
 );
-  ip_logic #(.HOLDOFF(20)) u_logic (
+  logic [35:0] dout_v;
+  logic        p1, p1e;
+  assign dout_v_hi = dout_v[35:32];
+  assign dout_v_lo = dout_v[31:0];
+  assign dout_v[0] = !p1;
+  assign dout_v[1] = !p1e;
+
+  ip_logic u_logic (
       .clk    (din[0]),
       .rst_n  (din[1]),
       .en     (din[2]),
       .q      (din[11:3]),
-      .p1     (dout_v[0]),
-      .p1e    (dout_v[1]),
+      .p1     (p1),
+      .p1e    (p1e),
       .p2     (dout_v[2]),
       .stb    (dout_v[3]),
       .dp     (dout_v[13:4]),

@@ -1,23 +1,21 @@
-* adc_core: the analog core of initpredict, joining its leaf cells (included by the decks; only the
-* leaf cells are listed in signoff).
-* Logic inputs at the logic's levels (0 / vddd, from the co-simulated logic's bridges): phases
-* P1D P1ED P2D STBD, reference-switch bits DP0..9 (P2 and D) and DN0..9 (P2 and not D). Flash
-* outputs Q0..Q8 (comparator j = -4..4 is Q(j+4): Q = 1 when VOP - VON > 75 j mV).
-* Residue: the P side's summing node SP is the OTA's inverting input VIN and Cf_P runs from SP to
-* VOP, so VOP - VON = 8 (x - p) on the code scale -VR + D 2VR/1023.
-* Estimated wire loads (until drawn): OTA outputs and the flash input bus, 20 fF a side; the
-* summing nodes' and the bottom plates' loads sit in ip_dac; flash outputs 5 fF each.
-.subckt adc_core VDDA VSSA VREFP VREFN VCM INP INN EN SPEED P1D P1ED P2D STBD
+* adc_core: the analog core of initpredict, its leaf cells joined (included by the decks)
+.subckt adc_core VDDA VSSA VREFP VREFN VCM INP INN EN SPEED RSTN P1ND P1END P2D STBD
 + DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
-* ---- phase buffers (transistor drivers of every switch)
-XPB1  VDDA VSSA P1D  P1  P1B  ip_pbuf
-XPB1E VDDA VSSA P1ED P1E P1EB ip_pbuf
-XPB2  VDDA VSSA P2D  P2  P2B  ip_pbuf
-XPBS  VDDA VSSA STBD STB STBB ip_pbuf
+* Logic inputs at 0 / vddd: P1ND and P1END active low, P2D, STBD, DPk = P2 and D[k],
+* DNk = P2 and not D[k]. Q(j+4) = 1 when VOP - VON > 75 j mV. RSTN low holds phase 1.
+* Wire loads are estimates until drawn: 20 fF on each OTA output and flash input bus, 5 fF on
+* each flash output; the summing nodes' and bottom plates' loads sit in ip_dac.
+
+* ---- phase buffers
+* P1 and P1E leave on the buffers' YB, so RSTN low gives phase 1
+XPB1  VDDA VSSA P1ND  RSTN P1B  P1  ip_pbuf
+XPB1E VDDA VSSA P1END RSTN P1EB P1E ip_pbuf
+XPB2  VDDA VSSA P2D   RSTN P2   P2B ip_pbuf
+XPBS  VDDA VSSA STBD  RSTN STB  STBB ip_pbuf
 * ---- bias and residue amplifier
 XBIAS VDDA VSSA EN SPEED IBN ICN IBP ICP ip_bias
-XOTA  VDDA VSSA SN SP VOP VON VCM P1 P1B P2 P2B IBN ICN IBP ICP ip_ota
+XOTA  VDDA VSSA SN SP VOP VON VCM P1 P1B P2 P2B IBN ICN IBP ICP RSTN ip_ota
 XAZ   VDDA VSSA VCM SP SN LP LN VOP VON FP FN P1 P1B P1E P1EB P2 P2B ip_azsw
 XDAC  SP SN LP LN FP FN BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 VSSA ip_dac
 XSW0 VDDA VSSA INP INN VREFP VREFN P1 P1B DP0 DN0 BP0 BN0 ip_dacsw

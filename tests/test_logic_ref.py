@@ -1,5 +1,4 @@
-"""Tests of model/logic_ref.py: agreement with the RTL (Icarus dump), SNDR of the ideal loop, and
-known answers of the SNDR routine. Run: python3 -m unittest tests.test_logic_ref (from the root)."""
+"""Tests of model/logic_ref.py against the RTL's Icarus dump, and of its SNDR and dither figures."""
 
 import math
 import os
@@ -14,6 +13,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import logic_ref as ref  # noqa: E402
 
 DUMP = os.path.join(ROOT, "build", "logic", "tb_dump.txt")
+RTL = os.path.join(ROOT, "rtl", "ip_logic.sv")
+WRAPPER = os.path.join(ROOT, "rtl", "ip_logic_cosim.sv")
+TB = os.path.join(ROOT, "tests", "logic", "tb_ip_logic.sv")
 
 
 def bits_to_float(h):
@@ -21,27 +23,52 @@ def bits_to_float(h):
 
 
 def ensure_dump():
-    """The dump is written by `make logic-test`; build it here when the test runs alone."""
-    if os.path.exists(DUMP):
+    """Runs the Icarus bench when its dump is missing or stale; a missing tool is an error."""
+    newest = max(os.path.getmtime(RTL), os.path.getmtime(TB))
+    if os.path.exists(DUMP) and os.path.getmtime(DUMP) >= newest:
         return
     os.makedirs(os.path.dirname(DUMP), exist_ok=True)
     vvp = os.path.join(ROOT, "build", "logic", "tb_ip_logic.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "rtl", "ip_logic.sv"),
-                    os.path.join(ROOT, "tests", "logic", "tb_ip_logic.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", vvp, TB, RTL], check=True)   # bench first: its timescale
     subprocess.run(["vvp", "-n", vvp, "+dump=" + DUMP], check=True, stdout=subprocess.DEVNULL)
+
+
+def read_dump():
+    """Header {key: fields} and rows (n, x, en, D, DOUT, DVALID, LOCKED)."""
+    head, rows = {}, []
+    with open(DUMP) as f:
+        for line in f:
+            if line.startswith("#"):
+                w = line[1:].split()
+                head[w[0]] = w[1:]
+                continue
+            n, xh, en, d, dout, dvalid, locked = line.split()
+            rows.append((int(n), bits_to_float(xh), en == "1", int(d), int(dout),
+                         dvalid == "1", locked == "1"))
+    return head, rows
 
 
 class TestAgainstRtl(unittest.TestCase):
     """(1) The reference reproduces the Icarus bench's output sequence, conversion by conversion."""
 
+    def test_holdoff_one_value(self):
+        # bench (from the DUT) and reference (from the source) agree; the wrapper takes the default
+        ensure_dump()
+        head, _ = read_dump()
+        self.assertEqual(int(head["holdoff"][0]), ref.HOLDOFF)
+        with open(WRAPPER) as f:
+            self.assertNotRegex(f.read(), r"\bip_logic\s*#")
+
+    def test_reset_outputs(self):
+        ensure_dump()
+        head, _ = read_dump()
+        w = head["reset"]
+        got = {w[i]: int(w[i + 1]) for i in range(0, len(w), 2)}
+        self.assertEqual(got, ref.RESET_OUTPUTS)
+
     def test_dump_matches(self):
         ensure_dump()
-        rows = []
-        with open(DUMP) as f:
-            for line in f:
-                n, xh, en, d, dout, dvalid, locked = line.split()
-                rows.append((int(n), bits_to_float(xh), en == "1", int(d), int(dout),
-                             dvalid == "1", locked == "1"))
+        _, rows = read_dump()
         self.assertEqual(len(rows), 2000)
         xs = [r[1] for r in rows]
         out = ref.run(xs, en=[r[2] for r in rows])
@@ -82,6 +109,24 @@ class TestSndr(unittest.TestCase):
         s = ref.tone_sndr(10.0, use_dither=False)
         self.figures["10 Hz, d = 0"] = s
         self.assertLess(s, ref.tone_sndr(10.0) - 3.0)
+
+
+class TestDither(unittest.TestCase):
+    """The bench's dither figure on its ramp; without dither a fixed grid (a, a, a+6, a+6)."""
+
+    def ramp(self, use_dither):
+        xs = [300.25 + 0.05 * n for n in range(1200)]       # the bench's ramp
+        out = ref.run(xs, use_dither=use_dither)[100:]
+        self.assertTrue(all(o[2] for o in out))
+        return ref.grid_mod12([o[1] for o in out])
+
+    def test_with_dither(self):
+        ncls, share = self.ramp(True)
+        self.assertEqual(ncls, 12)
+        self.assertLessEqual(share, 0.25)
+
+    def test_without_dither_fixed_grid(self):
+        self.assertEqual(self.ramp(False), (2, 0.5))
 
 
 class TestSndrRoutine(unittest.TestCase):

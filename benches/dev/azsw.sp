@@ -46,9 +46,9 @@ VA2  a2i  0 PULSE(0 {vddd} {7.5*tick} 0.3n 0.3n {8*tick} {tconv})
 RA1  a1i  a1  1k
 RA1E a1ei a1e 1k
 RA2  a2i  a2  1k
-XB1  vdc 0 a1  p1  p1b  ip_pbuf
-XB1E vdc 0 a1e p1e p1eb ip_pbuf
-XB2  vdc 0 a2  p2  p2b  ip_pbuf
+XB1  vdc 0 a1 vdc p1  p1b  ip_pbuf
+XB1E vdc 0 a1e vdc p1e p1eb ip_pbuf
+XB2  vdc 0 a2 vdc p2  p2b  ip_pbuf
 CL1 p1 0 150f
 CL1B p1b 0 150f
 CL1E p1e 0 150f

@@ -9,7 +9,7 @@ pbuf: ip_pbuf edges, skew and power on 300 fF a side
 VDD vdda 0 {vdd}
 VA ai 0 PULSE(0 {vddd} {0.5*tick} 0.3n 0.3n {7*tick} {tconv})
 RA ai a 1k
-XDUT vdda 0 a y yb ip_pbuf
+XDUT vdda 0 a vdda y yb ip_pbuf
 CY y 0 {cl}
 CYB yb 0 {cl}
 .csparam vdc = {vdd}

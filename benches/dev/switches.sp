@@ -43,7 +43,7 @@ RINP inpi inp 1k
 RINN inni inn 1k
 VA1 p1a 0 PULSE(0 {vddd} 0 0.3n 0.3n {7*tick} {tconv})
 RA1 p1a p1r 1k
-XPB vddc 0 p1r p1 p1b ip_pbuf
+XPB vddc 0 p1r vddc p1 p1b ip_pbuf
 CP1 p1 0 150f
 CP1B p1b 0 150f
 VDN dni 0 PWL(0 0 468.6n 0 468.9n {vddd} 968.6n {vddd} 968.9n 0 1468.6n 0 1468.9n {vddd} 1968.6n {vddd} 1968.9n 0)

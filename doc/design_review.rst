@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn (R1 to R6), a second time by reading alone (S1
+to S3), and once more on the first circuits (L1 to L9). Each finding below has its failing case,
+its severity, the fix (or the reason for none) and the test or run that covers it, with where it
+stands now. Figures name the run that made them; all are transistor schematic at the typical corner
+unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - A comparator with a signal pair and a threshold pair trips off its threshold once the strobe
+       kicks the OTA outputs away from the taps' common mode.
+     - serious
+     - The threshold is subtracted in charge: two input caps per comparator sample their tap pair in
+       phase 1 and move to VOP/VON in phase 2, in front of one PMOS pair (ip_cmp).
+     - Flash run, all nine comparators strobed together on the real OTA output (``make flash``,
+       record in doc/records/flash_tt.csv). FLASH_STATUS
+   * - R2
+     - The comparators' input networks load the OTA well beyond the 120 fF first planned, so the
+       residue settles late or low power runs over its power.
+     - serious
+     - PMOS single pair with 3x coupling caps; OTA sized for about 150 fF a side.
+     - The residue, ota_loop and converter benches load the OTA with the nine real comparators.
+       RESIDUE_STATUS
+   * - R3
+     - Acquisition leaves with a stale slope, so a -1 dBFS band-edge sine never locks.
+     - serious
+     - On the first in-range conversion both history registers take y; the step halves from 256 to
+       a floor of 64.
+     - Icarus bench (``make test``): the three lock stimuli and zero-crossing starts lock within 32
+       conversions. Lock row on transistors: LOCK_STATUS
+   * - R4
+     - The error budget did not close, and the ideal sampler used another scale than the DAC.
+     - serious
+     - Flash spans ±3VR/4 at the output (12-LSB step, y = p + 12c − 42); one code scale 2VR/1023
+       for DAC, ideal sample and model.
+     - tests/test_meas.py: a code's centre gives zero error, a factor of 2 and a 1024 scale are
+       caught. The converter bench prints its budget terms beside err_max_lsb.
+   * - R5
+     - Parasitic coupling of the bridge's LSB node to the summing node breaks the binary weights
+       once the array is drawn.
+     - serious
+     - Layout budgets ΔCb ≤ Cu/30 and Cp ≤ Cu; LSB sub-array and bridge out of the interleave.
+     - Not built yet: the drawn array and its array_gain row are pending.
+   * - R6
+     - CI does not fit its time on a small machine.
+     - serious
+     - Faults aim at short benches; benches share no results; converter runs made cheaper (L8).
+     - Per-bench core-minutes recorded from the whole CI run (``make ci-cost``,
+       doc/records/ci_cost.csv). CI_STATUS
+   * - S1
+     - For slow tones the quantization error is tonal: 46 dB where 48 dB is required.
+     - serious
+     - A pseudo-random d from −6 to 5 is added to the prediction in tracking, and the same p drives
+       D and y.
+     - Icarus bench: a slow ramp's results fill all 12 classes modulo 12 (with d = 0 only two).
+       Python reference: 45.7 dB without dither, 53.2 dB with it at 10 Hz, 53.3 dB at 3 kHz (ideal
+       loop). The model's sndr rows are not built yet.
+   * - S2
+     - After EN rises the unbiased OTA looks in range, and LOCKED rises on wrong data.
+     - serious
+     - After reset and after EN rises the logic holds acquisition at its start, DVALID and LOCKED
+       low, for 20 conversions.
+     - Row lock_no_false (lock bench, EN and reset rising together). LOCK_NO_FALSE_STATUS
+   * - S3
+     - With INN tied to VCM the summing nodes follow the input common mode and starve the input pair
+       at ss_cold.
+     - serious
+     - The input common mode is specified as VCM ± 0.1 V, differential drive only (README, pins).
+     - Residue and lock at both ends of that range at ss_cold: not run yet, listed in
+       signoff/pending.
+   * - L1
+     - d_cosim aliases bit 32 and up of a wider vector; the node lists were LSB first; one name
+       served a digital and an analog node.
+     - blocking
+     - Outputs in two ports (4 + 32 bits) listed MSB first in the order of the generated outputs.h,
+       one output list; digital nodes carry a d\_ prefix.
+     - tests/cosim/smoke.cir drives and reads every bit (``make test``): passes.
+   * - L2
+     - In reset every phase was low, so the summing and switched-capacitor nodes floated and the
+       operating point failed.
+     - blocking
+     - The core holds itself in phase 1 from its own RSTN: each phase buffer's first stage is a
+       NAND with RSTN, P1 and P1E enter active low. The bridges' undefined level is 0, and the
+       logic's reset is phase 1 too.
+     - Every converter, lock and residue run starts in reset and finds its operating point.
+   * - L3
+     - The switched-capacitor CMFB had no defined start; the residue deck read a gain of 3.9.
+     - serious
+     - While RSTN is low the CMFB holds CMC at VBN and both outputs at VCM, so C1 starts with its
+       operating charge.
+     - Residue deck from reset: RESIDUE_STATUS
+   * - L4
+     - The residue deck's settling measure wrote a file and read the wrong vector.
+     - serious
+     - Settling is computed in meas/settle.py from the deck's waveform.
+     - tests/test_settle.py: known exponential steps, wrong direction, missing and garbled files.
+   * - L5
+     - bias_startup named a parameter that its row doesn't sweep.
+     - serious
+     - The deck stands alone and runs both modes itself.
+     - bias_startup runs at every corner: 0.11 to 0.44 us (limit 20).
+   * - L6
+     - No Makefile; CI neither built the logic nor ran every test.
+     - serious
+     - Makefile with logic-so, test and one target a bench; .ci/run calls ``make test``.
+     - .ci/run on a clean clone.
+   * - L7
+     - Sizing comments disagreed with the devices.
+     - minor
+     - Comments in ip_ota and ip_bias re-derived from the tables and the operating point.
+     - Read against the netlists.
+   * - L8
+     - A converter run cost 35 core-minutes, and XSPICE's trtol of 1 made it worse.
+     - serious
+     - CONVERTER_COST_FIX
+     - CONVERTER_COST_STATUS
+   * - L9
+     - Rows that pass stood in the pending list.
+     - minor
+     - Removed: bias_settle, bias_startup, ota_pm and cmfb_pm pass at every corner.
+     - signoff/pending holds only rows that miss or are not built.

@@ -1,0 +1,45 @@
+"""tools/ci_cost.py on a synthetic run tree with known times."""
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import ci_cost  # noqa: E402
+
+
+def touch(path, t):
+    with open(path, "w") as f:
+        f.write("x")
+    os.utime(path, (t, t))
+
+
+class CiCost(unittest.TestCase):
+    def test_known_times(self):
+        with tempfile.TemporaryDirectory() as d:
+            for bench, run, secs in (("converter", "tt_speed_1.0", 600), ("converter", "tt_speed_0.0", 900),
+                                     ("residue", "tt_speed_1.0", 60)):
+                r = os.path.join(d, "spec", bench, run)
+                os.makedirs(r)
+                touch(os.path.join(r, "command.log.cmd"), 1000.0)
+                touch(os.path.join(r, "command.log"), 1000.0 + secs)
+            got = {(b, n): s for b, n, s in ci_cost.runs(d)}
+            self.assertAlmostEqual(got[("converter", "tt_speed_0.0")], 900.0)
+            self.assertAlmostEqual(got[("residue", "tt_speed_1.0")], 60.0)
+            out = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "ci_cost.py"), d],
+                                 capture_output=True, text=True, check=True).stdout
+            self.assertIn("converter,2,25.0,15.0", out)
+            self.assertIn("all,3,26.0,15.0", out)
+
+    def test_empty_tree_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "ci_cost.py"), d],
+                               capture_output=True, text=True)
+            self.assertNotEqual(r.returncode, 0)
+            self.assertIn("no run folders", r.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
