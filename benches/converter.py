@@ -1,17 +1,8 @@
-"""Transistor runs of the whole initpredict converter with its logic co-simulated (command benches).
+"""Whole converter on transistors with the logic co-simulated (command benches converter, lock).
 
-    python3 benches/converter.py converter   # from reset, a slow -1 dBFS sine, 128 conversions
-    python3 benches/converter.py lock        # fast mode, stim -1 / 0 / 1, 40 conversions
-
-Run by signoff from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST (the leaf cells),
-SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VDDD and SIGNOFF_SPEED (converter) or SIGNOFF_STIM (lock) set. It
-writes one deck that includes the header, the cells and spice/adc_core.spice, runs ngspice in
-SIGNOFF_DIR, reads the saved waveforms and prints the figures as "name = number". The logic is
-rtl/ip_logic.sv, built by `make logic-so` into build/cosim/ip_logic_cosim.so (Verilator through
-ngspice vlnggen) and run by d_cosim; bridges carry its levels at vddd. Exits non-zero when the
-simulation or a measurement fails.
+    python3 benches/converter.py converter [N]   # from reset, a slow -1 dBFS sine, 128 conversions
+    python3 benches/converter.py lock [N]        # fast mode, stim -1 / 0 / 1, 40 conversions
 """
-import math
 import os
 import subprocess
 import sys

@@ -23,21 +23,21 @@ unless the line says otherwise.
      - The threshold is subtracted in charge: two input caps per comparator sample their tap pair in
        phase 1 and move to VOP/VON in phase 2, in front of one PMOS pair (ip_cmp).
      - Flash run, all nine comparators strobed together on the real OTA output (``make flash``,
-       record in doc/records/flash_tt.csv). FLASH_STATUS
+       record in doc/records/flash_tt.csv). Open: the strobe kickback of the decided comparators moves the marginal one, by up to 5.2 LSB at tt (q8), 7.9 LSB at ss_cold and 3.4 LSB at ff_hot against the 1.3 LSB budget. The inner thresholds that tracking uses are within 1.3 LSB at tt. The fix (isolate the input caps from VOP/VON before the strobe) is listed in signoff/pending.
    * - R2
      - The comparators' input networks load the OTA well beyond the 120 fF first planned, so the
        residue settles late or low power runs over its power.
      - serious
      - PMOS single pair with 3x coupling caps; OTA sized for about 150 fF a side.
      - The residue, ota_loop and converter benches load the OTA with the nine real comparators.
-       RESIDUE_STATUS
+       Met at every corner, both modes (residue, CI run): gain 7.88 to 7.93, settling 241 to 298 ns fast and 635 to 954 ns low power.
    * - R3
      - Acquisition leaves with a stale slope, so a -1 dBFS band-edge sine never locks.
      - serious
      - On the first in-range conversion both history registers take y; the step halves from 256 to
        a floor of 64.
      - Icarus bench (``make test``): the three lock stimuli and zero-crossing starts lock within 32
-       conversions. Lock row on transistors: LOCK_STATUS
+       conversions. Lock row on transistors: met at every corner, 23 to 25 conversions. A sweep of the sine's phase in the Icarus bench finds 20 of 360 phases that need 33 to 37 conversions with the 20-conversion hold-off: listed as a finding, not a row.
    * - R4
      - The error budget did not close, and the ideal sampler used another scale than the DAC.
      - serious
@@ -56,7 +56,7 @@ unless the line says otherwise.
      - serious
      - Faults aim at short benches; benches share no results; converter runs made cheaper (L8).
      - Per-bench core-minutes recorded from the whole CI run (``make ci-cost``,
-       doc/records/ci_cost.csv). CI_STATUS
+       doc/records/ci_cost.csv). Open, listed in signoff/pending: the whole .ci/run took 60.8 minutes on 8 cores and 394.5 core-minutes, of which the converter takes 246 and the lock bench 144 (budget 200 in all).
    * - S1
      - For slow tones the quantization error is tonal: 46 dB where 48 dB is required.
      - serious
@@ -70,7 +70,7 @@ unless the line says otherwise.
      - serious
      - After reset and after EN rises the logic holds acquisition at its start, DVALID and LOCKED
        low, for 20 conversions.
-     - Row lock_no_false (lock bench, EN and reset rising together). LOCK_NO_FALSE_STATUS
+     - Row lock_no_false (lock bench, EN and reset rising together): 0 at every corner and stim.
    * - S3
      - With INN tied to VCM the summing nodes follow the input common mode and starve the input pair
        at ss_cold.
@@ -98,7 +98,7 @@ unless the line says otherwise.
      - serious
      - While RSTN is low the CMFB holds CMC at VBN and both outputs at VCM, so C1 starts with its
        operating charge.
-     - Residue deck from reset: RESIDUE_STATUS
+     - Residue deck from reset: Met at every corner, both modes (residue, CI run): gain 7.88 to 7.93, settling 241 to 298 ns fast and 635 to 954 ns low power.
    * - L4
      - The residue deck's settling measure wrote a file and read the wrong vector.
      - serious
@@ -122,8 +122,8 @@ unless the line says otherwise.
    * - L8
      - A converter run cost 35 core-minutes, and XSPICE's trtol of 1 made it worse.
      - serious
-     - CONVERTER_COST_FIX
-     - CONVERTER_COST_STATUS
+     - Time points counted: about 1,450 a fast conversion, of which the analog clock's edges force about two thirds. A digital clock, a quarter-tick d_cosim delay and trtol 7 cut the iterations by 40% with the same residues, but long runs then stopped with 'timestep too small' at the logic's output events (doc/failures.md), so the benches keep the set-up that runs.
+     - Open, listed in signoff/pending: about 48 core-minutes a converter run and 16 a lock run (doc/records/ci_cost.csv).
    * - L9
      - Rows that pass stood in the pending list.
      - minor

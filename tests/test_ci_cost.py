@@ -24,6 +24,7 @@ class CiCost(unittest.TestCase):
                 r = os.path.join(d, "spec", bench, run)
                 os.makedirs(r)
                 touch(os.path.join(r, "command.log.cmd"), 1000.0)
+                touch(os.path.join(r, "post.log.cmd"), 1000.0 + secs - 1)
                 touch(os.path.join(r, "command.log"), 1000.0 + secs)
             got = {(b, n): s for b, n, s in ci_cost.runs(d)}
             self.assertAlmostEqual(got[("converter", "tt_speed_0.0")], 900.0)

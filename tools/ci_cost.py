@@ -2,7 +2,7 @@
 
     python3 tools/ci_cost.py build/signoff/initpredict [--label TEXT] > doc/records/ci_cost.csv
 
-A run's time is from its command file (written as the tool starts) to the newest file in its
+A run's time is from its first command file (written as a tool starts) to the newest file in its
 folder. signoff gives each ngspice run one core, so this wall time is that run's core time.
 """
 import argparse
@@ -14,9 +14,8 @@ import sys
 def runs(folder):
     """(bench, run name, seconds) for every run folder under folder/spec."""
     out = []
-    for cmd in sorted(glob.glob(os.path.join(folder, "spec", "*", "*", "*.cmd"))):
-        run = os.path.dirname(cmd)
-        start = os.path.getmtime(cmd)
+    for run in sorted({os.path.dirname(c) for c in glob.glob(os.path.join(folder, "spec", "*", "*", "*.cmd"))}):
+        start = min(os.path.getmtime(c) for c in glob.glob(os.path.join(run, "*.cmd")))
         end = max(os.path.getmtime(p) for p in glob.glob(os.path.join(run, "*")))
         out.append((os.path.basename(os.path.dirname(run)), os.path.basename(run), end - start))
     return out

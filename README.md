@@ -37,10 +37,31 @@ common mode outside VCM ± 0.1 V moves the amplifier's summing nodes with it.
 
 ## Results (transistor schematic)
 
-Every figure below is from the transistor schematic at the typical corner (tt, 1.2 V, 27 C), from
-the run named beside it.
+Every figure below is from the transistor schematic, from one `signoff run signoff/initpredict.toml`
+in .ci/run on a clean clone (8 cores, 2026-12-22); the run column names the bench. Corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C).
 
-RESULTS_TABLE
+| row | figure | limit | corners | run |
+|---|---|---|---|---|
+| track_tt, fast / low power | 7.20 / 7.16 LSB | ≤ 12 | tt | converter |
+| track, fast / low power | 6.73 to 7.32 LSB where measured | ≤ 12 | tt, ss_cold (low power), ff_hot | converter; ss_cold fast stopped early (pending) |
+| power_fast | 18.2 uW | ≤ 50 | tt | converter |
+| power_lp | 7.03 uW | ≤ 14 | tt | converter |
+| lock, stim −1 / 0 / 1 | 23 to 25 conversions | ≤ 32 | all | lock |
+| lock_no_false | 0 conversions | 0 | all | lock |
+| bias_settle | 0.14 to 0.71 us | ≤ 20 | all | bias_enable |
+| bias_startup | 0.11 to 0.44 us | ≤ 20 | all | bias_startup |
+| res_gain | 7.88 to 7.93 | 7.6 to 8.4 | all | residue |
+| res_settle_fast | 241 to 298 ns | ≤ 400 | all | residue |
+| res_settle_lp | 635 to 954 ns | ≤ 1600 | all | residue |
+| ota_pm | 88.4 to 89.1° | ≥ 55 | all | ota_loop |
+| cmfb_pm | 84.9 to 87.3° | ≥ 55 | all | ota_loop |
+| cmp_offset | 4.70 mV sigma, 30 samples | ≤ 8 | tt | comparator |
+
+The model (SNDR, agreement with the transistors), the logic's own bench and flow, and the drawn
+array are not built yet. The flash run (`make flash`, doc/records/flash_tt.csv) finds the outer
+thresholds up to 5.2 LSB off at tt because of strobe kickback; the inner ones that tracking uses are
+within 1.3 LSB.
 
 Rows not met, not run at every corner, or not built yet are listed in signoff/pending.
 

@@ -40,12 +40,24 @@ sample to a count of P1E falls. The flop now holds P1E high at the end of the re
 (`p1e <= (t <= 5) || (eoc && p1)`); the Icarus bench checks that both stay high until their normal
 falls.
 
-## 'Timestep too small' next to the logic's output edges
+## 'Timestep too small' at the logic's output edges (open)
 
-Converter and lock runs stopped with 'timestep too small' (step 1e-20 s) about 1 ns after a clock
-edge, where the logic's outputs start their ramps: at 6.2 us in the lock run and at 14.2 us in the
-fast converter run. d_cosim cannot roll its simulator back. When an analog step passes a clock
-edge by more than d_cosim's output delay (1 ns by default), d_cosim cuts the step with a temporary
-breakpoint, and the retry landed within 1e-20 s of it. The output delay is now a quarter tick,
-longer than the largest analog step, so no step is ever cut. All logic outputs move together, so
-the phases keep their timing. FAILURE_TSTEP
+To cut the converter run's cost (review L8), the clock was given as digital edges (d_source) in
+place of an analog PULSE through a bridge, d_cosim's output delay was raised to a quarter tick (above
+the largest analog step, so that d_cosim never cuts a step), and XSPICE's trtol was put back to 7.
+On six fast conversions these gave the same residues within 25 uV with 40% fewer Newton iterations.
+Longer runs stopped with 'timestep too small', a step of about 1e-20 s with no device named, exactly
+at one of the logic's output events: the lock run at 6.2 us (digital clock alone), the fast
+converter at 5.2, 17.2 and 18.2 us and the low-power one at 2.9 us (other combinations). The stop
+moved with every setting tried (tstep, the bridges' rise time, the maximum step) and none cured it.
+The converter and lock benches keep the analog clock, d_cosim's default delay and trtol 1. Under
+that set-up every tt run finished, but the fast converter run at ss_cold stopped the same way at
+38.2 us, 47 ns after a strobe.
+
+One cause was found on a short deck that stopped at 15.9 ns. At the operating point the nine
+comparators' SR latches sit at their metastable point (Q at 0.609 V), drawing about 96 uA from VDDA
+in reset, and they stay there until the first strobe. Started with Q low (`.ic`), the same deck ran
+through. A slow decision of a comparator whose input sits on its threshold leaves the latch in the
+same state, which fits the stop at ss_cold. The planned fix is an NMOS that clears Q while P1E is
+high (the logic has read the flash by then); on the short deck it gave a defined start and 13.5 uA in
+reset. It is listed in signoff/pending and is not yet in the cell.
