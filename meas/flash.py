@@ -32,7 +32,7 @@ def probes(path):
         raise FlashError(f"{path}: STB never rises above 0.5 V")
     if np.max(qs) < 0.5:
         raise FlashError(f"{path}: no comparator output ever rises above 0.5 V")
-    strobes = wave.falling_edges(t, -stb, -0.5 * np.max(stb))     # rising edges of STB
+    strobes = wave.rising_edges(t, stb, 0.5 * np.max(stb))
     if strobes.size < N:
         raise FlashError(f"{path}: {strobes.size} strobes, fewer than one probe a comparator")
     ends = np.append(strobes[1:], t[-1])

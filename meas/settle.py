@@ -10,11 +10,6 @@ class SettleError(Exception):
     """The waveform holds no usable step."""
 
 
-def rising_edges(t, v, level):
-    """Times where v crosses level upwards (linear interpolation)."""
-    return wave.falling_edges(t, -np.asarray(v, float), -level)
-
-
 def windows(t, p2, stb):
     """(start, end) of each amplification: the rise of P2 to the next rise of STB.
 
@@ -23,8 +18,8 @@ def windows(t, p2, stb):
     for name, v in (("P2", p2), ("STB", stb)):
         if np.max(v) < 0.5:
             raise SettleError(f"{name} never rises above 0.5 V")
-    starts = rising_edges(t, p2, 0.5 * np.max(p2))
-    strobes = rising_edges(t, stb, 0.5 * np.max(stb))
+    starts = wave.rising_edges(t, p2, 0.5 * np.max(p2))
+    strobes = wave.rising_edges(t, stb, 0.5 * np.max(stb))
     out = []
     for t0 in starts:
         later = strobes[strobes > t0]

@@ -49,6 +49,11 @@ def falling_edges(t, v, level):
     return t[idx] + (v[idx] - level) * (t[idx + 1] - t[idx]) / (v[idx] - v[idx + 1])
 
 
+def rising_edges(t, v, level):
+    """Times where v crosses level upwards (linear interpolation)."""
+    return falling_edges(t, -np.asarray(v, float), -level)
+
+
 def at(t, v, times):
     """v at the given times (linear interpolation); fails if a time is outside the run."""
     times = np.asarray(times, dtype=float)

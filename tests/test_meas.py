@@ -145,6 +145,7 @@ class Wave(unittest.TestCase):
         t = np.array([0, 1, 2, 3, 4.0])
         v = np.array([1, 1, 0, 1, 0.0])
         self.assertEqual(list(wave.falling_edges(t, v, 0.5)), [1.5, 3.5])
+        self.assertEqual(list(wave.rising_edges(t, v, 0.5)), [2.5])
 
 
 if __name__ == "__main__":
