@@ -63,8 +63,8 @@ unless the line says otherwise.
      - A pseudo-random d from −6 to 5 is added to the prediction in tracking, and the same p drives
        D and y.
      - Icarus bench: a slow ramp's results fill all 12 classes modulo 12 (with d = 0 only two).
-       Python reference: 45.7 dB without dither, 53.2 dB with it at 10 Hz, 53.3 dB at 3 kHz (ideal
-       loop). The model's sndr rows are not built yet.
+       Python reference in ``make test``: 45.7 dB without dither, 53.2 dB with it at 10 Hz, 53.3 dB
+       at 3 kHz (ideal loop). The model's sndr rows are not built yet.
    * - S2
      - After EN rises the unbiased OTA looks in range, and LOCKED rises on wrong data.
      - serious
@@ -108,7 +108,7 @@ unless the line says otherwise.
      - bias_startup named a parameter that its row doesn't sweep.
      - serious
      - The deck stands alone and runs both modes itself.
-     - bias_startup runs at every corner: 0.11 to 0.44 us (limit 20).
+     - bias_startup runs at every corner (CI run): 0.11 to 0.44 us (limit 20).
    * - L6
      - No Makefile; CI neither built the logic nor ran every test.
      - serious
@@ -122,7 +122,7 @@ unless the line says otherwise.
    * - L8
      - A converter run cost 35 core-minutes, and XSPICE's trtol of 1 made it worse.
      - serious
-     - Time points counted: about 1,450 a fast conversion, of which the analog clock's edges force about two thirds. A digital clock, a quarter-tick d_cosim delay and trtol 7 cut the iterations by 40% with the same residues, but long runs then stopped with 'timestep too small' at the logic's output events (doc/failures.md), so the benches keep the set-up that runs.
+     - Time points counted (``signoff sim`` converter at tt, 26 fast conversions, analog clock): about 1,450 a conversion, two thirds of them at the clock's edges. A digital clock, a quarter-tick d_cosim delay and trtol 7 cut the Newton iterations by 40% with residues within 25 uV (a six-conversion deck, each set-up against the landed one), but long runs then stopped with 'timestep too small' at the logic's output events (Design failures, the section on that stop), so the benches keep the set-up that runs.
      - Open, listed in signoff/pending: about 48 core-minutes a converter run and 16 a lock run (doc/records/ci_cost.csv).
    * - L9
      - Rows that pass stood in the pending list.

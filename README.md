@@ -38,8 +38,9 @@ common mode outside VCM ± 0.1 V moves the amplifier's summing nodes with it.
 ## Results (transistor schematic)
 
 Every figure below is from the transistor schematic, from one `signoff run signoff/initpredict.toml`
-in .ci/run on a clean clone (8 cores, 2026-12-22); the run column names the bench. Corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C).
+in .ci/run on a clean clone of commit 50fd49d (8 cores, 2026-12-22; the run of f3a42b6 gave the same
+figures); the run column names the bench. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and
+ff_hot (1.32 V, 85 C).
 
 | row | figure | limit | corners | run |
 |---|---|---|---|---|

@@ -61,3 +61,13 @@ through. A slow decision of a comparator whose input sits on its threshold leave
 same state, which fits the stop at ss_cold. The planned fix is an NMOS that clears Q while P1E is
 high (the logic has read the flash by then); on the short deck it gave a defined start and 13.5 uA in
 reset. It is listed in signoff/pending and is not yet in the cell.
+
+## Flash thresholds moved by the strobe's kickback (open)
+
+The flash run (nine comparators strobed together on the real OTA output, `make flash`, records of
+2026-12-22 at three corners) found the outer thresholds up to 5.2 LSB from nominal at tt, 7.9 LSB at
+ss_cold and 3.4 LSB at ff_hot, against 1.3 LSB in the error budget. With q0 at its threshold the
+eight comparators that decide at once kick VOP − VON by 54 mV within 1.25 ns through their input
+caps, and the marginal one decides on the kicked output. The fix is to open the far-plate switches
+to VOP/VON just before the strobe, so that the kick stays on each comparator's own floating caps; it
+is listed in signoff/pending and not yet in the cell.
