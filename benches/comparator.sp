@@ -1,13 +1,17 @@
 comparator: input-referred offset of one ip_cmp at threshold 0 (TP = TN = L16)
-* One flash comparator with its input network, driven as in the converter at 1 MS/s: phases with
-* 0.3 ns edges through 1 kOhm (a phase buffer's output), VOP/VON from an ideal differential source
+* One flash comparator with its input network, driven as in the converter at 1 MS/s: phases of the
+* logic (P1 [0, 7), P1E [0.5, 6.5), P2 [7.5, 15.5), STB [14.5, 15) in ticks) with 0.3 ns edges
+* through 1 kOhm (a phase buffer's output); the cell's P2 and STB as adc_core's strobe gate makes
+* them at tt (P2C falls over 1 ns from STB's rise, STBC rises 0.5 ns later; P2C's closing again from
+* STB's fall to P2's is left out, the decision is latched by then), VOP/VON from an ideal differential source
 * through 3 kOhm (about the OTA's closed-loop output impedance) and loaded with 80 fF a side (the other
 * eight comparators and the feedback network), taps from the real ip_ladder.
 * VOP - VON (present in phase 2 only, zero in phase 1 as after the OTA's autozero) is searched by
 * successive approximation, one conversion a step: after each strobe the bench moves it by s0/2^n
 * against the decision (down after Q = 1), so after ns steps it sits within s0/2^ns of the trip
-* point. Two warm-up conversions first (the latch starts from the operating point). The search
-* itself is bench-only behaviour (a capacitor on a behavioural current), outside the cell.
+* point. Two warm-up conversions first. Each step reads Q in ticks 15.55..16.45, after the strobe and
+* before P1E clears the latch. The search itself is bench-only behaviour (a capacitor on a
+* behavioural current), outside the cell.
 * offset_mv is the trip point in VOP - VON (mV): Q = 1 when VOP - VON > offset_mv.
 
 .param tick = 62.5n
@@ -17,6 +21,9 @@ comparator: input-referred offset of one ip_cmp at threshold 0 (TP = TN = L16)
 .param nwarm = 2
 .param ns = 9
 .param vcm = 0.6
+* adc_core's strobe gate at tt: P2C's fall, and STBC's rise after P2C starts to fall
+.param tp2c = 1n
+.param dstb = 0.5n
 
 VDD vdda 0 {vdd}
 VSS vssa 0 0
@@ -25,26 +32,28 @@ VREFN vrefn 0 0.4
 VCMS vcm 0 {vcm}
 
 * ---- phases (fast mode; one conversion = 16 ticks)
-* P1: ticks 0 .. 7.25; P1E opens half a tick earlier (6.75); P2: 7.5 .. 15.5; STB: 14.5 .. 15.5
-VP1   p1i   0 PULSE(0 {vdd} 0 {tr} {tr} {7.25*tick} {tconv})
-VP1B  p1bi  0 PULSE({vdd} 0 0 {tr} {tr} {7.25*tick} {tconv})
-VP1E  p1ei  0 PULSE(0 {vdd} 0 {tr} {tr} {6.75*tick} {tconv})
-VP1EB p1ebi 0 PULSE({vdd} 0 0 {tr} {tr} {6.75*tick} {tconv})
+* P1: ticks 0 .. 7; P1E 0.5 .. 6.5 (opens half a tick before P1 falls); P2: 7.5 .. 15.5; STB: 14.5 .. 15
+VP1   p1i   0 PULSE(0 {vdd} 0 {tr} {tr} {7*tick} {tconv})
+VP1B  p1bi  0 PULSE({vdd} 0 0 {tr} {tr} {7*tick} {tconv})
+VP1E  p1ei  0 PULSE(0 {vdd} {0.5*tick} {tr} {tr} {6*tick} {tconv})
+VP1EB p1ebi 0 PULSE({vdd} 0 {0.5*tick} {tr} {tr} {6*tick} {tconv})
 VP2   p2i   0 PULSE(0 {vdd} {7.5*tick} {tr} {tr} {8*tick} {tconv})
-VP2B  p2bi  0 PULSE({vdd} 0 {7.5*tick} {tr} {tr} {8*tick} {tconv})
-VSTB  stbi  0 PULSE(0 {vdd} {14.5*tick} {tr} {tr} {1*tick} {tconv})
+* the cell's P2, P2B and STB: adc_core's P2C, P2CB and STBC
+VP2C  p2ci  0 PULSE(0 {vdd} {7.5*tick} {tr} {tp2c} {7*tick - tr} {tconv})
+VP2CB p2cbi 0 PULSE({vdd} 0 {7.5*tick} {tr} {tp2c} {7*tick - tr} {tconv})
+VSTB  stbi  0 PULSE(0 {vdd} {14.5*tick + dstb} {tr} {tr} {0.5*tick - dstb} {tconv})
 RP1   p1i   p1   1k
 RP1B  p1bi  p1b  1k
 RP1E  p1ei  p1e  1k
 RP1EB p1ebi p1eb 1k
-RP2   p2i   p2   1k
-RP2B  p2bi  p2b  1k
+RP2   p2ci  p2   1k
+RP2B  p2cbi p2b  1k
 RSTB  stbi  stb  1k
 
-* ---- residue: searched level on CVD (1 F, so 1 A for 1 s is 1 V), updated in ticks 0.5..1.5
-VW w 0 PULSE(0 1 {nwarm*tconv+0.5*tick} 1n 1n {tick-1n} {tconv})
+* ---- residue: searched level on CVD (1 F, so 1 A for 1 s is 1 V), updated in ticks 15.55..16.45
+VW w 0 PULSE(0 1 {(nwarm-1)*tconv+15.55*tick} 1n 1n {0.9*tick-1n} {tconv})
 CVD vdx 0 1
-BUPD 0 vdx I = v(w) * {s0} * pow(0.5, floor(time/{tconv}) - {nwarm}) * (v(q) > {vdd}/2 ? -1 : 1) / {tick}
+BUPD 0 vdx I = v(w) * {s0} * pow(0.5, floor((time+{tick})/{tconv}) - {nwarm}) * (v(q) > {vdd}/2 ? -1 : 1) / (0.9*{tick})
 Bvd vd 0 V = v(vdx) * v(p2i)/{vdd}
 Bop opi 0 V = {vcm} + 0.5*v(vd)
 Bon oni 0 V = {vcm} - 0.5*v(vd)

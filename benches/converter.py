@@ -1,16 +1,21 @@
 """Whole converter on transistors with the logic co-simulated (command benches converter, lock).
 
-    python3 benches/converter.py converter [N]   # from reset, a slow -1 dBFS sine, 128 conversions
-    python3 benches/converter.py lock [N]        # fast mode, stim -1 / 0 / 1, 40 conversions
+    python3 benches/converter.py converter   # from reset, a slow -1 dBFS sine, 128 conversions
+    python3 benches/converter.py lock        # fast mode, stim -1 / 0 / 1, 40 conversions
+Options: --conversions N (a shorter run), --tight (step control of the first runs), --dbfs L.
 """
+import argparse
 import os
 import subprocess
 import sys
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from meas import converter as cv  # noqa: E402
 from meas import wave  # noqa: E402
+from model import logic_ref  # noqa: E402
 
 SO = os.path.join(ROOT, "build", "cosim", "ip_logic_cosim.so")
 VR, VCM, VREFP, VREFN = 0.4, 0.6, 0.8, 0.4
@@ -18,6 +23,18 @@ TICKS = 16
 R_SRC = 500.0          # ohm, the sensor's source impedance on INP and INN
 R_REF = 10.0           # ohm, board reference output impedance, with 1 nF at the pin
 T_RST = 2              # reset (and, in the lock run, EN) released after this many clock periods
+# Run cost (Design review, L8). Each corner of an analog source is a breakpoint, after which
+# ngspice restarts at a tenth of the gap to the next one: 0.5 ns clock edges cost about 16 time
+# points each, 4 ns edges about 7. The clock reaches the logic only, through a threshold. XSPICE
+# devices make ngspice tighten trtol from 7 to 1 for the whole circuit; xtrtol restores the default.
+# reltol 1e-3 is ngspice's default (the project's header sets 1e-4). STEP is checked against TIGHT,
+# the set-up of the first whole runs, on the converter and lock stimuli: make tolerance.
+# The largest step stays at a twelfth of a tick and d_cosim's output delay at its default (1 ns):
+# a quarter tick, or a delay of a tenth of a tick, made runs stop at the strobe (Design failures,
+# 'Timestep too small').
+STEP = {"edge": 4e-9, "max_ticks": 1 / 12, "reltol": 1e-3, "xtrtol": 7, "delay_ticks": None}
+TIGHT = {"edge": 0.5e-9, "max_ticks": 1 / 12, "reltol": None, "xtrtol": None, "delay_ticks": None}
+RESUMES = 3
 
 
 def env(name):
@@ -27,12 +44,14 @@ def env(name):
     return v
 
 
-def stimulus(kind, fs, nconv):
+def stimulus(kind, fs, nconv, dbfs=-1.0):
     """Differential input as an ngspice source expression and its description."""
-    a = 10 ** (-1 / 20) * VR                                # -1 dBFS
+    a = 10 ** (dbfs / 20) * VR
     if kind == "converter":
         f = fs / 128                                        # one period in the 128-conversion run
-        return f"SIN(0 {a:.6f} {f:.6g} {{trst}})", f"-1 dBFS sine, {f:.6g} Hz (fs/128), from reset"
+        return f"SIN(0 {a:.6f} {f:.6g} {{trst}})", f"{dbfs:g} dBFS sine, {f:.6g} Hz (fs/128), from reset"
+    if kind == "startup":
+        return "DC 0", "mid-scale DC (code 511.5), EN and reset rising together"
     stim = int(round(float(env("SIGNOFF_STIM"))))
     if stim in (-1, 1):
         code = 1 if stim < 0 else 1022                      # one LSB inside either end
@@ -40,17 +59,30 @@ def stimulus(kind, fs, nconv):
         return f"DC {v:.9f}", f"DC at code {code}"
     if stim == 0:
         f = 20e3
-        # starts at its peak at reset release: a sine with 90 degrees of phase
+        a = 10 ** (-1 / 20) * VR                            # -1 dBFS, starts at its peak at reset
+        # release: a sine with 90 degrees of phase
         return f"SIN(0 {a:.6f} {f:.6g} {{trst}} 0 90)", "-1 dBFS 20 kHz sine from its peak"
     sys.exit(f"converter.py: unknown stim {stim}")
 
 
-def deck(kind, speed, nconv, vdd, vddd):
+def input_cm():
+    """Input common mode, V: VCM unless a row sets vicm (review case S3: VCM +- 0.1 V)."""
+    v = os.environ.get("SIGNOFF_VICM")
+    return VCM if v is None or v == "" else float(v)
+
+
+def t_stop(nconv, tck):
+    """End of the run, s, as the deck writes it: reset, one conversion more than read, two ticks."""
+    return float(f"{(T_RST + TICKS * (nconv + 1) + 2) * tck:.6g}")
+
+
+def deck(kind, speed, nconv, vdd, vddd, step=STEP, dbfs=-1.0):
     fs = 1e6 if speed else 250e3
+    vicm = input_cm()
     tck = 1 / (fs * TICKS)
-    src, what = stimulus(kind, fs, nconv)
-    tstop = (T_RST + TICKS * (nconv + 1) + 2) * tck
-    en = (f"PWL(0 0 {{trst}} 0 {{trst + 0.3n}} {{vddd}})" if kind == "lock" else "DC {vddd}")
+    src, what = stimulus(kind, fs, nconv, dbfs)
+    tstop = t_stop(nconv, tck)
+    en = (f"PWL(0 0 {{trst}} 0 {{trst + 0.3n}} {{vddd}})" if kind in ("lock", "startup") else "DC {vddd}")
     q = [f"q{j}" for j in range(8, -1, -1)]                         # flash, q8 first
     # logic side: digital nodes, d_ prefix; d_cosim takes each vector MSB first, ports in the order
     # of the generated outputs.h (dout_v_hi, then dout_v_lo)
@@ -70,12 +102,13 @@ def deck(kind, speed, nconv, vdd, vddd):
          f"VRPS vrps 0 {VREFP}", f"RRP vrps vrpb {R_REF}", "CRP vrpb 0 1n", "VAMRP vrpb vrefp 0",
          f"VRNS vrns 0 {VREFN}", f"RRN vrns vrnb {R_REF}", "CRN vrnb 0 1n", "VAMRN vrnb vrefn 0",
          f"VCMS vcms 0 {VCM}", f"RCM vcms vcmb {R_REF}", "CCM vcmb 0 1n", "VAMCM vcmb vcm 0",
-         "* ---- input: differential about VCM through the sensor's source impedance",
+         f"* ---- input: differential about {vicm} V through the sensor's source impedance",
          f"VIND vind 0 {src}",
-         f"BINP inp_s 0 V = {VCM} + 0.5*v(vind)", f"BINN inn_s 0 V = {VCM} - 0.5*v(vind)",
+         f"BINP inp_s 0 V = {vicm} + 0.5*v(vind)", f"BINN inn_s 0 V = {vicm} - 0.5*v(vind)",
          f"RINP inp_s inp {R_SRC}", f"RINN inn_s inn {R_SRC}",
-         "* ---- pins: EN, SPEED, RST_N and CLK at logic levels, the clock with 0.5 ns edges through 100 ohm",
-         "VCLK clk_s 0 PULSE(0 {vddd} 0 0.5n 0.5n {tck/2 - 0.5n} {tck})", "RCLK clk_s clk 100",
+         f"* ---- pins: EN, SPEED, RST_N and CLK at logic levels, the clock with {step['edge']*1e9:g} ns edges through 100 ohm",
+         "VCLK clk_s 0 PULSE(0 {{vddd}} 0 {e:.3g} {e:.3g} {{tck/2 - {e:.3g}}} {{tck}})".format(e=step["edge"]),
+         "RCLK clk_s clk 100",
          f"VEN en_s 0 {en}", "REN en_s en 1k",
          "VSPD speed 0 {speed*vdd}",
          "VRST rst_s 0 PWL(0 0 {trst} 0 {trst + 0.5n} {vddd})", "RRST rst_s rstn 100",
@@ -84,9 +117,12 @@ def deck(kind, speed, nconv, vdd, vddd):
          "+ " + " ".join(f"q{j}" for j in range(9)) + " adc_core",
          "* ---- the logic (ip_logic through its wrapper), bridges at vddd; an unknown bit reads low",
          "ABIN [" + " ".join(q + ["en", "rstn", "clk"]) + "] [" + " ".join(din) + "] ain",
-         ".model ain adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p",
+         # input levels of CMOS logic, 0.3 and 0.7 of its supply: between them the bridge reads
+         # UNKNOWN, which the co-simulated logic ignores (it keeps the last level)
+         ".model ain adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1p fall_delay=1p",
          "ADUT [" + " ".join(din) + "] [" + " ".join(dhi + dlo) + "] dut",
-         f".model dut d_cosim simulation=\"{SO}\"",
+         f".model dut d_cosim simulation=\"{SO}\""
+         + (f" delay={step['delay_ticks'] * tck:.4g}" if step["delay_ticks"] else ""),
          "ABOUT [" + " ".join(dhi + dlo) + "] [" + " ".join(ana[n] for n in dhi + dlo) + "] aout",
          ".model aout dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=0.3n t_fall=0.3n",
          ]
@@ -95,35 +131,94 @@ def deck(kind, speed, nconv, vdd, vddd):
             + [f"v(do{k})" for k in range(10)]
             + ["v(vdda)", "i(vamdd)", "v(vrefp)", "i(vamrp)", "v(vrefn)", "i(vamrn)", "v(vcm)", "i(vamcm)"])
     L += [".save " + " ".join(save),
-          f".tran 1n {tstop:.6g} 0 {tck / 12:.4g}",
-          ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+          *([f".options reltol={step['reltol']:g}"] if step["reltol"] else []),
+          f".tran 1n {tstop:.6g} 0 {tck * step['max_ticks']:.4g}",
+          ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+          *([f"set xtrtol={step['xtrtol']}"] if step["xtrtol"] else []), "run",
+          *resume_blocks(tstop),
           "rusage totiter traniter tranpoints tranaccept tranrejects trantime",
           "wrdata waves.txt " + " ".join(save), ".endc", ".end"]
     return "\n".join(L) + "\n", tck
 
 
+def last_time(path):
+    """Time of the last row of a wrdata file (0 if it has none)."""
+    last = b""
+    with open(path, "rb") as f:
+        for line in f:
+            if line.strip():
+                last = line
+    try:
+        return float(last.split()[0])
+    except (IndexError, ValueError):
+        return 0.0
+
+
+def resume_blocks(tstop):
+    """A run that stops with 'timestep too small' resumes from its last point with the project's
+    reltol (1e-4), at most RESUMES times; each resume prints its time. Seen only at a strobe, while
+    the latches regenerate: a small change of step control carries the run through there."""
+    block = ["let resume_at_s = time[length(time)-1]",
+             f"if resume_at_s lt {tstop * (1 - 1e-9):.9g}",
+             "  print resume_at_s", "  option reltol=1e-4", "  resume", "end"]
+    return block * RESUMES
+
+
+def ran_through(logtext, t_end, tstop):
+    """None if the run reached tstop, each stop followed by a resume; else what went wrong."""
+    stops = logtext.count("timestep too small")
+    resumes = logtext.count("resume_at_s =")
+    if t_end < tstop * (1 - 1e-9):
+        return f"the run stopped at {t_end:.6g} s of {tstop:.6g} s after {resumes} resumes"
+    if stops > resumes:
+        return f"{stops} stops ('timestep too small') against {resumes} resumes"
+    return None
+
+
 def main():
-    kind = sys.argv[1] if len(sys.argv) > 1 else ""
-    if kind not in ("converter", "lock"):
-        sys.exit("usage: converter.py converter|lock")
+    ap = argparse.ArgumentParser(description="initpredict converter and lock benches")
+    ap.add_argument("kind", choices=("converter", "lock", "startup"))
+    ap.add_argument("--conversions", type=int, help="a shorter run, while designing")
+    ap.add_argument("--tight", action="store_true", help="the tight step control (make tolerance)")
+    ap.add_argument("--dbfs", type=float, default=-1.0, help="converter: the sine's level")
+    a = ap.parse_args()
+    kind = a.kind
     if not os.path.exists(SO):
         sys.exit(f"converter.py: the logic model {SO} is missing: run `make logic-so` first")
     vdd, vddd = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDD"))
-    speed = int(round(float(env("SIGNOFF_SPEED")))) if kind == "converter" else 1
-    nconv = 128 if kind == "converter" else 40
-    if len(sys.argv) > 2:                                   # while designing: a shorter run
-        nconv = int(sys.argv[2])
+    speed = int(round(float(env("SIGNOFF_SPEED")))) if kind in ("converter", "startup") else 1
+    nconv = a.conversions or {"converter": 128, "lock": 40, "startup": logic_ref.HOLDOFF + 1}[kind]
     run = env("SIGNOFF_DIR")
-    text, tck = deck(kind, speed, nconv, vdd, vddd)
-    with open(os.path.join(run, f"{kind}.sp"), "w") as f:
+    setups = [("tight", TIGHT)] if a.tight else [("step", STEP), ("tight", TIGHT)]
+    for n, (name, step) in enumerate(setups):
+        tck, waves, logtext, wrong = simulate(run, kind, name, step, speed, nconv, vdd, vddd, a.dbfs)
+        if not wrong:
+            break
+        print(f"converter.py: {name} set-up: {wrong}", file=sys.stderr)
+    if wrong:
+        sys.exit(f"converter.py: {wrong}; see {run}/{kind}_*.log")
+    # a stop that the cheap set-up could not resume through is run again with the tight one
+    print(f"tight_rerun = {int(name == 'tight' and not a.tight)}")
+    print(f"resumes = {logtext.count('resume_at_s =')}")
+    figures(kind, waves, tck, vddd, nconv)
+
+
+def simulate(run, kind, name, step, speed, nconv, vdd, vddd, dbfs):
+    """One ngspice run of the deck: (tck, waves path, log text, None or what went wrong)."""
+    text, tck = deck(kind, speed, nconv, vdd, vddd, step, dbfs)
+    sp, log = f"{kind}_{name}.sp", os.path.join(run, f"{kind}_{name}.log")
+    with open(os.path.join(run, sp), "w") as f:
         f.write(text)
-    with open(os.path.join(run, f"{kind}.log"), "w") as log:
-        rc = subprocess.run(["ngspice", "-b", f"{kind}.sp"], cwd=run, stdout=log,
+    waves = os.path.join(run, "waves.txt")
+    if os.path.exists(waves):
+        os.remove(waves)
+    with open(log, "w") as out:
+        rc = subprocess.run(["ngspice", "-b", sp], cwd=run, stdout=out,
                             stderr=subprocess.STDOUT).returncode
-    logtext = open(os.path.join(run, f"{kind}.log")).read().lower()
-    if rc != 0 or "timestep too small" in logtext or "simulation(s) aborted" in logtext:
-        sys.exit(f"converter.py: ngspice failed (exit {rc}); see {run}/{kind}.log")
-    figures(kind, os.path.join(run, "waves.txt"), tck, vddd, nconv)
+    logtext = open(log).read().lower()
+    if rc != 0 or not os.path.exists(waves):
+        return tck, waves, logtext, f"ngspice failed (exit {rc})"
+    return tck, waves, logtext, ran_through(logtext, last_time(waves), t_stop(nconv, tck))
 
 
 def figures(kind, path, tck, vddd, nconv):
@@ -149,6 +244,9 @@ def figures(kind, path, tck, vddd, nconv):
     dvalid = wave.at(t, w["v(dv)"], tr) > half
     locked = wave.at(t, w["v(lk)"], tr) > half
     print(f"conversions_seen = {ts.size}")
+    if kind == "startup":
+        startup(t, w, ts, tck)
+        return
     print(f"false_locked = {cv.false_locks(locked, dout, x)}")
     if kind == "lock":
         k = cv.first_good(dout, x, over | ~dvalid, under)
@@ -172,6 +270,35 @@ def figures(kind, path, tck, vddd, nconv):
     print(f"p_analog_uw = {p_w * 1e6:.4f}")
     for name, (v, i) in zip(("vdda", "vrefp", "vrefn", "vcm"), pins):
         print(f"p_{name}_uw = {cv.mean_power(t, [(v, i)], ts[k_lock] - 6.5 * tck, ts[-1] - 6.5 * tck) * 1e6:.4f}")
+
+
+def settled_from(x, tol):
+    """First index from which x stays within tol of its last value."""
+    bad = np.nonzero(np.abs(np.asarray(x) - x[-1]) > tol)[0]
+    return 0 if bad.size == 0 else int(bad[-1]) + 1
+
+
+def startup(t, w, ts, tck):
+    """Start-up of bias and CMFB from EN and reset rising together, at mid-scale: the OTA outputs
+    just before each strobe of the hold-off (the prediction stays at 512, so the residue is the
+    offset alone) against the last held conversion's, and the first conversion from which both
+    stay within a quarter of an LSB (differential, 8 x 0.25 LSB at the output) and 10 mV (common
+    mode). The hold-off (Design review, S2) is set from this at ss_cold, with margin."""
+    n = logic_ref.HOLDOFF
+    if ts.size < n:
+        sys.exit(f"converter.py: {ts.size} conversions seen, the hold-off has {n}")
+    vop = wave.at(t, w["v(xcore.vop)"], ts[:n] + 7.9 * tck)
+    von = wave.at(t, w["v(xcore.von)"], ts[:n] + 7.9 * tck)
+    dif, cm = vop - von, (vop + von) / 2
+    k_d = settled_from(dif, 8 * 0.25 * cv.lsb_v())
+    k_cm = settled_from(cm, 0.010)
+    print(f"holdoff = {n}")
+    print(f"out_cm_first_mv = {cm[0] * 1e3:.1f}")
+    print(f"out_cm_held_mv = {cm[-1] * 1e3:.1f}")
+    print(f"out_diff_held_mv = {dif[-1] * 1e3:.3f}")
+    print(f"diff_conversions = {k_d + 1}")
+    print(f"cm_conversions = {k_cm + 1}")
+    print(f"startup_conversions = {max(k_d, k_cm) + 1}")
 
 
 if __name__ == "__main__":

@@ -23,12 +23,13 @@ CCM vcm 0 1n
 * ---- searches: D = 512, input code 512 + r
 * Nine interleaved successive approximations, bench-side behaviour outside the core: conversion
 * 1 + 9m + j is probe m of comparator j (Q j, nominal 12 (j - 4) LSB), whose r (node stj, in LSB on
-* 1 F) the bench moves by step0/2^m against the decision, in ticks 0.5..1.5 of the next conversion.
+* 1 F) the bench moves by step0/2^m against the decision, in ticks 15..16 of the same conversion
+* (after STB, before P1E clears Q at tick 16.5).
 .subckt search st sel w q j=0
 VSEL sel 0 PULSE(0 1 {(1 + j)*tconv - 0.3*tick} 1n 1n {tconv - 1n} {9*tconv})
-VW w 0 PULSE(0 1 {(2 + j)*tconv + 0.5*tick} 1n 1n {tick - 1n} {9*tconv})
+VW w 0 PULSE(0 1 {(2 + j)*tconv - tick} 1n 1n {tick - 1n} {9*tconv})
 CS st 0 1
-BU 0 st I = v(w)*step0*pow(0.5, floor((time - (2 + j)*tconv)/(9*tconv)))*(v(q) > vdd/2 ? -1 : 1)/tick
+BU 0 st I = v(w)*step0*pow(0.5, floor((time - (2 + j)*tconv + 2*tick)/(9*tconv)))*(v(q) > vdd/2 ? -1 : 1)/tick
 .ends search
 .ic v(st0)=-48 v(st1)=-36 v(st2)=-24 v(st3)=-12 v(st4)=0 v(st5)=12 v(st6)=24 v(st7)=36 v(st8)=48
 XS0 st0 sel0 w0 q0 search j=0

@@ -5,6 +5,8 @@ residue: gain and settling of the residue amplifier, whole analog core from rese
 .param vr = 0.4
 .param lsb = {2*vr/1023}
 .param xin = {-vr + 976*lsb}
+* input common mode, specified within VCM +- 0.1 V (review case S3 runs both ends)
+.param vicm = 0.6
 
 * ---- supply, board references
 VDD vdda 0 {vdd}
@@ -18,9 +20,9 @@ VCMS vcms 0 0.6
 RCM vcms vcm 10
 CCM vcm 0 1n
 
-* ---- input: code 976, 500 ohm a side
-VINP inps 0 {0.6 + xin/2}
-VINN inns 0 {0.6 - xin/2}
+* ---- input: code 976 about vicm, 500 ohm a side
+VINP inps 0 {vicm + xin/2}
+VINN inns 0 {vicm - xin/2}
 RINP inps inp 500
 RINN inns inn 500
 

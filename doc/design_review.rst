@@ -23,7 +23,7 @@ unless the line says otherwise.
      - The threshold is subtracted in charge: two input caps per comparator sample their tap pair in
        phase 1 and move to VOP/VON in phase 2, in front of one PMOS pair (ip_cmp).
      - Flash run, all nine comparators strobed together on the real OTA output (``make flash``,
-       record in doc/records/flash_tt.csv). Open: the strobe kickback of the decided comparators moves the marginal one, by up to 5.2 LSB at tt (q8), 7.9 LSB at ss_cold and 3.4 LSB at ff_hot against the 1.3 LSB budget. The inner thresholds that tracking uses are within 1.3 LSB at tt. The fix (isolate the input caps from VOP/VON before the strobe) is listed in signoff/pending.
+       record in doc/records/flash_tt.csv). The strobe kickback of the decided comparators moved the marginal one by up to 5.2 LSB at tt, 7.9 LSB at ss_cold and 3.4 LSB at ff_hot (budget 1.3 LSB). Fix: adc_core's strobe gate opens the far plates from VOP/VON (P2C) before the tails turn on (STBC); small phase-2 switches and 8 fF far-plate anchors (Design failures, 'Flash thresholds moved by the strobe's kickback'). Met: worst 0.38 LSB at tt, 0.68 LSB at ss_cold, 0.38 LSB at ff_hot (flash records of 2026-12-23). Costs: cmp_offset 5.38 mV sigma (4.70), residue settling 319 / 369 ns at tt / ss_cold (266 / 298). Mismatch run of the whole flash (``make flash-mc``, doc/records/flash_mc_tt.csv, 6 seeds at tt, about 70 core-minutes): threshold sigma 0.38 to 1.23 LSB, worst 2.0 LSB (q7); seed 2 stopped with 'timestep too small' at a strobe.
    * - R2
      - The comparators' input networks load the OTA well beyond the 120 fF first planned, so the
        residue settles late or low power runs over its power.
@@ -50,7 +50,12 @@ unless the line says otherwise.
        once the array is drawn.
      - serious
      - Layout budgets ΔCb ≤ Cu/30 and Cp ≤ Cu; LSB sub-array and bridge out of the interleave.
-     - Not built yet: the drawn array and its array_gain row are pending.
+     - Drawn (layout/ip_dac.py, gdstk): LSB sub-array and bridge in their own blocks below the
+       MSB block, each in a ring of grounded dummies; no S wire over an LSB plate. signoff run
+       signoff/ip_dac.toml (2026-12-23): DRC clean, LVS matched, array_gain 7.967 to 7.972 at the
+       three corners, L-to-S coupling beyond the bridge 0.118 fF (row array_ls, budget 0.35 fF), L to
+       ground 9.62 fF (row array_lgnd, budget 10.5 fF). The converter's benches simulate the
+       extraction (signoff/initpredict.toml, cell ip_dac).
    * - R6
      - CI does not fit its time on a small machine.
      - serious
@@ -69,15 +74,21 @@ unless the line says otherwise.
      - After EN rises the unbiased OTA looks in range, and LOCKED rises on wrong data.
      - serious
      - After reset and after EN rises the logic holds acquisition at its start, DVALID and LOCKED
-       low, for 20 conversions.
+       low, for 16 conversions: the outputs settle (common mode within 10 mV, residue within 1/4
+       LSB) in 9 to 12 conversions when EN and reset rise together, 12 at ss_cold fast (startup
+       bench, ``make startup-record``, doc/records/startup.txt). The CMFB's C1 starts with the bias
+       off (Design failures, 'The CMFB starts from the wrong charge').
      - Row lock_no_false (lock bench, EN and reset rising together): 0 at every corner and stim.
    * - S3
      - With INN tied to VCM the summing nodes follow the input common mode and starve the input pair
        at ss_cold.
      - serious
      - The input common mode is specified as VCM ± 0.1 V, differential drive only (README, pins).
-     - Residue and lock at both ends of that range at ss_cold: not run yet, listed in
-       signoff/pending.
+     - Rows of the project's own at ss_cold, VCM ± 0.1 V: res_gain_cm, res_settle_cm_fast,
+       res_settle_cm_lp (residue) and lock_cm, lock_no_false_cm (lock, stim 0). First runs
+       (scratch configuration, 2026-12-23): gain 7.934 to 7.954, settling 288 to 308 ns fast and
+       906 to 1003 ns low power, before the strobe gate and the extracted array. CI figures in the
+       README.
    * - L1
      - d_cosim aliases bit 32 and up of a wider vector; the node lists were LSB first; one name
        served a digital and an analog node.
@@ -129,3 +140,12 @@ unless the line says otherwise.
      - minor
      - Removed: bias_settle, bias_startup, ota_pm and cmfb_pm pass at every corner.
      - signoff/pending holds only rows that miss or are not built.
+   * - L10
+     - The comparators' NOR SR latches sat metastable at the operating point (Q near 0.61 V, 96 uA
+       from VDDA in reset at tt) and could stay so after a decision on the threshold.
+     - serious
+     - An NMOS in ip_cmp clears Q while P1E is high (ticks 0.5 to 6.5 and reset), after the logic's
+       read at tick 16.
+     - Scratch decks (2026-12-23): the flash deck's operating point at tt has every Q low and 13.5 uA
+       from VDDA in reset; one comparator clears Q within 0.6 ns at ss_cold. Flash records read Q
+       before the clear. The ss_cold fast converter run is not repeated yet.

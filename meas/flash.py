@@ -7,6 +7,8 @@ N = 9                        # Q j fires above 12 (j - 4) LSB at the input, 75 (
 DELTA = 12                   # LSB at the input between thresholds
 VTH_OUT = 0.075              # V at the output between thresholds
 Q_NAMES = tuple(f"v(q{j})" for j in range(N))
+TICKS = 16                   # ticks a conversion, one strobe a conversion
+READ_TICKS = 1.25            # decision read this long after STB rises (tick 14.5): before P1E (16.5)
 
 
 class FlashError(Exception):
@@ -21,8 +23,9 @@ def probes(path):
     """(comparator, r in LSB, VOP - VON at the strobe in V, decision) of every strobe in a wrdata
     file of time, v(r), v(xcore.vop), v(xcore.von), v(stbd) and v(q0)..v(q8).
 
-    Probe i (the i-th strobe) serves comparator i mod 9. A decision is read halfway between its
-    strobe and the next one (or the end of the run).
+    Probe i (the i-th strobe) serves comparator i mod 9. A decision is read READ_TICKS after its
+    strobe (tick 15.75 of the conversion, as the converter bench reads it): the latch holds Q only
+    until P1E rises half a tick into the next conversion, where the cell clears it.
     """
     w = wave.read_wrdata(path, need=("v(r)", "v(xcore.vop)", "v(xcore.von)", "v(stbd)") + Q_NAMES)
     t = w["time"]
@@ -35,8 +38,10 @@ def probes(path):
     strobes = wave.rising_edges(t, stb, 0.5 * np.max(stb))
     if strobes.size < N:
         raise FlashError(f"{path}: {strobes.size} strobes, fewer than one probe a comparator")
-    ends = np.append(strobes[1:], t[-1])
-    read = 0.5 * (strobes + ends)
+    period = np.median(np.diff(strobes))
+    read = strobes + READ_TICKS * period / TICKS
+    if read[-1] > t[-1]:
+        raise FlashError(f"{path}: the run ends before the last decision is read")
     r = wave.at(t, w["v(r)"], strobes)
     vod = wave.at(t, w["v(xcore.vop)"] - w["v(xcore.von)"], strobes)
     level = 0.5 * np.max(qs)

@@ -48,7 +48,9 @@
 // and P1E stay high from reset into conversion 0. EN passes through a two-flop synchroniser. No
 // initial blocks, no X sources.
 module ip_logic #(
-    parameter int HOLDOFF = 20          // conversions held after reset release or EN rising, 0..31
+    // conversions held after reset release or EN rising, 0..31: the outputs settle (CMFB within
+    // 10 mV, residue within 1/4 LSB) in 12 conversions at worst (ss_cold, fast; make startup-record)
+    parameter int HOLDOFF = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,           // asynchronous, active low

@@ -30,17 +30,40 @@ XSW8 VDDA VSSA INP INN VREFP VREFN P1 P1B DP8 DN8 BP8 BN8 ip_dacsw
 XSW9 VDDA VSSA INP INN VREFP VREFN P1 P1B DP9 DN9 BP9 BN9 ip_dacsw
 XWOP VOP VSSA cparasitic c=20f
 XWON VON VSSA cparasitic c=20f
+* ---- strobe gate (shared by the nine comparators): the far plates leave VOP/VON before the tails
+* turn on, so no comparator's kickback reaches the OTA outputs that the others are deciding on.
+*   P2C  = NOR(P2B, STB):   the comparators' P2: opens when STB rises, closes again from STB's fall
+*                           to P2's (the decisions are latched by then)
+*   P2CB = NAND(P2, STBB):  its complement
+*   STBC = NOR(STBB, P2C):  the comparators' strobe, rises only once P2C is below the NOR's threshold
+*                           (~0.5 V: the NMOS far-plate switches, sources at 0.45 V or more, are off)
+* The falling P2C and rising P2CB are slowed to ~0.7 ns (0.15u/1u and 0.4u/1u) so that most of the
+* switches' channel charge leaves on the OTA side (tt: STB at 0.6 V to P2C at 0.6 V 0.67 ns, to STBC
+* 0.89 ns; ff_hot 0.65 / 0.74 ns). Other devices minimum or 2x; loads ~10 fF (18 small switch gates)
+* and ~12 fF (nine strobe inverters).
+XG1A P2C  P2B  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XG1B P2C  STB  VSSA VSSA sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.06p ad=0.06p ps=1.1u  pd=1.1u
+XG1C G1   STB  VDDA VDDA sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XG1D P2C  P2B  G1   VDDA sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XG2A P2CB P2   G2   VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XG2B G2   STBB VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XG2C P2CB P2   VDDA VDDA sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XG2D P2CB STBB VDDA VDDA sg13_lv_pmos w=0.4u  l=1u    ng=1 as=0.14p ad=0.14p ps=1.5u  pd=1.5u
+XG3A STBC STBB VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XG3B STBC P2C  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XG3C G3   P2C  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XG3D STBC STBB G3   VDDA sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ---- flash: ladder and nine comparators, threshold 75 j mV
 XLAD VREFP VREFN VSSA L4 L7 L10 L13 L16 L19 L22 L25 L28 ip_ladder
-XC0 VDDA VSSA VCM VOP VON L4 L28 P1 P1B P1E P1EB P2 P2B STB Q0 ip_cmp
-XC1 VDDA VSSA VCM VOP VON L7 L25 P1 P1B P1E P1EB P2 P2B STB Q1 ip_cmp
-XC2 VDDA VSSA VCM VOP VON L10 L22 P1 P1B P1E P1EB P2 P2B STB Q2 ip_cmp
-XC3 VDDA VSSA VCM VOP VON L13 L19 P1 P1B P1E P1EB P2 P2B STB Q3 ip_cmp
-XC4 VDDA VSSA VCM VOP VON L16 L16 P1 P1B P1E P1EB P2 P2B STB Q4 ip_cmp
-XC5 VDDA VSSA VCM VOP VON L19 L13 P1 P1B P1E P1EB P2 P2B STB Q5 ip_cmp
-XC6 VDDA VSSA VCM VOP VON L22 L10 P1 P1B P1E P1EB P2 P2B STB Q6 ip_cmp
-XC7 VDDA VSSA VCM VOP VON L25 L7 P1 P1B P1E P1EB P2 P2B STB Q7 ip_cmp
-XC8 VDDA VSSA VCM VOP VON L28 L4 P1 P1B P1E P1EB P2 P2B STB Q8 ip_cmp
+XC0 VDDA VSSA VCM VOP VON L4 L28 P1 P1B P1E P1EB P2C P2CB STBC Q0 ip_cmp
+XC1 VDDA VSSA VCM VOP VON L7 L25 P1 P1B P1E P1EB P2C P2CB STBC Q1 ip_cmp
+XC2 VDDA VSSA VCM VOP VON L10 L22 P1 P1B P1E P1EB P2C P2CB STBC Q2 ip_cmp
+XC3 VDDA VSSA VCM VOP VON L13 L19 P1 P1B P1E P1EB P2C P2CB STBC Q3 ip_cmp
+XC4 VDDA VSSA VCM VOP VON L16 L16 P1 P1B P1E P1EB P2C P2CB STBC Q4 ip_cmp
+XC5 VDDA VSSA VCM VOP VON L19 L13 P1 P1B P1E P1EB P2C P2CB STBC Q5 ip_cmp
+XC6 VDDA VSSA VCM VOP VON L22 L10 P1 P1B P1E P1EB P2C P2CB STBC Q6 ip_cmp
+XC7 VDDA VSSA VCM VOP VON L25 L7 P1 P1B P1E P1EB P2C P2CB STBC Q7 ip_cmp
+XC8 VDDA VSSA VCM VOP VON L28 L4 P1 P1B P1E P1EB P2C P2CB STBC Q8 ip_cmp
 XWQ0 Q0 VSSA cparasitic c=5f
 XWQ1 Q1 VSSA cparasitic c=5f
 XWQ2 Q2 VSSA cparasitic c=5f

@@ -33,7 +33,8 @@ def search(trip, nprobe=NPROBE, inverted=False):
 
 def write_run(path, comp, res, q, gain=8.0):
     """A wrdata file as benches/flash.sp writes it: a reset conversion, then one probe a conversion,
-    STB over ticks [14.5, 15), each Q holding its last decision from 1 ns after its strobe."""
+    STB over ticks [14.5, 15), each Q holding its decision from 1 ns after its strobe until P1E rises
+    (tick 0.5 of the next conversion), where ip_cmp clears it."""
     tconv = 16 * TICK
     n = len(comp) + 1
     t = np.arange(0, n * tconv, 2e-9)
@@ -44,8 +45,8 @@ def write_run(path, comp, res, q, gain=8.0):
     stb = np.where((k >= 1) & (tick >= 14.5) & (tick < 15.0), 1.2, 0.0)
     qs = np.zeros((9, t.size))
     for i, (j, d) in enumerate(zip(comp, q)):
-        after = t >= (i + 1) * tconv + 14.5 * TICK + 1e-9
-        qs[j, after] = 1.2 if d else 0.0
+        held = (t >= (i + 1) * tconv + 14.5 * TICK + 1e-9) & (t < (i + 2) * tconv + 0.5 * TICK)
+        qs[j, held] = 1.2 if d else 0.0
     with open(path, "w") as f:
         f.write(" time v(r) v(xcore.vop) v(xcore.von) v(stbd) "
                 + " ".join(f"v(q{j})" for j in range(9)) + "\n")
@@ -124,6 +125,17 @@ class Probes(unittest.TestCase):
         np.testing.assert_allclose(r, res, atol=1e-9)
         np.testing.assert_allclose(v, 8 * res * LSB, atol=1e-9)
         np.testing.assert_array_equal(d, q)
+
+    def test_run_ends_before_last_read_fails(self):
+        comp, res, q = search(12.0 * (np.arange(9) - 4), nprobe=1)
+        write_run(self.path, comp, res, q)
+        with open(self.path) as f:
+            lines = f.readlines()
+        keep = [ln for ln in lines[1:] if float(ln.split()[0]) < 9 * 16 * TICK + 15.0 * TICK]
+        with open(self.path, "w") as f:
+            f.writelines(lines[:1] + keep)
+        with self.assertRaises(flash.FlashError):
+            flash.probes(self.path)
 
     def test_missing_file_fails(self):
         with self.assertRaises(wave.WaveError):

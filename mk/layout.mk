@@ -1,0 +1,21 @@
+# mk/layout.mk: the drawn DAC array (layout/ip_dac.py, gdstk); included by the Makefile.
+# Always rewritten: the script takes a second, and a planted fault patches it in a copy.
+
+LAYOUT_GDS := build/gds/ip_dac.gds
+PYTHON     ?= python3
+# a Python with KLayout's module, for the picture
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: gds extract layout-png
+
+gds:
+	mkdir -p build/gds
+	$(PYTHON) layout/ip_dac.py $(LAYOUT_GDS)
+
+# the extraction that the converter's benches simulate (signoff/initpredict.toml, cell ip_dac)
+extract: gds
+	$(SIGNOFF) extract signoff/ip_dac.toml ip_dac
+
+# doc/ip_dac_layout.png from the GDS (committed; remake after a layout change)
+layout-png: gds
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $(LAYOUT_GDS) doc/ip_dac_layout.png

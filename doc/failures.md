@@ -40,34 +40,78 @@ sample to a count of P1E falls. The flop now holds P1E high at the end of the re
 (`p1e <= (t <= 5) || (eoc && p1)`); the Icarus bench checks that both stay high until their normal
 falls.
 
-## 'Timestep too small' at the logic's output edges (open)
+## The comparators' latches sat at their metastable point
 
-To cut the converter run's cost (review L8), the clock was given as digital edges (d_source) in
-place of an analog PULSE through a bridge, d_cosim's output delay was raised to a quarter tick (above
-the largest analog step, so that d_cosim never cuts a step), and XSPICE's trtol was put back to 7.
-On six fast conversions these gave the same residues within 25 uV with 40% fewer Newton iterations.
-Longer runs stopped with 'timestep too small', a step of about 1e-20 s with no device named, exactly
-at one of the logic's output events: the lock run at 6.2 us (digital clock alone), the fast
-converter at 5.2, 17.2 and 18.2 us and the low-power one at 2.9 us (other combinations). The stop
-moved with every setting tried (tstep, the bridges' rise time, the maximum step) and none cured it.
-The converter and lock benches keep the analog clock, d_cosim's default delay and trtol 1. Under
-that set-up every tt run finished, but the fast converter run at ss_cold stopped the same way at
-38.2 us, 47 ns after a strobe.
-
-One cause was found on a short deck that stopped at 15.9 ns. At the operating point the nine
+A short converter deck stopped at 15.9 ns. At the operating point the nine
 comparators' SR latches sit at their metastable point (Q at 0.609 V), drawing about 96 uA from VDDA
 in reset, and they stay there until the first strobe. Started with Q low (`.ic`), the same deck ran
 through. A slow decision of a comparator whose input sits on its threshold leaves the latch in the
-same state, which fits the stop at ss_cold. The planned fix is an NMOS that clears Q while P1E is
-high (the logic has read the flash by then); on the short deck it gave a defined start and 13.5 uA in
-reset. It is listed in signoff/pending and is not yet in the cell.
+same state, which fits the stop at ss_cold. On the short deck an NMOS that clears Q while P1E is high
+gave a defined start and 13.5 uA in reset. Fix: that NMOS (XQR in ip_cmp, minimum size; a fifth of its width still cleared Q at ss_cold).
+P1E is the clear because it rises at tick 16.5, half a tick after the logic reads Q on the edge that
+ends tick 15 (the converter bench reads at tick 15.75); P1 rises on that very edge, P2 and STB fall
+before it. The core's operating point now has every Q low and 13.5 uA from VDDA (tt, flash deck).
+The ss_cold fast converter run has not been repeated with it.
 
-## Flash thresholds moved by the strobe's kickback (open)
+## 'Timestep too small' at the logic's output events
+
+Runs stop with a step of about 1e-20 s and no device named, a few ns after one of the logic's
+output events: the strobe (most), P1E's rise (Q cleared) or its fall. Under the set-up of the
+first whole runs (reltol 1e-4, trtol 1, 0.5 ns clock edges, largest step a twelfth of a tick) one of
+the fifteen converter and lock runs stopped (ss_cold fast, 38.2 us, 47 ns after a strobe); every
+cheaper set-up tried stopped more often. Tried on 2026-12-22: a digital clock (d_source), a quarter-tick
+d_cosim delay and trtol 7 (40% fewer Newton iterations on six conversions; long runs stopped at 5.2,
+6.2, 17.2 and 18.2 us fast and 2.9 us low power).
+
+On 2026-12-23, on scratch decks that stop at the same event every time:
+- tt, low power, first P1E fall (2.94 us), largest step a quarter tick: the stop stayed with reltol
+  1e-4, without xtrtol, with trap integration, rshunt 1e10 or 1e12, gmin 1e-15, 1 ns bridge edges,
+  1 ns on the logic's input bridges, a d_cosim delay moved by 0.12 ns (the stop moves with the
+  event); it went away with the largest step at a twelfth of a tick.
+- ff_hot fast, a strobe during acquisition (16.23 us; the OTA outputs at the rails, the
+  comparators' floating gates at 0.06 and 1.18 V), with a d_cosim delay of a tenth of a tick: the
+  stop stayed with 0.5 ns clock edges and with the comparators' outputs read 0.3 tick late; it went
+  away with the default 1 ns delay and with the tight set-up.
+The cause inside ngspice was not found. d_cosim cannot take a step back: it replays the logic's
+inputs once a step is accepted.
+
+What the converter bench does (benches/converter.py): the largest step a twelfth of a tick, d_cosim's
+default delay, CMOS input levels on the logic's inputs (0.3 and 0.7 of the supply); a run that stops
+resumes from its last point with reltol 1e-4 (at most three times), and a run that still cannot
+finish runs again with the tight set-up. It prints how many resumes and reruns it took (resumes,
+tight_rerun). Open: the stops themselves.
+
+## The CMFB starts from the wrong charge when EN and reset rise together
+
+The startup bench (EN and reset rising together at mid-scale, ``make startup-record``) finds the OTA
+outputs' common mode 0.27 to 0.49 V above its final value in the first conversion, settling with a
+ratio of about 0.66 a conversion (C1 against C1 + C2 of the switched-capacitor CMFB) to within 10 mV
+in 9 to 12 conversions. In reset the CMFB holds CMC at VBN, which is 0 while EN is low, so C1 starts
+with the bias off. With EN already high (the residue deck, the converter run) it starts within a few
+mV. The hold-off (16 conversions) covers the worst case (12, ss_cold fast) with a margin of 4.
+
+## Flash thresholds moved by the strobe's kickback
 
 The flash run (nine comparators strobed together on the real OTA output, `make flash`, records of
 2026-12-22 at three corners) found the outer thresholds up to 5.2 LSB from nominal at tt, 7.9 LSB at
 ss_cold and 3.4 LSB at ff_hot, against 1.3 LSB in the error budget. With q0 at its threshold the
 eight comparators that decide at once kick VOP − VON by 54 mV within 1.25 ns through their input
-caps, and the marginal one decides on the kicked output. The fix is to open the far-plate switches
-to VOP/VON just before the strobe, so that the kick stays on each comparator's own floating caps; it
-is listed in signoff/pending and not yet in the cell.
+caps, and the marginal one decides on the kicked output. Fix: a strobe gate in adc_core (12 MOS,
+shared) opens the comparators' phase-2 far-plate switches when STB rises (P2C) and strobes the tails
+only once P2C is low (STBC), so each kick stays on its own comparator's caps. Flash records of
+2026-12-23: worst 0.38 LSB at tt, 0.68 LSB at ss_cold, 0.38 LSB at ff_hot.
+
+Two failures on the way, both from the far plates floating at the strobe. With the 0.5u/0.5u far-plate
+switches, opening them injected charge that grows with the signal level: FP − FN moved by 42% of
+VOP − VON (76 mV at −180 mV, tt), and the thresholds shrank (q2 by 7.3 LSB at tt; q0, q1, q7 and q8
+beyond the search's range). The phase-2 switches are now 0.15u/0.13u and P2C falls over ~0.7 ns:
+1.4% at tt. Then the ss_cold flash run measured no threshold: with nothing low-impedance behind the
+input caps, the tail's rise lifted the floating gates through Cgs and left the PMOS pair at
+Vsg ≈ 0.42 V, so decisions 150 mV from a threshold took ~20 ns and those near it none by the read. An 8 fF cap from each far plate to VSSA
+holds them down (decisions 75 mV from the threshold in ~12 ns at ss_cold, injection 0.2%); 20 fF
+worked too but slowed the residue's settling at tt from 268 to 387 ns. What the fix costs (residue
+bench, fast mode, against the same cells before it): settling 319 against 266 ns at tt and 369
+against 298 ns at ss_cold, gain 7.86 against 7.93; cmp_offset sigma 5.38 mV over 30 samples
+(4.70 before); the flash deck 612 core-seconds at tt (548). The mismatch run of the whole flash (`make flash-mc`, six seeds at tt)
+lost seed 2 to 'timestep too small' at its tenth strobe (10.906 us, node vrefp), the open failure
+of the section above; whether the strobe gate makes it likelier is not known yet.
