@@ -135,7 +135,7 @@ def deck(kind, speed, nconv, vdd, vddd, step=STEP, dbfs=-1.0):
           f".tran 1n {tstop:.6g} 0 {tck * step['max_ticks']:.4g}",
           ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
           *([f"set xtrtol={step['xtrtol']}"] if step["xtrtol"] else []), "run",
-          *resume_blocks(tstop),
+          *resume_blocks(tstop - tck / 2),
           "rusage totiter traniter tranpoints tranaccept tranrejects trantime",
           "wrdata waves.txt " + " ".join(save), ".endc", ".end"]
     return "\n".join(L) + "\n", tck
@@ -154,22 +154,23 @@ def last_time(path):
         return 0.0
 
 
-def resume_blocks(tstop):
+def resume_blocks(t_end):
     """A run that stops with 'timestep too small' resumes from its last point with the project's
-    reltol (1e-4), at most RESUMES times; each resume prints its time. Seen only at a strobe, while
-    the latches regenerate: a small change of step control carries the run through there."""
+    reltol (1e-4), at most RESUMES times; each resume prints its time. Stops come a few ns after
+    one of the logic's output events (Design failures, 'Timestep too small'). t_end lies half a
+    tick before tstop, as ngspice may end its last step a little short of tstop."""
     block = ["let resume_at_s = time[length(time)-1]",
-             f"if resume_at_s lt {tstop * (1 - 1e-9):.9g}",
+             f"if resume_at_s lt {t_end:.9g}",
              "  print resume_at_s", "  option reltol=1e-4", "  resume", "end"]
     return block * RESUMES
 
 
-def ran_through(logtext, t_end, tstop):
+def ran_through(logtext, t_last, t_end):
     """None if the run reached tstop, each stop followed by a resume; else what went wrong."""
     stops = logtext.count("timestep too small")
     resumes = logtext.count("resume_at_s =")
-    if t_end < tstop * (1 - 1e-9):
-        return f"the run stopped at {t_end:.6g} s of {tstop:.6g} s after {resumes} resumes"
+    if t_last < t_end:
+        return f"the run stopped at {t_last:.6g} s, before {t_end:.6g} s, after {resumes} resumes"
     if stops > resumes:
         return f"{stops} stops ('timestep too small') against {resumes} resumes"
     return None
@@ -218,7 +219,9 @@ def simulate(run, kind, name, step, speed, nconv, vdd, vddd, dbfs):
     logtext = open(log).read().lower()
     if rc != 0 or not os.path.exists(waves):
         return tck, waves, logtext, f"ngspice failed (exit {rc})"
-    return tck, waves, logtext, ran_through(logtext, last_time(waves), t_stop(nconv, tck))
+    # ngspice may end its last step short of tstop (by up to its least breakpoint gap): half a
+    # tick before tstop counts as the end, and nothing is read there
+    return tck, waves, logtext, ran_through(logtext, last_time(waves), t_stop(nconv, tck) - tck / 2)
 
 
 def figures(kind, path, tck, vddd, nconv):

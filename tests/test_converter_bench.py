@@ -26,6 +26,9 @@ class RunChecks(unittest.TestCase):
         self.assertEqual(tck, TCK)
         self.assertIn(f".tran 1n {converter.t_stop(128, TCK):.6g} ", text)
         self.assertEqual(text.count("  resume"), converter.RESUMES)
+        # a run that ends a little short of tstop is not resumed (a resume past the end never ends)
+        end = float(text.split("if resume_at_s lt ")[1].split()[0])
+        self.assertAlmostEqual(end, converter.t_stop(128, TCK) - TCK / 2, delta=1e-12)
 
     def test_clean_run(self):
         self.assertIsNone(converter.ran_through("all fine", 1.3e-6, 1.3e-6))
