@@ -27,8 +27,8 @@ T_RST = 2              # reset (and, in the lock run, EN) released after this ma
 # ngspice restarts at a tenth of the gap to the next one: 0.5 ns clock edges cost about 16 time
 # points each, 4 ns edges about 7. The clock reaches the logic only, through a threshold. XSPICE
 # devices make ngspice tighten trtol from 7 to 1 for the whole circuit; xtrtol restores the default.
-# reltol 1e-3 is ngspice's default (the project's header sets 1e-4). STEP is checked against TIGHT,
-# the set-up of the first whole runs, on the converter and lock stimuli: make tolerance.
+# reltol 1e-3 is ngspice's default (the project's header sets 1e-4). TIGHT is the set-up of the
+# first whole runs; make tolerance compares the two on the converter and lock stimuli.
 # The largest step stays at a twelfth of a tick and d_cosim's output delay at its default (1 ns):
 # a quarter tick, or a delay of a tenth of a tick, made runs stop at the strobe (Design failures,
 # 'Timestep too small').

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn (R1 to R6), a second time by reading alone (S1
-to S3), and once more on the first circuits (L1 to L9). Each finding below has its failing case,
+to S3), and once more on the first circuits (L1 to L9); L10 was found while closing the corners.
+Each finding below has its failing case,
 its severity, the fix (or the reason for none) and the test or run that covers it, with where it
 stands now. Figures name the run that made them; all are transistor schematic at the typical corner
 unless the line says otherwise.
@@ -30,7 +31,7 @@ unless the line says otherwise.
      - serious
      - PMOS single pair with 3x coupling caps; OTA sized for about 150 fF a side.
      - The residue, ota_loop and converter benches load the OTA with the nine real comparators.
-       Met at every corner, both modes (residue, CI run): gain 7.88 to 7.93, settling 241 to 298 ns fast and 635 to 954 ns low power.
+       Met at every corner, both modes (residue, CI run of 6687b3f, extracted array, strobe gate): gain 7.84 to 7.89, settling 280 to 369 ns fast and 757 to 1231 ns low power.
    * - R3
      - Acquisition leaves with a stale slope, so a -1 dBFS band-edge sine never locks.
      - serious
@@ -61,7 +62,7 @@ unless the line says otherwise.
      - serious
      - Faults aim at short benches; benches share no results; converter runs made cheaper (L8).
      - Per-bench core-minutes recorded from the whole CI run (``make ci-cost``,
-       doc/records/ci_cost.csv). Open, listed in signoff/pending: the whole .ci/run took 60.8 minutes on 8 cores and 394.5 core-minutes, of which the converter takes 246 and the lock bench 144 (budget 200 in all).
+       doc/records/ci_cost.csv). Open, listed in signoff/pending: R6COST.
    * - S1
      - For slow tones the quantization error is tonal: 46 dB where 48 dB is required.
      - serious
@@ -109,7 +110,7 @@ unless the line says otherwise.
      - serious
      - While RSTN is low the CMFB holds CMC at VBN and both outputs at VCM, so C1 starts with its
        operating charge.
-     - Residue deck from reset: Met at every corner, both modes (residue, CI run): gain 7.88 to 7.93, settling 241 to 298 ns fast and 635 to 954 ns low power.
+     - Residue deck from reset: Met at every corner, both modes (residue, CI run of 6687b3f, extracted array, strobe gate): gain 7.84 to 7.89, settling 280 to 369 ns fast and 757 to 1231 ns low power.
    * - L4
      - The residue deck's settling measure wrote a file and read the wrong vector.
      - serious
@@ -133,8 +134,17 @@ unless the line says otherwise.
    * - L8
      - A converter run cost 35 core-minutes, and XSPICE's trtol of 1 made it worse.
      - serious
-     - Time points counted (``signoff sim`` converter at tt, 26 fast conversions, analog clock): about 1,450 a conversion, two thirds of them at the clock's edges. A digital clock, a quarter-tick d_cosim delay and trtol 7 cut the Newton iterations by 40% with residues within 25 uV (a six-conversion deck, each set-up against the landed one), but long runs then stopped with 'timestep too small' at the logic's output events (Design failures, the section on that stop), so the benches keep the set-up that runs.
-     - Open, listed in signoff/pending: about 48 core-minutes a converter run and 16 a lock run (doc/records/ci_cost.csv).
+     - Time points counted (scratch runs, 2026-12-22 and 23): about 1,450 a fast conversion. After
+       each corner of an analog source ngspice restarts at a tenth of the gap to the next one, so each
+       0.5 ns clock edge cost about 16 points (32 edges a conversion) and each of the logic's output
+       events 80 to 150. The converter bench now has 4 ns clock edges (about 7 points each), xtrtol 7
+       and reltol 1e-3: on four fast conversions at tt 3,120 points and 31 s against 7,381 and 79 s,
+       and a whole fast run at tt (cells before the strobe gate) 15.3 core-minutes against 37.6 with
+       err_max 7.241 against 7.199 LSB and 18.35 against 18.38 uW. A digital clock cut a conversion to
+       about 580 points but stopped within a few us. The cheaper set-up stops more often at the
+       logic's events ('timestep too small'); the bench resumes with reltol 1e-4 and, failing that,
+       runs the tight set-up again (Design failures, 'Timestep too small').
+     - Open, listed in signoff/pending: CI run of 6687b3f, L8COST.
    * - L9
      - Rows that pass stood in the pending list.
      - minor

@@ -35,35 +35,46 @@ SPEED = 1) or at 250 kS/s for a 5 kHz band with the bias at one quarter (low pow
 The input must be driven differentially about VCM. A single-ended sensor needs a driver, because a
 common mode outside VCM ± 0.1 V moves the amplifier's summing nodes with it.
 
-## Results (transistor schematic)
+## Results
 
-Every figure below is from the transistor schematic, from one `signoff run signoff/initpredict.toml`
-in .ci/run on a clean clone of commit 50fd49d (8 cores, 2026-12-22; the run of f3a42b6 gave the same
-figures); the run column names the bench. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and
-ff_hot (1.32 V, 85 C).
+Every figure below is from one run of .ci/run on a clean clone of commit 6687b3f (8 cores,
+2026-12-23): `signoff run` on signoff/initpredict.toml and signoff/ip_dac.toml; the run column
+names the bench. The circuits are the transistor schematic with the DAC array extracted from its
+drawn layout (layout/ip_dac.py, doc/ip_dac_layout.png); the ip_dac rows are the extracted array
+alone. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C).
 
 | row | figure | limit | corners | run |
 |---|---|---|---|---|
-| track_tt, fast / low power | 7.20 / 7.16 LSB | ≤ 12 | tt | converter |
-| track, fast / low power | 6.73 to 7.32 LSB where measured | ≤ 12 | tt, ss_cold (low power), ff_hot | converter; ss_cold fast stopped early (pending) |
-| power_fast | 18.2 uW | ≤ 50 | tt | converter |
-| power_lp | 7.03 uW | ≤ 14 | tt | converter |
-| lock, stim −1 / 0 / 1 | 23 to 25 conversions | ≤ 32 | all | lock |
-| lock_no_false | 0 conversions | 0 | all | lock |
+| track_tt, fast / low power | 6.54 / 6.49 LSB | ≤ 12 | tt | converter |
+| track, fast / low power | TRACKRANGE | ≤ 12 | all | converter |
+| power_fast | 18.4 uW | ≤ 50 | tt | converter |
+| power_lp | 7.06 uW | ≤ 14 | tt | converter |
+| lock, stim −1 / 0 / 1 | LOCKRANGE | ≤ 32 | all | lock |
+| lock_no_false | LOCKFALSE | 0 | all | lock |
 | bias_settle | 0.14 to 0.71 us | ≤ 20 | all | bias_enable |
 | bias_startup | 0.11 to 0.44 us | ≤ 20 | all | bias_startup |
-| res_gain | 7.88 to 7.93 | 7.6 to 8.4 | all | residue |
-| res_settle_fast | 241 to 298 ns | ≤ 400 | all | residue |
-| res_settle_lp | 635 to 954 ns | ≤ 1600 | all | residue |
-| ota_pm | 88.4 to 89.1° | ≥ 55 | all | ota_loop |
-| cmfb_pm | 84.9 to 87.3° | ≥ 55 | all | ota_loop |
-| cmp_offset | 4.70 mV sigma, 30 samples | ≤ 8 | tt | comparator |
+| res_gain | 7.84 to 7.89 | 7.6 to 8.4 | all | residue |
+| res_settle_fast | 280 to 369 ns | ≤ 400 | all | residue |
+| res_settle_lp | 757 to 1231 ns | ≤ 1600 | all | residue |
+| ota_pm | 89.1 to 92.0° | ≥ 55 | all | ota_loop |
+| cmfb_pm | 85.7 to 90.4° | ≥ 55 | all | ota_loop |
+| cmp_offset | CMPOFF mV sigma, 30 samples | ≤ 8 | tt | comparator |
+| res_gain_cm (VCM ± 0.1 V) | 7.86 to 7.89 | 7.6 to 8.4 | ss_cold | residue |
+| res_settle_cm_fast / _lp | 361 to 378 / 1174 to 1293 ns | ≤ 400 / ≤ 1600 | ss_cold | residue |
+| lock_cm, lock_no_false_cm (stim 0) | LOCKCM | ≤ 32, 0 | ss_cold | lock |
+| ip_dac array_gain | 7.967 to 7.972 | 7.6 to 8.4 | all | array (extracted) |
+| ip_dac array_ls, array_lgnd | 0.118 fF, 9.62 fF | ≤ 0.35, ≤ 10.5 fF | all | array (extracted) |
 
-The model (SNDR, agreement with the transistors), the logic's own bench and flow, and the drawn
-array are not built yet. The flash run (`make flash`, doc/records/flash_tt.csv) finds the outer
-thresholds up to 5.2 LSB off at tt because of strobe kickback; the inner ones that tracking uses are
-within 1.3 LSB.
+ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched (same run). Both planted faults, one
+in the layout and one in the comparator, are caught. RUNCOST
 
+Records outside CI, each naming its run: the flash thresholds with all nine comparators strobed
+together (doc/records/flash_*.csv: within 0.68 LSB of nominal at the three corners; mismatch over
+five seeds at tt in flash_mc_tt.csv, sigma 0.38 to 1.23 LSB), the start-up that sets the hold-off
+(doc/records/startup.txt), the block benches at the crossings of the corners
+(doc/records/crossings.csv) and the CI's cost per bench (doc/records/ci_cost.csv).
+
+The model (SNDR, agreement with the transistors), the logic's own bench and flow are not built yet.
 Rows not met, not run at every corner, or not built yet are listed in signoff/pending.
 
 ## Sign-off
@@ -76,18 +87,23 @@ On a fresh machine, from the project's root:
     make converter     # the whole converter on transistors at tt, both modes, with its figures
     make test          # every test; the command that .ci/run calls
 
-`make BENCH` runs one bench at the typical corner (converter, lock, bias_enable, bias_startup,
-residue, ota_loop, comparator). `signoff run signoff/initpredict.toml` runs every row at every
-corner.
+`make BENCH` runs one bench at the typical corner (converter, lock, startup, bias_enable,
+bias_startup, residue, ota_loop, comparator). `make gds` draws the DAC array and `make extract`
+extracts it for the benches. `signoff run signoff/initpredict.toml` runs every row at every corner,
+`signoff run signoff/ip_dac.toml` the drawn array's DRC, LVS, extraction and rows. Records outside
+CI: `make flash`, `make flash-mc`, `make startup-record`, `make crossings`, `make tolerance`,
+`make ci-cost`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one leaf block a file; adc_core.spice joins them |
+| layout/ | the DAC array's gdstk script |
 | rtl/ | the logic and its co-simulation wrapper |
 | benches/ | ngspice decks and the converter's command bench |
 | meas/ | measurement code that turns waveforms into figures |
-| tools/ | sizing sweeps (tables/) and the DAC netlist generator |
+| tools/ | sizing sweeps (tables/), the DAC netlist generator, record scripts and their configurations |
 | signoff/ | sign-off configurations, the specification's limits and the pending list |
-| doc/ | design review, design failures and run records |
+| tests/ | unit tests, the logic's Icarus bench, the co-simulation smoke deck, planted faults |
+| doc/ | design review, design failures, run records and the layout picture |
