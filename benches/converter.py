@@ -30,7 +30,7 @@ T_RST = 2              # reset (and, in the lock run, EN) released after this ma
 # reltol 1e-3 is ngspice's default (the project's header sets 1e-4). TIGHT is the set-up of the
 # first whole runs; make tolerance compares the two on the converter and lock stimuli.
 # The largest step stays at a twelfth of a tick and d_cosim's output delay at its default (1 ns):
-# a quarter tick, or a delay of a tenth of a tick, made runs stop at the strobe (Design failures,
+# a quarter tick, or a delay of a tenth of a tick, made runs stop at the logic's events (Design failures,
 # 'Timestep too small').
 STEP = {"edge": 4e-9, "max_ticks": 1 / 12, "reltol": 1e-3, "xtrtol": 7, "delay_ticks": None}
 TIGHT = {"edge": 0.5e-9, "max_ticks": 1 / 12, "reltol": None, "xtrtol": None, "delay_ticks": None}

@@ -62,7 +62,7 @@ unless the line says otherwise.
      - serious
      - Faults aim at short benches; benches share no results; converter runs made cheaper (L8).
      - Per-bench core-minutes recorded from the whole CI run (``make ci-cost``,
-       doc/records/ci_cost.csv). Open, listed in signoff/pending: R6COST.
+       doc/records/ci_cost.csv). Open, listed in signoff/pending: the CI run of 6687b3f took over 330 core-minutes (converter 210, lock 114) and over an hour on 8 cores that record runs shared (budget 200 and 30 minutes).
    * - S1
      - For slow tones the quantization error is tonal: 46 dB where 48 dB is required.
      - serious
@@ -75,11 +75,13 @@ unless the line says otherwise.
      - After EN rises the unbiased OTA looks in range, and LOCKED rises on wrong data.
      - serious
      - After reset and after EN rises the logic holds acquisition at its start, DVALID and LOCKED
-       low, for 16 conversions: the outputs settle (common mode within 10 mV, residue within 1/4
-       LSB) in 9 to 12 conversions when EN and reset rise together, 12 at ss_cold fast (startup
-       bench, ``make startup-record``, doc/records/startup.txt). The CMFB's C1 starts with the bias
-       off (Design failures, 'The CMFB starts from the wrong charge').
-     - Row lock_no_false (lock bench, EN and reset rising together): 0 at every corner and stim.
+       low, for 20 conversions: at mid-scale the outputs settle (common mode within 10 mV, residue
+       within 1/4 LSB) in 9 to 12 conversions when EN and reset rise together (startup bench,
+       ``make startup-record``, doc/records/startup.txt); the CMFB's C1 starts with the bias off
+       (Design failures, 'The CMFB starts from the wrong charge'). 16 was tried and gave one false
+       lock at ss_cold (CI run of 6687b3f).
+     - Row lock_no_false (lock bench, EN and reset rising together): 0 at every corner and stim with
+       the hold-off of 20 (first whole CI runs); with 16, 1 at ss_cold stim 1 (CI run of 6687b3f).
    * - S3
      - With INN tied to VCM the summing nodes follow the input common mode and starve the input pair
        at ss_cold.
@@ -144,7 +146,7 @@ unless the line says otherwise.
        about 580 points but stopped within a few us. The cheaper set-up stops more often at the
        logic's events ('timestep too small'); the bench resumes with reltol 1e-4 and, failing that,
        runs the tight set-up again (Design failures, 'Timestep too small').
-     - Open, listed in signoff/pending: CI run of 6687b3f, L8COST.
+     - Open, listed in signoff/pending: CI run of 6687b3f (the machine shared with record runs): converter runs 20 to 47 core-minutes, the longest one that stopped and ran again with the tight set-up, lock runs up to 36; 1 resume in most fast runs (doc/records/ci_cost.csv).
    * - L9
      - Rows that pass stood in the pending list.
      - minor

@@ -84,11 +84,15 @@ tight_rerun). Open: the stops themselves.
 ## The CMFB starts from the wrong charge when EN and reset rise together
 
 The startup bench (EN and reset rising together at mid-scale, ``make startup-record``) finds the OTA
-outputs' common mode 0.27 to 0.49 V above its final value in the first conversion, settling with a
+outputs' common mode 0.27 to 0.55 V above its held value in the first conversion, settling with a
 ratio of about 0.66 a conversion (C1 against C1 + C2 of the switched-capacitor CMFB) to within 10 mV
-in 9 to 12 conversions. In reset the CMFB holds CMC at VBN, which is 0 while EN is low, so C1 starts
-with the bias off. With EN already high (the residue deck, the converter run) it starts within a few
-mV. The hold-off (16 conversions) covers the worst case (12, ss_cold fast) with a margin of 4.
+in 9 to 12 conversions (doc/records/startup.txt, run of 2026-12-23 on 667ca49). In reset the CMFB holds CMC at VBN,
+which is 0 while EN is low, so C1 starts with the bias off. With EN already high (the residue deck,
+the converter run) it starts within a few mV. A hold-off of 16 conversions (CI run of 6687b3f) let
+the lock bench at ss_cold lock once on wrong data (stim 1, and stim 0 at VCM + 0.1 V: one
+conversion each with LOCKED high and the error above 12 LSB), where the OTA starts at the rails; the
+hold-off is back to 20. Open: a CMFB that starts with the bias (its reset held until the bias is up)
+would let the hold-off shrink.
 
 ## Flash thresholds moved by the strobe's kickback
 
