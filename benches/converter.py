@@ -32,8 +32,8 @@ T_RST = 2              # reset (and, in the lock run, EN) released after this ma
 # The largest step stays at a twelfth of a tick and d_cosim's output delay at its default (1 ns):
 # a quarter tick, or a delay of a tenth of a tick, made runs stop at the logic's events (Design failures,
 # 'Timestep too small').
-STEP = {"edge": 4e-9, "max_ticks": 1 / 12, "reltol": 1e-3, "xtrtol": 7, "delay_ticks": None}
-TIGHT = {"edge": 0.5e-9, "max_ticks": 1 / 12, "reltol": None, "xtrtol": None, "delay_ticks": None}
+STEP = {"edge": 4e-9, "max_ticks": 1 / 12, "reltol": 1e-3, "xtrtol": 7}
+TIGHT = {"edge": 0.5e-9, "max_ticks": 1 / 12, "reltol": None, "xtrtol": None}
 RESUMES = 3
 
 
@@ -121,8 +121,7 @@ def deck(kind, speed, nconv, vdd, vddd, step=STEP, dbfs=-1.0):
          # UNKNOWN, which the co-simulated logic ignores (it keeps the last level)
          ".model ain adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1p fall_delay=1p",
          "ADUT [" + " ".join(din) + "] [" + " ".join(dhi + dlo) + "] dut",
-         f".model dut d_cosim simulation=\"{SO}\""
-         + (f" delay={step['delay_ticks'] * tck:.4g}" if step["delay_ticks"] else ""),
+         f".model dut d_cosim simulation=\"{SO}\"",
          "ABOUT [" + " ".join(dhi + dlo) + "] [" + " ".join(ana[n] for n in dhi + dlo) + "] aout",
          ".model aout dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=0.3n t_fall=0.3n",
          ]
@@ -191,7 +190,7 @@ def main():
     nconv = a.conversions or {"converter": 128, "lock": 40, "startup": logic_ref.HOLDOFF + 1}[kind]
     run = env("SIGNOFF_DIR")
     setups = [("tight", TIGHT)] if a.tight else [("step", STEP), ("tight", TIGHT)]
-    for n, (name, step) in enumerate(setups):
+    for name, step in setups:
         tck, waves, logtext, wrong = simulate(run, kind, name, step, speed, nconv, vdd, vddd, a.dbfs)
         if not wrong:
             break
