@@ -73,7 +73,7 @@ CT22 l22 0 32f
 CT25 l25 0 32f
 CT28 l28 0 32f
 XCW q vssa cparasitic c=5f
-XDUT vdda vssa vcm vop von l16 l16 p1 p1b p1e p1eb p2 p2b stb q ip_cmp
+XDUT vdda vssa vrefn vop von l16 l16 p1 p1b p1e p1eb p2 p2b stb q ip_cmp
 * the logic's input on Q
 CQ q 0 3f
 

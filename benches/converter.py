@@ -27,14 +27,20 @@ T_RST = 2              # reset (and, in the lock run, EN) released after this ma
 # ngspice restarts at a tenth of the gap to the next one: 0.5 ns clock edges cost about 16 time
 # points each, 4 ns edges about 7. The clock reaches the logic only, through a threshold. XSPICE
 # devices make ngspice tighten trtol from 7 to 1 for the whole circuit; xtrtol restores the default.
-# reltol 1e-3 is ngspice's default (the project's header sets 1e-4). TIGHT is the set-up of the
-# first whole runs; make tolerance compares the two on the converter and lock stimuli.
-# The largest step stays at a twelfth of a tick and d_cosim's output delay at its default (1 ns):
-# a quarter tick, or a delay of a tenth of a tick, made runs stop at the logic's events (Design failures,
-# 'Timestep too small').
-STEP = {"edge": 4e-9, "max_ticks": 1 / 12, "reltol": 1e-3, "xtrtol": 7}
-TIGHT = {"edge": 0.5e-9, "max_ticks": 1 / 12, "reltol": None, "xtrtol": None}
-RESUMES = 3
+# reltol 1e-3 is ngspice's default (the project's header sets 1e-4). The largest step stays at a
+# twelfth of a tick: a quarter tick made runs stop at the logic's events and cost more iterations.
+# d_cosim's output delay is 0.5 ns: with its default (1 ns), 9 of the 15 converter and lock runs of
+# the CI run of 667ca49 stopped at least once ('timestep too small', Design failures).
+# A run that stops cannot go on: ngspice's `resume` after the stop starts the analysis again from
+# t = 0. It is run again from the start with the next set-up: the same tolerances on another time
+# grid (a largest step of an eleventh of a tick), then the project's reltol (1e-4, about 1.6 times
+# the cost), then TIGHT, the tolerances of the first whole runs (about three times the cost).
+# make tolerance compares STEP with TIGHT on the converter and lock stimuli.
+STEP = {"edge": 4e-9, "max_ticks": 1 / 12, "reltol": 1e-3, "xtrtol": 7, "delay": 0.5e-9}
+STEP_B = dict(STEP, max_ticks=1 / 11)
+STEP_R4 = dict(STEP, reltol=None)
+TIGHT = {"edge": 0.5e-9, "max_ticks": 1 / 12, "reltol": None, "xtrtol": None, "delay": 0.5e-9}
+SETUPS = (("step", STEP), ("step_b", STEP_B), ("step_r4", STEP_R4), ("tight", TIGHT))
 
 
 def env(name):
@@ -117,11 +123,11 @@ def deck(kind, speed, nconv, vdd, vddd, step=STEP, dbfs=-1.0):
          "+ " + " ".join(f"q{j}" for j in range(9)) + " adc_core",
          "* ---- the logic (ip_logic through its wrapper), bridges at vddd; an unknown bit reads low",
          "ABIN [" + " ".join(q + ["en", "rstn", "clk"]) + "] [" + " ".join(din) + "] ain",
-         # input levels of CMOS logic, 0.3 and 0.7 of its supply: between them the bridge reads
-         # UNKNOWN, which the co-simulated logic ignores (it keeps the last level)
-         ".model ain adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1p fall_delay=1p",
+         # one threshold at half the logic's supply: with CMOS levels (0.3 and 0.7, UNKNOWN between)
+         # runs stopped as the nine Q nodes crossed 0.3 together (Design failures, 'Timestep too small')
+         ".model ain adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p",
          "ADUT [" + " ".join(din) + "] [" + " ".join(dhi + dlo) + "] dut",
-         f".model dut d_cosim simulation=\"{SO}\"",
+         f".model dut d_cosim simulation=\"{SO}\" delay={step['delay']:g}",
          "ABOUT [" + " ".join(dhi + dlo) + "] [" + " ".join(ana[n] for n in dhi + dlo) + "] aout",
          ".model aout dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=0.3n t_fall=0.3n",
          ]
@@ -134,7 +140,6 @@ def deck(kind, speed, nconv, vdd, vddd, step=STEP, dbfs=-1.0):
           f".tran 1n {tstop:.6g} 0 {tck * step['max_ticks']:.4g}",
           ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
           *([f"set xtrtol={step['xtrtol']}"] if step["xtrtol"] else []), "run",
-          *resume_blocks(tstop - tck / 2),
           "rusage totiter traniter tranpoints tranaccept tranrejects trantime",
           "wrdata waves.txt " + " ".join(save), ".endc", ".end"]
     return "\n".join(L) + "\n", tck
@@ -153,25 +158,12 @@ def last_time(path):
         return 0.0
 
 
-def resume_blocks(t_end):
-    """A run that stops with 'timestep too small' resumes from its last point with the project's
-    reltol (1e-4), at most RESUMES times; each resume prints its time. Stops come a few ns after
-    one of the logic's output events (Design failures, 'Timestep too small'). t_end lies half a
-    tick before tstop, as ngspice may end its last step a little short of tstop."""
-    block = ["let resume_at_s = time[length(time)-1]",
-             f"if resume_at_s lt {t_end:.9g}",
-             "  print resume_at_s", "  option reltol=1e-4", "  resume", "end"]
-    return block * RESUMES
-
-
 def ran_through(logtext, t_last, t_end):
-    """None if the run reached tstop, each stop followed by a resume; else what went wrong."""
-    stops = logtext.count("timestep too small")
-    resumes = logtext.count("resume_at_s =")
+    """None if the run reached its end without a stop; else what went wrong."""
+    if "timestep too small" in logtext:
+        return f"stopped ('timestep too small') at {t_last:.6g} s"
     if t_last < t_end:
-        return f"the run stopped at {t_last:.6g} s, before {t_end:.6g} s, after {resumes} resumes"
-    if stops > resumes:
-        return f"{stops} stops ('timestep too small') against {resumes} resumes"
+        return f"the run ended at {t_last:.6g} s, before {t_end:.6g} s"
     return None
 
 
@@ -189,17 +181,17 @@ def main():
     speed = int(round(float(env("SIGNOFF_SPEED")))) if kind in ("converter", "startup") else 1
     nconv = a.conversions or {"converter": 128, "lock": 40, "startup": logic_ref.HOLDOFF + 1}[kind]
     run = env("SIGNOFF_DIR")
-    setups = [("tight", TIGHT)] if a.tight else [("step", STEP), ("tight", TIGHT)]
-    for name, step in setups:
+    setups = [("tight", TIGHT)] if a.tight else SETUPS
+    for reruns, (name, step) in enumerate(setups):
         tck, waves, logtext, wrong = simulate(run, kind, name, step, speed, nconv, vdd, vddd, a.dbfs)
         if not wrong:
             break
         print(f"converter.py: {name} set-up: {wrong}", file=sys.stderr)
     if wrong:
         sys.exit(f"converter.py: {wrong}; see {run}/{kind}_*.log")
-    # a stop that the cheap set-up could not resume through is run again with the tight one
-    print(f"tight_rerun = {int(name == 'tight' and not a.tight)}")
-    print(f"resumes = {logtext.count('resume_at_s =')}")
+    # reruns: 0 when STEP ran through, 1 STEP_B, 2 STEP_R4, 3 TIGHT; each costs the stopped run
+    # and one more
+    print(f"reruns = {reruns}")
     figures(kind, waves, tck, vddd, nconv)
 
 
@@ -216,6 +208,9 @@ def simulate(run, kind, name, step, speed, nconv, vdd, vddd, dbfs):
         rc = subprocess.run(["ngspice", "-b", sp], cwd=run, stdout=out,
                             stderr=subprocess.STDOUT).returncode
     logtext = open(log).read().lower()
+    if "timestep too small" in logtext:
+        at = logtext.split("timestep too small", 1)[1].split("time =", 1)[-1].split(",", 1)[0].strip()
+        return tck, waves, logtext, f"stopped ('timestep too small') at {at} s"
     if rc != 0 or not os.path.exists(waves):
         return tck, waves, logtext, f"ngspice failed (exit {rc})"
     # ngspice may end its last step short of tstop (by up to its least breakpoint gap): half a

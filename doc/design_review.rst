@@ -87,8 +87,12 @@ unless the line says otherwise.
        at ss_cold.
      - serious
      - The input common mode is specified as VCM ± 0.1 V, differential drive only (README, pins).
+       At VCM + 0.1 V the OTA's output common mode rose 56 mV and the flash's PMOS pairs, gates reset
+       to VCM, could not decide the over-range in time: a false lock at ss_cold, stim 1. The gates
+       now reset to VREFN (Design failures, 'False lock at the top of the common-mode range').
      - Rows of the project's own at ss_cold, VCM ± 0.1 V: res_gain_cm, res_settle_cm_fast,
-       res_settle_cm_lp (residue) and lock_cm, lock_no_false_cm (lock, stim 0). First runs
+       res_settle_cm_lp (residue) and lock_cm, lock_no_false_cm (lock, stim −1, 0 and 1; at stim 1
+       with the gates at VREFN, scratch signoff sim: 25 conversions, no false lock). First runs
        (scratch configuration, 2026-12-23): gain 7.934 to 7.954, settling 288 to 308 ns fast and
        906 to 1003 ns low power, before the strobe gate and the extracted array. CI figures in the
        README.
@@ -144,8 +148,13 @@ unless the line says otherwise.
        and a whole fast run at tt (cells before the strobe gate) 15.3 core-minutes against 37.6 with
        err_max 7.241 against 7.199 LSB and 18.35 against 18.38 uW. A digital clock cut a conversion to
        about 580 points but stopped within a few us. The cheaper set-up stops more often at the
-       logic's events ('timestep too small'); the bench resumes with reltol 1e-4 and, failing that,
-       runs the tight set-up again (Design failures, 'Timestep too small').
+       logic's events ('timestep too small'). ngspice's resume after a stop starts again at t = 0,
+       so the bench's resumes (4753cd5 to 350a93c) were whole reruns. Now a d_cosim delay of 0.5 ns
+       (scratch decks that stopped at 7.35 and 20.2 us ran through) and a stopped run runs again
+       from the start on another time grid, then with reltol 1e-4, then tight (Design failures,
+       'Timestep too small').
+       Counted on 30 fast conversions: about 2,100 Newton iterations a conversion, 3.5 ms of one
+       core each (83% of it in the devices' load), so a 128-conversion run is about 16 core-minutes.
      - Open, listed in signoff/pending: CI run of 6687b3f (the machine shared with record runs): converter runs 20 to 47 core-minutes, the longest one that stopped and ran again with the tight set-up, lock runs up to 36; 1 resume in most fast runs (doc/records/ci_cost.csv).
    * - L9
      - Rows that pass stood in the pending list.

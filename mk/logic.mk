@@ -21,23 +21,35 @@ PYTHON    ?= python3
 logic-so: $(LOGIC_SO)
 
 # Built in build/cosim/new and renamed into place: a run that has the old library open keeps it.
-# vlnggen names the library after its first *.v argument, so both sources go into one .v file; it
-# returns 0 when Verilator fails: the result is checked. -march=native is refused (gcc 12 miscompiles).
-$(LOGIC_SO): $(LOGIC_RTL) $(LOGIC_COSIM)
-	rm -rf build/cosim/new
-	mkdir -p build/cosim/new
-	cat $(LOGIC_RTL) $(LOGIC_COSIM) > build/cosim/new/ip_logic_cosim.v
-	cd build/cosim/new && $(NGSPICE) vlnggen -- --top-module ip_logic_cosim ip_logic_cosim.v \
-	  > vlnggen.log 2>&1 < /dev/null
-	@test -f build/cosim/new/ip_logic_cosim.so \
-	  || { tail -40 build/cosim/new/vlnggen.log; echo "logic-so: library not built"; exit 1; }
-	@! grep -q -e '-march=native' build/cosim/new/vlnggen.log \
+# Verilator makes the model; the project's own d_cosim interface (LOGIC_SHIM) is linked to it in
+# place of vlnggen's, which frees the model's VerilatedContext while the model still uses it.
+# cosim.h and cmtypes.h come with ngspice. -march=native is refused (gcc 12 miscompiles under it).
+LOGIC_SHIM    := benches/cosim/ip_logic_shim.cpp
+CXX           ?= g++
+VERILATOR_INC  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
+NGSPICE_INC   ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/src)
+COSIM_NEW     := build/cosim/new
+COSIM_OBJ     := $(COSIM_NEW)/obj
+
+$(LOGIC_SO): $(LOGIC_RTL) $(LOGIC_COSIM) $(LOGIC_SHIM)
+	@test -f $(NGSPICE_INC)/ngspice/cosim.h \
+	  || { echo "logic-so: ngspice's cosim.h not found under $(NGSPICE_INC)"; exit 1; }
+	rm -rf $(COSIM_NEW)
+	mkdir -p $(COSIM_NEW)
+	cat $(LOGIC_RTL) $(LOGIC_COSIM) > $(COSIM_NEW)/ip_logic_cosim.v
+	$(VERILATOR) --cc --build --Mdir $(COSIM_OBJ) --prefix Vlng --top-module ip_logic_cosim \
+	  -CFLAGS -fPIC $(COSIM_NEW)/ip_logic_cosim.v > $(COSIM_NEW)/verilator.log 2>&1 < /dev/null \
+	  || { tail -40 $(COSIM_NEW)/verilator.log; echo "logic-so: Verilator failed"; exit 1; }
+	$(CXX) -std=c++17 -O2 -fPIC -I$(COSIM_OBJ) -I$(VERILATOR_INC) -I$(VERILATOR_INC)/vltstd \
+	  -I$(NGSPICE_INC) -c $(LOGIC_SHIM) -o $(COSIM_OBJ)/ip_logic_shim.o
+	$(CXX) -shared $(COSIM_OBJ)/ip_logic_shim.o $(COSIM_OBJ)/Vlng__ALL.a $(COSIM_OBJ)/verilated.o \
+	  $(COSIM_OBJ)/verilated_threads.o -pthread -o $(COSIM_NEW)/ip_logic_cosim.so
+	@! grep -q -e '-march=native' $(COSIM_NEW)/verilator.log \
 	  || { echo "logic-so: -march=native in the build (gcc 12 miscompiles under it)"; exit 1; }
-	rm -rf build/cosim/ip_logic_cosim_obj_dir
-	mv build/cosim/new/ip_logic_cosim_obj_dir build/cosim/new/ip_logic_cosim.v \
-	  build/cosim/new/vlnggen.log build/cosim/
-	mv -f build/cosim/new/ip_logic_cosim.so $@
-	rmdir build/cosim/new
+	rm -rf build/cosim/obj
+	mv $(COSIM_OBJ) $(COSIM_NEW)/ip_logic_cosim.v $(COSIM_NEW)/verilator.log build/cosim/
+	mv -f $(COSIM_NEW)/ip_logic_cosim.so $@
+	rmdir $(COSIM_NEW)
 
 # HOLDOFF for the smoke deck, read from rtl/ip_logic.sv by the reference
 $(LOGIC_HOLDOFF): $(LOGIC_RTL) $(LOGIC_REF)

@@ -53,17 +53,18 @@ XG3A STBC STBB VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=
 XG3B STBC P2C  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XG3C G3   P2C  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XG3D STBC STBB G3   VDDA sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ---- flash: ladder and nine comparators, threshold 75 j mV
+* ---- flash: ladder and nine comparators, threshold 75 j mV; their gates reset to VREFN, 0.2 V
+* below VCM, for the PMOS pairs' headroom at ss_cold (ip_cmp, VGR)
 XLAD VREFP VREFN VSSA L4 L7 L10 L13 L16 L19 L22 L25 L28 ip_ladder
-XC0 VDDA VSSA VCM VOP VON L4 L28 P1 P1B P1E P1EB P2C P2CB STBC Q0 ip_cmp
-XC1 VDDA VSSA VCM VOP VON L7 L25 P1 P1B P1E P1EB P2C P2CB STBC Q1 ip_cmp
-XC2 VDDA VSSA VCM VOP VON L10 L22 P1 P1B P1E P1EB P2C P2CB STBC Q2 ip_cmp
-XC3 VDDA VSSA VCM VOP VON L13 L19 P1 P1B P1E P1EB P2C P2CB STBC Q3 ip_cmp
-XC4 VDDA VSSA VCM VOP VON L16 L16 P1 P1B P1E P1EB P2C P2CB STBC Q4 ip_cmp
-XC5 VDDA VSSA VCM VOP VON L19 L13 P1 P1B P1E P1EB P2C P2CB STBC Q5 ip_cmp
-XC6 VDDA VSSA VCM VOP VON L22 L10 P1 P1B P1E P1EB P2C P2CB STBC Q6 ip_cmp
-XC7 VDDA VSSA VCM VOP VON L25 L7 P1 P1B P1E P1EB P2C P2CB STBC Q7 ip_cmp
-XC8 VDDA VSSA VCM VOP VON L28 L4 P1 P1B P1E P1EB P2C P2CB STBC Q8 ip_cmp
+XC0 VDDA VSSA VREFN VOP VON L4 L28 P1 P1B P1E P1EB P2C P2CB STBC Q0 ip_cmp
+XC1 VDDA VSSA VREFN VOP VON L7 L25 P1 P1B P1E P1EB P2C P2CB STBC Q1 ip_cmp
+XC2 VDDA VSSA VREFN VOP VON L10 L22 P1 P1B P1E P1EB P2C P2CB STBC Q2 ip_cmp
+XC3 VDDA VSSA VREFN VOP VON L13 L19 P1 P1B P1E P1EB P2C P2CB STBC Q3 ip_cmp
+XC4 VDDA VSSA VREFN VOP VON L16 L16 P1 P1B P1E P1EB P2C P2CB STBC Q4 ip_cmp
+XC5 VDDA VSSA VREFN VOP VON L19 L13 P1 P1B P1E P1EB P2C P2CB STBC Q5 ip_cmp
+XC6 VDDA VSSA VREFN VOP VON L22 L10 P1 P1B P1E P1EB P2C P2CB STBC Q6 ip_cmp
+XC7 VDDA VSSA VREFN VOP VON L25 L7 P1 P1B P1E P1EB P2C P2CB STBC Q7 ip_cmp
+XC8 VDDA VSSA VREFN VOP VON L28 L4 P1 P1B P1E P1EB P2C P2CB STBC Q8 ip_cmp
 XWQ0 Q0 VSSA cparasitic c=5f
 XWQ1 Q1 VSSA cparasitic c=5f
 XWQ2 Q2 VSSA cparasitic c=5f

@@ -4,18 +4,20 @@
 *
 * Input network (threshold subtracted in charge, one input pair):
 *   phase 1 (P1): far plates FP/FN of the input caps sit on the ladder taps TP/TN; the gates GP/GN
-*   are held at VCM by the early phase P1E, which opens half a tick before P1 falls, so each cap
-*   stores (VCM - tap). Phase 2 (P2): the far plates move to VOP/VON, and the gates float to
+*   are held at VGR by the early phase P1E, which opens half a tick before P1 falls, so each cap
+*   stores (VGR - tap). Phase 2 (P2): the far plates move to VOP/VON, and the gates float to
 *   GP - GN = alpha * ((VOP - VON) - (TP - TN)), alpha = Cc / (Cc + Cgate + Cpar) ~ 0.72, around
-*   VCM + alpha * (output common mode - tap common mode) ~ VCM: the threshold does not move the
-*   common mode of the input pair.
+*   VGR + alpha * (output common mode - tap common mode): the threshold does not move the common
+*   mode of the input pair. The core ties VGR to VREFN (0.4 V): with VCM there, at ss_cold and an
+*   input common mode of VCM + 0.1 V the gates sat near 0.65 V and the PMOS pair could not decide
+*   71 mV within the strobe (Design failures, 'False lock at the top of the common-mode range').
 *   In the core P2 is adc_core's P2C, which opens when STB rises, and STB is its STBC, which rises
 *   only once P2C is low: the far plates leave VOP/VON before the tail turns on, so each
 *   comparator's kickback stays on its own floating caps and never reaches the shared OTA outputs.
 * StrongARM with a PMOS input pair (PMOS delvto mismatch 2.2 mV*um against 3.9 mV*um for NMOS),
 * outputs XP/XN reset low, then a NOR SR latch that holds the decision until P1E clears it.
 * Sizes from the kit's mismatch law sigma(dVth) = A_vt / sqrt(W L) per device (pair: x sqrt 2).
-.subckt ip_cmp VDDA VSSA VCM VOP VON TP TN P1 P1B P1E P1EB P2 P2B STB Q
+.subckt ip_cmp VDDA VSSA VGR VOP VON TP TN P1 P1B P1E P1EB P2 P2B STB Q
 
 * ---- far-plate switches: transmission gates on nets at 0.4-0.8 V. P1 (taps): L = 0.5u: the kit's lv devices
 * have their lowest threshold near L = 0.5u (reverse short-channel), so at ss_cold (1.08 V, -20 C) a
@@ -50,12 +52,13 @@ XCN GN FN cap_cmim w=4.6u l=4.6u
 XCFP FP VSSA cap_cmim w=2.3u l=2.3u
 XCFN FN VSSA cap_cmim w=2.3u l=2.3u
 
-* ---- gate reset to VCM on P1E: transmission gates, 0.3u/0.5u (mid-rail at ss_cold, see above;
-* ~70 kOhm, tau ~3 ns on 42 fF); narrow so that their injection (common to both sides) stays small.
-XR1N GP P1E VCM VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XR1P GP P1EB VCM VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XR2N GN P1E VCM VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XR2P GN P1EB VCM VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* ---- gate reset to VGR on P1E: transmission gates, 0.3u/0.5u (~70 kOhm at mid-rail at ss_cold,
+* tau ~3 ns on 42 fF; at 0.4 V the NMOS half carries it); narrow so that their injection (common to
+* both sides) stays small.
+XR1N GP P1E VGR VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XR1P GP P1EB VGR VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XR2N GN P1E VGR VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XR2P GN P1EB VGR VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ---- strobe inverter: STBB low turns the tail on; minimum devices, it drives ~3 fF of gates.
 XIN STBB STB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u

@@ -25,24 +25,35 @@ class RunChecks(unittest.TestCase):
             del os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         self.assertEqual(tck, TCK)
         self.assertIn(f".tran 1n {converter.t_stop(128, TCK):.6g} ", text)
-        self.assertEqual(text.count("  resume"), converter.RESUMES)
-        # a run that ends a little short of tstop is not resumed (a resume past the end never ends)
-        end = float(text.split("if resume_at_s lt ")[1].split()[0])
-        self.assertAlmostEqual(end, converter.t_stop(128, TCK) - TCK / 2, delta=1e-12)
+        # no resume: ngspice's resume after a stop starts the analysis again from t = 0
+        self.assertNotIn("resume", text)
+        self.assertIn('ip_logic_cosim.so" delay=5e-10\n', text)
+        self.assertIn(f"0 {TCK / 12:.4g}\n", text)
+        text_b, _ = self.deck(converter.STEP_B)
+        self.assertIn(f"0 {TCK / 11:.4g}\n", text_b)
+        text_t, _ = self.deck(converter.TIGHT)
+        self.assertIn('ip_logic_cosim.so" delay=5e-10\n', text_t)
+        self.assertNotIn("xtrtol", text_t)
+
+    def deck(self, step):
+        os.environ["SIGNOFF_HEADER"] = os.environ["SIGNOFF_NETLIST"] = "unused.spice"
+        try:
+            return converter.deck("converter", 1, 128, 1.2, 1.2, step)
+        finally:
+            del os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    def test_setups_in_order(self):
+        self.assertEqual([n for n, _ in converter.SETUPS], ["step", "step_b", "step_r4", "tight"])
 
     def test_clean_run(self):
         self.assertIsNone(converter.ran_through("all fine", 1.3e-6, 1.3e-6))
 
-    def test_stop_and_resume_reaching_the_end(self):
-        log = "timestep too small; time = 3e-07\nresume_at_s = 3.0e-07\n"
-        self.assertIsNone(converter.ran_through(log, 1.3e-6, 1.3e-6))
+    def test_a_stop_fails_the_run_even_at_the_end(self):
+        # after a stop, anything the deck went on to write comes from a new start at t = 0
+        self.assertIn("stopped", converter.ran_through("timestep too small\n", 1.3e-6, 1.3e-6))
 
-    def test_stopped_short(self):
-        log = "timestep too small\nresume_at_s = 3.0e-07\ntimestep too small\n"
-        self.assertIn("stopped", converter.ran_through(log, 0.9e-6, 1.3e-6))
-
-    def test_stop_without_resume(self):
-        self.assertIn("stops", converter.ran_through("timestep too small\n", 1.3e-6, 1.3e-6))
+    def test_ended_short(self):
+        self.assertIn("before", converter.ran_through("all fine", 0.9e-6, 1.3e-6))
 
     def test_last_time(self):
         with tempfile.TemporaryDirectory() as d:

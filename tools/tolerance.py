@@ -27,9 +27,9 @@ CONFIG = "tools/tolerance.toml"
 CORNER = "tt"
 # (benches, at, figures compared): the first bench of each pair runs STEP, the second TIGHT
 CASES = [
-    (("converter", "converter_tight"), "speed=1", ("err_max_lsb", "lock_conversion", "p_analog_uw", "budget_res_gain", "tight_rerun")),
-    (("converter_m20", None), "speed=1", ("err_max_lsb", "lock_conversion", "p_analog_uw", "tight_rerun")),
-    (("lock", "lock_tight"), "stim=-1,0,1", ("conversions", "false_locked", "tight_rerun")),
+    (("converter", "converter_tight"), "speed=1", ("err_max_lsb", "lock_conversion", "p_analog_uw", "budget_res_gain", "reruns")),
+    (("converter_m20", None), "speed=1", ("err_max_lsb", "lock_conversion", "p_analog_uw", "reruns")),
+    (("lock", "lock_tight"), "stim=-1,0,1", ("conversions", "false_locked", "reruns")),
 ]
 COLUMNS = ("case", "figure", "step", "tight", "difference")
 LOG = re.compile(r"Transient (timepoints|analysis time) = (\S+)")
@@ -37,7 +37,7 @@ LOG = re.compile(r"Transient (timepoints|analysis time) = (\S+)")
 
 def cost(bench, at):
     """[(set-up, time points, analysis seconds)] from the ngspice logs of one run: one log, or
-    two where the step set-up stopped and the bench ran the tight one again."""
+    more where a set-up stopped and the bench ran the next one from the start."""
     tag = "_".join(f"{k}_{v:g}" if isinstance(v, float) else f"{k}_{v}" for k, v in at)
     found = sorted(glob.glob(os.path.join(ROOT, "build", "signoff", "*tolerance.sim.*", "spec", bench,
                                           f"{CORNER}_{tag}", "*_*.log")))
@@ -49,7 +49,7 @@ def cost(bench, at):
         got = dict(LOG.findall(open(path).read()))
         if len(got) != 2:
             raise SystemExit(f"tolerance.py: no time points or analysis time in {path}")
-        setup = os.path.basename(path).rsplit("_", 1)[1][:-4]
+        setup = os.path.basename(path)[:-4].split("_", 1)[1]   # converter_step_b.log: step_b
         out.append((setup, int(got["timepoints"]), float(got["analysis time"])))
     return out
 

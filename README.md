@@ -42,7 +42,12 @@ Every figure below is from one run of .ci/run on a clean clone of commit 6687b3f
 names the bench. That commit's logic held off for 16 conversions after reset and EN; the rows
 marked * come from it. Its lock bench found one false lock at ss_cold (below), so the hold-off is
 back to 20 conversions, as in the first whole runs, where lock took 23 to 25 conversions with no
-false lock; the rows marked * are not yet rerun with 20. The circuits are the transistor schematic with the DAC array extracted from its
+false lock. Since that run the flash comparators' gates reset to VREFN in place of VCM (a false lock
+at ss_cold, stim 1, VCM + 0.1 V: Design failures, 'False lock at the top of the common-mode range'),
+the lock_cm rows run all three stimuli, and the converter bench's step control changed (Design
+failures, 'Timestep too small'); scratch runs on the present cells (signoff sim, 2026-12-23):
+cmp_offset 7.34 mV sigma over 30 samples, res_gain 7.86 to 7.89, res_settle_fast 319 and 369 ns,
+res_settle_lp 964 and 1229 ns (tt, ss_cold). The circuits are the transistor schematic with the DAC array extracted from its
 drawn layout (layout/ip_dac.py, doc/ip_dac_layout.png); the ip_dac rows are the extracted array
 alone. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C).
 
@@ -61,7 +66,7 @@ alone. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 
 | res_settle_lp | 757 to 1231 ns | ≤ 1600 | all | residue |
 | ota_pm | 89.1 to 92.0° | ≥ 55 | all | ota_loop |
 | cmfb_pm | 85.7 to 90.4° | ≥ 55 | all | ota_loop |
-| cmp_offset | 5.38 mV sigma, 30 samples | ≤ 8 | tt | comparator |
+| cmp_offset | 5.38 mV sigma, 30 samples (gates reset to VCM; 7.34 mV on the present cells, above) | ≤ 8 | tt | comparator |
 | res_gain_cm (VCM ± 0.1 V) | 7.86 to 7.89 | 7.6 to 8.4 | ss_cold | residue |
 | res_settle_cm_fast / _lp | 361 to 378 / 1174 to 1293 ns | ≤ 400 / ≤ 1600 | ss_cold | residue |
 | lock_cm, lock_no_false_cm (stim 0) * | 18 / 19 conversions; 0 / 1 false at VCM − / + 0.1 V | ≤ 32, 0 | ss_cold | lock |
@@ -75,11 +80,11 @@ of the comparator bench; the CI run judges both. That CI run took over 330 core-
 (doc/records/ci_cost.csv, signoff/pending).
 
 Records outside CI, each naming its run: the flash thresholds with all nine comparators strobed
-together (doc/records/flash_*.csv: within 0.68 LSB of nominal at the three corners; mismatch over
-five seeds at tt in flash_mc_tt.csv, sigma 0.38 to 1.23 LSB), the start-up that sets the hold-off
-(doc/records/startup.txt), the block benches at the crossings of the corners
-(doc/records/crossings.csv, on the cells before the strobe gate and the extracted array) and the
-CI's cost per bench (doc/records/ci_cost.csv). `make tolerance` has not been run yet.
+together (doc/records/flash_*.csv, on the cells with the gates reset to VCM: within 0.68 LSB of
+nominal at the three corners; mismatch over five seeds at tt in flash_mc_tt.csv, sigma 0.38 to
+1.23 LSB), the start-up that sets the hold-off (doc/records/startup.txt), the block benches at the
+crossings of the corners (doc/records/crossings.csv) and the CI's cost per bench
+(doc/records/ci_cost.csv). `make tolerance` has not been run on the present step control.
 
 The model (SNDR, agreement with the transistors), the logic's own bench and flow are not built yet.
 Rows not met, not run at every corner, or not built yet are listed in signoff/pending.
@@ -108,7 +113,7 @@ CI: `make flash`, `make flash-mc`, `make startup-record`, `make crossings`, `mak
 | spice/ | one leaf block a file; adc_core.spice joins them |
 | layout/ | the DAC array's gdstk script |
 | rtl/ | the logic and its co-simulation wrapper |
-| benches/ | ngspice decks and the converter's command bench |
+| benches/ | ngspice decks, the converter's command bench and its d_cosim interface to the Verilated logic (cosim/) |
 | meas/ | measurement code that turns waveforms into figures |
 | tools/ | sizing sweeps (tables/), the DAC netlist generator, record scripts and their configurations |
 | signoff/ | sign-off configurations, the specification's limits and the pending list |

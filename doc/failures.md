@@ -55,13 +55,15 @@ The ss_cold fast converter run has not been repeated with it.
 
 ## 'Timestep too small' at the logic's output events
 
-Runs stop with a step of about 1e-20 s and no device named, a few ns after one of the logic's
-output events: the strobe (most), P1E's rise (Q cleared) or its fall. Under the set-up of the
-first whole runs (reltol 1e-4, trtol 1, 0.5 ns clock edges, largest step a twelfth of a tick) one of
-the fifteen converter and lock runs stopped (ss_cold fast, 38.2 us, 47 ns after a strobe); every
-cheaper set-up tried stopped more often. Tried on 2026-12-22: a digital clock (d_source), a quarter-tick
-d_cosim delay and trtol 7 (40% fewer Newton iterations on six conversions; long runs stopped at 5.2,
-6.2, 17.2 and 18.2 us fast and 2.9 us low power).
+Runs stop with the step cut to an eighth of ngspice's least step (about 1e-20 s) and no device
+named ('cause unrecorded'), at or a few ns after one of the logic's output events: the strobe
+(most), P1E's rise (Q cleared) or its fall. A deck stops at the same time on every run (ss_cold
+fast at 7.34846 us and tt fast at 20.2235 us, in CI and on scratch copies alike). Under the set-up of
+the first whole runs (reltol 1e-4, trtol 1, 0.5 ns clock edges, largest step a twelfth of a tick) one
+of the fifteen converter and lock runs stopped; every cheaper set-up tried stopped more often.
+Tried on 2026-12-22: a digital clock (d_source), a quarter-tick d_cosim delay and trtol 7 (40% fewer
+Newton iterations on six conversions; long runs stopped at 5.2, 6.2, 17.2 and 18.2 us fast and
+2.9 us low power).
 
 On 2026-12-23, on scratch decks that stop at the same event every time:
 - tt, low power, first P1E fall (2.94 us), largest step a quarter tick: the stop stayed with reltol
@@ -72,14 +74,37 @@ On 2026-12-23, on scratch decks that stop at the same event every time:
   comparators' floating gates at 0.06 and 1.18 V), with a d_cosim delay of a tenth of a tick: the
   stop stayed with 0.5 ns clock edges and with the comparators' outputs read 0.3 tick late; it went
   away with the default 1 ns delay and with the tight set-up.
+- ngspice's `resume` after such a stop does not go on from it: the log shows 'run starting' and a
+  new operating point, and the analysis starts again at t = 0 (the logic is reset by RST_N there).
+  The bench's resumes of 4753cd5 to 350a93c were whole reruns at reltol 1e-4: a run that stopped
+  cost about two, and a stop that came back at the same time came back on each resume (CI of
+  6687b3f: 144.897 us three times).
+- The clock made inside the co-simulation (Verilator with --timing, no analog clock: 17% fewer
+  Newton iterations): stops every few us, each exactly at a d_cosim output time (clock edge plus
+  the delay), with a d_cosim delay of 1 ns and of 0.5 ns. Not kept.
+- The shim that `ngspice vlnggen` links in frees its VerilatedContext when set-up returns, and the
+  model goes on using it. With the project's own shim (benches/cosim/ip_logic_shim.cpp, which keeps
+  it), the ss_cold deck stopped at 7.34846 us with the same 34,430 iterations: not the cause; the
+  shim is kept for its own sake.
+- A d_cosim delay of 0.5 ns in place of the default 1 ns: both decks above ran through, as did
+  30-conversion fast runs at ss_cold and ff_hot and ten low-power conversions at tt; DOUT at tt the
+  same code for code as with 1 ns. A largest step of an eighth of a tick stopped at tt (27.2 us).
+- One threshold at half the supply on the logic's inputs in place of CMOS levels (0.3 and 0.7,
+  UNKNOWN between): the ss_cold deck's stop at 7.34846 us fell as the nine Q nodes crossed 0.3
+  together (P1E's clear); with one threshold it ran through, and so did a lock deck at ss_cold
+  stim 1 that stopped at 20.35 us, after P1E's rise, with 0.5 ns alone. The tt deck's stop at a
+  strobe (20.2235 us, 1 ns delay) stayed with one threshold. Stops at strobes are still seen with
+  0.5 ns: a low-power converter run at ss_cold (CMOS levels) stopped at 444.9 us and its rerun on
+  the other grid at 56.9 us; the tight rerun ran through (49 minutes). With the gates reset to
+  VREFN (next note) lock runs at ss_cold, stim 1, stopped at strobes within 4 to 36 us on both
+  cheap grids, all three at each common mode; the tight reruns ran through.
 The cause inside ngspice was not found. d_cosim cannot take a step back: it replays the logic's
 inputs once a step is accepted.
 
-What the converter bench does (benches/converter.py): the largest step a twelfth of a tick, d_cosim's
-default delay, CMOS input levels on the logic's inputs (0.3 and 0.7 of the supply); a run that stops
-resumes from its last point with reltol 1e-4 (at most three times), and a run that still cannot
-finish runs again with the tight set-up. It prints how many resumes and reruns it took (resumes,
-tight_rerun). Open: the stops themselves.
+What the converter bench does (benches/converter.py): the largest step a twelfth of a tick, a d_cosim
+delay of 0.5 ns, one input threshold at half the logic's supply; a run that stops
+is run again from the start, first on another time grid (a largest step of an eleventh of a tick),
+then with reltol 1e-4, then with the tight tolerances, and prints reruns (0 to 3). Open: the stops themselves.
 
 ## The CMFB starts from the wrong charge when EN and reset rise together
 
@@ -119,3 +144,16 @@ against 298 ns at ss_cold, gain 7.86 against 7.93; cmp_offset sigma 5.38 mV over
 (4.70 before); the flash deck 612 core-seconds at tt (548). The mismatch run of the whole flash (`make flash-mc`, six seeds at tt)
 lost seed 2 to 'timestep too small' at its tenth strobe (10.906 us, node vrefp), the open failure
 of the section above; whether the strobe gate makes it likelier is not known yet.
+
+## False lock at the top of the common-mode range
+
+Lock bench at ss_cold, DC one LSB below full scale (stim 1), input common mode VCM + 0.1 V, scratch
+run of 2026-12-23 (signoff sim, the lock_cm case at stim 1): LOCKED rose on wrong data for two
+conversions (DOUT 1002 and 1008 against 1022). At the last acquisition step the residue was 62 LSB,
+over the over-range threshold (48 LSB), but the over-range comparator had not decided when the
+strobe ended: the OTA's output common mode sat 56 mV above VCM, its floating gates near 0.65 V, so the
+PMOS input pair had little Vsg at 1.08 V, and 71 mV left its latch at 0.54 V after 31 ns. The flash
+read 'in range, c = 7'. At VCM the same case locked cleanly; the lock_cm rows ran stim 0 only.
+Fix: the comparators' gates reset to VREFN (0.4 V) in place of VCM (ip_cmp's VGR); the same run then
+decided in 6 ns and locked at conversion 25 with DOUT 1017. The lock_cm rows now run all three
+stimuli at both ends of the range.
