@@ -97,7 +97,12 @@ On 2026-12-23, on scratch decks that stop at the same event every time:
   0.5 ns: a low-power converter run at ss_cold (CMOS levels) stopped at 444.9 us and its rerun on
   the other grid at 56.9 us; the tight rerun ran through (49 minutes). With the gates reset to
   VREFN (next note) lock runs at ss_cold, stim 1, stopped at strobes within 4 to 36 us on both
-  cheap grids, all three at each common mode; the tight reruns ran through.
+  cheap grids, all three at each common mode; the tight reruns ran through. On a deck that stops
+  at 8.2235 us on both grids (ss_cold fast, a strobe), 1 ns delays on the logic's input bridges, an
+  RC of 100 kOhm and 10 fF on each Q before its bridge, or a d_cosim delay of 0.25 ns each ran past
+  it; the first two stopped at other strobes on longer decks (3.2, 6.2 and 9.2 us). In the CI run of
+  51cd4df (76 minutes) 13 of the 21 converter and lock runs stopped: 4 finished on the second grid,
+  9 with reltol 1e-4, none needed the tight set-up.
 The cause inside ngspice was not found. d_cosim cannot take a step back: it replays the logic's
 inputs once a step is accepted.
 
