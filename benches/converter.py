@@ -161,7 +161,8 @@ def last_time(path):
 def ran_through(logtext, t_last, t_end):
     """None if the run reached its end without a stop; else what went wrong."""
     if "timestep too small" in logtext:
-        return f"stopped ('timestep too small') at {t_last:.6g} s"
+        at = logtext.split("timestep too small", 1)[1].split("time =", 1)[-1].split(",", 1)[0].strip()
+        return f"stopped ('timestep too small') at {at} s"
     if t_last < t_end:
         return f"the run ended at {t_last:.6g} s, before {t_end:.6g} s"
     return None
@@ -208,14 +209,12 @@ def simulate(run, kind, name, step, speed, nconv, vdd, vddd, dbfs):
         rc = subprocess.run(["ngspice", "-b", sp], cwd=run, stdout=out,
                             stderr=subprocess.STDOUT).returncode
     logtext = open(log).read().lower()
-    if "timestep too small" in logtext:
-        at = logtext.split("timestep too small", 1)[1].split("time =", 1)[-1].split(",", 1)[0].strip()
-        return tck, waves, logtext, f"stopped ('timestep too small') at {at} s"
-    if rc != 0 or not os.path.exists(waves):
+    if (rc != 0 or not os.path.exists(waves)) and "timestep too small" not in logtext:
         return tck, waves, logtext, f"ngspice failed (exit {rc})"
     # ngspice may end its last step short of tstop (by up to its least breakpoint gap): half a
     # tick before tstop counts as the end, and nothing is read there
-    return tck, waves, logtext, ran_through(logtext, last_time(waves), t_stop(nconv, tck) - tck / 2)
+    t_last = last_time(waves) if os.path.exists(waves) else 0.0
+    return tck, waves, logtext, ran_through(logtext, t_last, t_stop(nconv, tck) - tck / 2)
 
 
 def figures(kind, path, tck, vddd, nconv):

@@ -50,7 +50,9 @@ class RunChecks(unittest.TestCase):
 
     def test_a_stop_fails_the_run_even_at_the_end(self):
         # after a stop, anything the deck went on to write comes from a new start at t = 0
-        self.assertIn("stopped", converter.ran_through("timestep too small\n", 1.3e-6, 1.3e-6))
+        log = "doanalyses: tran:  timestep too small; time = 2.03479e-05, timestep = 6.51e-21\n"
+        self.assertEqual(converter.ran_through(log, 1.3e-6, 1.3e-6),
+                         "stopped ('timestep too small') at 2.03479e-05 s")
 
     def test_ended_short(self):
         self.assertIn("before", converter.ran_through("all fine", 0.9e-6, 1.3e-6))

@@ -83,4 +83,3 @@ extern "C" void Cosim_setup(co_info *p) {
     p->method = After_input;   // Verilator without --timing advances only on input
 }
 
-extern "C" void Cosim_step(co_info *p) { step(p); }
