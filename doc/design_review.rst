@@ -31,7 +31,7 @@ unless the line says otherwise.
      - serious
      - PMOS single pair with 3x coupling caps; OTA sized for about 150 fF a side.
      - The residue, ota_loop and converter benches load the OTA with the nine real comparators.
-       Met at every corner, both modes (residue, CI run of 6687b3f, extracted array, strobe gate): gain 7.84 to 7.89, settling 280 to 369 ns fast and 757 to 1231 ns low power.
+       Met at every corner, both modes (residue, CI run of 51cd4df, extracted array, strobe gate, gates reset to VREFN): gain 7.84 to 7.89, settling 280 to 369 ns fast and 756 to 1229 ns low power.
    * - R3
      - Acquisition leaves with a stale slope, so a -1 dBFS band-edge sine never locks.
      - serious
@@ -62,7 +62,7 @@ unless the line says otherwise.
      - serious
      - Faults aim at short benches; benches share no results; converter runs made cheaper (L8).
      - Per-bench core-minutes recorded from the whole CI run (``make ci-cost``,
-       doc/records/ci_cost.csv). Open, listed in signoff/pending: the CI run of 6687b3f took over 330 core-minutes (converter 210, lock 114) and over an hour on 8 cores that record runs shared (budget 200 and 30 minutes).
+       doc/records/ci_cost.csv). Open, listed in signoff/pending: the CI run of 51cd4df took 386 core-minutes (converter 250, lock 125) and 76 minutes on 8 cores (budget 200 and 30 minutes).
    * - S1
      - For slow tones the quantization error is tonal: 46 dB where 48 dB is required.
      - serious
@@ -81,7 +81,7 @@ unless the line says otherwise.
        (Design failures, 'The CMFB starts from the wrong charge'). 16 was tried and gave one false
        lock at ss_cold (CI run of 6687b3f).
      - Row lock_no_false (lock bench, EN and reset rising together): 0 at every corner and stim with
-       the hold-off of 20 (first whole CI runs); with 16, 1 at ss_cold stim 1 (CI run of 6687b3f).
+       the hold-off of 20 (first whole CI runs, and the CI run of 51cd4df with the lock_cm runs); with 16, 1 at ss_cold stim 1 (CI run of 6687b3f).
    * - S3
      - With INN tied to VCM the summing nodes follow the input common mode and starve the input pair
        at ss_cold.
@@ -116,7 +116,7 @@ unless the line says otherwise.
      - serious
      - While RSTN is low the CMFB holds CMC at VBN and both outputs at VCM, so C1 starts with its
        operating charge.
-     - Residue deck from reset: Met at every corner, both modes (residue, CI run of 6687b3f, extracted array, strobe gate): gain 7.84 to 7.89, settling 280 to 369 ns fast and 757 to 1231 ns low power.
+     - Residue deck from reset: Met at every corner, both modes (residue, CI run of 51cd4df, extracted array, strobe gate, gates reset to VREFN): gain 7.84 to 7.89, settling 280 to 369 ns fast and 756 to 1229 ns low power.
    * - L4
      - The residue deck's settling measure wrote a file and read the wrong vector.
      - serious
@@ -155,7 +155,9 @@ unless the line says otherwise.
        'Timestep too small').
        Counted on 30 fast conversions: about 2,100 Newton iterations a conversion, 3.5 ms of one
        core each (83% of it in the devices' load), so a 128-conversion run is about 16 core-minutes.
-     - Open, listed in signoff/pending: CI run of 6687b3f (the machine shared with record runs): converter runs 20 to 47 core-minutes, the longest one that stopped and ran again with the tight set-up, lock runs up to 36; 1 resume in most fast runs (doc/records/ci_cost.csv).
+     - Open, listed in signoff/pending: CI run of 51cd4df, 76 minutes and 386 core-minutes;
+       converter runs 250 core-minutes over six, lock runs 125 over fifteen; 13 of the 21 stopped
+       once or twice and ran again, none with the tight set-up (doc/records/ci_cost.csv).
    * - L9
      - Rows that pass stood in the pending list.
      - minor

@@ -37,47 +37,41 @@ common mode outside VCM ± 0.1 V moves the amplifier's summing nodes with it.
 
 ## Results
 
-Every figure below is from one run of .ci/run on a clean clone of commit 6687b3f (8 cores,
-2026-12-23): `signoff run` on signoff/initpredict.toml and signoff/ip_dac.toml; the run column
-names the bench. That commit's logic held off for 16 conversions after reset and EN; the rows
-marked * come from it. Its lock bench found one false lock at ss_cold (below), so the hold-off is
-back to 20 conversions, as in the first whole runs, where lock took 23 to 25 conversions with no
-false lock. Since that run the flash comparators' gates reset to VREFN in place of VCM (a false lock
-at ss_cold, stim 1, VCM + 0.1 V: Design failures, 'False lock at the top of the common-mode range'),
-the lock_cm rows run all three stimuli, and the converter bench's step control changed (Design
-failures, 'Timestep too small'); scratch runs on the present cells (signoff sim, 2026-12-23):
-cmp_offset 7.34 mV sigma over 30 samples, res_gain 7.86 to 7.89, res_settle_fast 319 and 369 ns,
-res_settle_lp 964 and 1229 ns (tt, ss_cold). The circuits are the transistor schematic with the DAC array extracted from its
-drawn layout (layout/ip_dac.py, doc/ip_dac_layout.png); the ip_dac rows are the extracted array
-alone. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C).
+Every figure below is from one run of .ci/run on a clean clone of commit 51cd4df (8 cores, empty
+HOME, 2026-12-23, 76 minutes): `signoff run` on signoff/initpredict.toml and signoff/ip_dac.toml;
+the run column names the bench. The circuits are the transistor schematic with the DAC array
+extracted from its drawn layout (layout/ip_dac.py, doc/ip_dac_layout.png); the ip_dac rows are the
+extracted array alone. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V,
+85 C). The hold-off is 20 conversions; the flash comparators' gates reset to VREFN (Design failures,
+'False lock at the top of the common-mode range').
 
 | row | figure | limit | corners | run |
 |---|---|---|---|---|
-| track_tt, fast / low power * | 6.54 / 6.49 LSB | ≤ 12 | tt | converter |
-| track, fast / low power * | 6.53 to 6.54 / 5.97 to 6.49 LSB (ss_cold low power still running when this was written) | ≤ 12 | all | converter |
-| power_fast * | 18.4 uW | ≤ 50 | tt | converter |
-| power_lp * | 7.06 uW | ≤ 14 | tt | converter |
-| lock, stim −1 / 0 / 1 * | 21 / 18 / 21 conversions at every corner | ≤ 32 | all | lock |
-| lock_no_false * | 0, but 1 at ss_cold stim 1 | 0 | all | lock |
+| track_tt, fast / low power | 6.19 / 6.19 LSB | ≤ 12 | tt | converter |
+| track | 6.11 to 6.27 LSB, both modes | ≤ 12 | all | converter |
+| power_fast | 18.4 uW (30.9 at ff_hot) | ≤ 50 | tt | converter |
+| power_lp | 7.07 uW (4.46 at ss_cold, 11.6 at ff_hot) | ≤ 14 | tt | converter |
+| lock, stim −1 / 0 / 1 | 25 / 24 / 25 conversions at every corner | ≤ 32 | all | lock |
+| lock_no_false | 0 in all nine runs | 0 | all | lock |
 | bias_settle | 0.14 to 0.71 us | ≤ 20 | all | bias_enable |
 | bias_startup | 0.11 to 0.44 us | ≤ 20 | all | bias_startup |
 | res_gain | 7.84 to 7.89 | 7.6 to 8.4 | all | residue |
 | res_settle_fast | 280 to 369 ns | ≤ 400 | all | residue |
-| res_settle_lp | 757 to 1231 ns | ≤ 1600 | all | residue |
+| res_settle_lp | 756 to 1229 ns | ≤ 1600 | all | residue |
 | ota_pm | 89.1 to 92.0° | ≥ 55 | all | ota_loop |
 | cmfb_pm | 85.7 to 90.4° | ≥ 55 | all | ota_loop |
-| cmp_offset | 5.38 mV sigma, 30 samples (gates reset to VCM; 7.34 mV on the present cells, above) | ≤ 8 | tt | comparator |
+| cmp_offset | 7.34 mV sigma, 30 samples | ≤ 8 | tt | comparator |
 | res_gain_cm (VCM ± 0.1 V) | 7.86 to 7.89 | 7.6 to 8.4 | ss_cold | residue |
-| res_settle_cm_fast / _lp | 361 to 378 / 1174 to 1293 ns | ≤ 400 / ≤ 1600 | ss_cold | residue |
-| lock_cm, lock_no_false_cm (stim 0) * | 18 / 19 conversions; 0 / 1 false at VCM − / + 0.1 V | ≤ 32, 0 | ss_cold | lock |
+| res_settle_cm_fast / _lp | 361 to 377 / 1173 to 1292 ns | ≤ 400 / ≤ 1600 | ss_cold | residue |
+| lock_cm, lock_no_false_cm (stim −1, 0, 1) | 24 to 25 conversions; 0 false | ≤ 32, 0 | ss_cold | lock |
 | ip_dac array_gain | 7.967 to 7.972 | 7.6 to 8.4 | all | array (extracted) |
 | ip_dac array_ls, array_lgnd | 0.118 fF, 9.62 fF | ≤ 0.35, ≤ 10.5 fF | all | array (extracted) |
 
-ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched (same run). Both planted faults, one
-in the layout and one in the comparator, are [[fault]] entries: the layout one was caught by LVS in
-`signoff run signoff/ip_dac.toml` (2026-12-23), the comparator one by cmp_offset on a patched copy
-of the comparator bench; the CI run judges both. That CI run took over 330 core-minutes, over its budget of 200
-(doc/records/ci_cost.csv, signoff/pending).
+ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched (same run). Both planted faults are
+[[fault]] entries caught in that run: the layout one by LVS (26 cap_cmim in the layout against 24),
+the comparator one by cmp_offset (22.4 mV). 13 of its 21 converter and lock runs stopped
+('timestep too small') and ran again from the start (Design failures); the run took 76 minutes
+against the aim of 30 (signoff/pending, ci_cost).
 
 Records outside CI, each naming its run: the flash thresholds with all nine comparators strobed
 together (doc/records/flash_*.csv, on the cells with the gates reset to VCM: within 0.68 LSB of
