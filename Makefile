@@ -11,6 +11,7 @@ BENCHES := converter lock startup bias_enable bias_startup residue ota_loop comp
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk
 
 .PHONY: test unittest $(BENCHES)
 

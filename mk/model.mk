@@ -1,0 +1,10 @@
+# mk/model.mk: the converter model's records (not gating); included by the Makefile.
+
+PYTHON ?= python3
+
+.PHONY: model-records
+
+# SNDR against sampling rate (bit-exact model) and against residue gain (algorithmic loop), ideal
+# parameters: doc/records/model_sndr_*.csv and doc/model_sndr_*.png (about 20 core-seconds)
+model-records:
+	$(PYTHON) tools/model_records.py
