@@ -112,7 +112,7 @@ def write_csv(path, head, columns, rows):
 
 
 def plot_fs(rows, head, path):
-    fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=85)
+    fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=80)
     for speed, style in ((1, "-"), (0, "--")):
         for edge, marker in ((True, "o"), (False, "s")):
             pts = [(float(r[1]) / (1e6 if speed else 250e3), float(r[6])) for r in rows
@@ -137,7 +137,7 @@ def plot_fs(rows, head, path):
 
 
 def plot_gain(rows, fs_rows, head, path):
-    fig, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=85)
+    fig, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=80)
     for k in FS_FACTORS:
         pts = [(float(r[3]), float(r[6])) for r in rows if r[0] == 1 and float(r[1]) == 1e6 * k and r[6]]
         line, = left.plot(*zip(*pts), "-", lw=1, label=f"{1e6 * k / 1e6:g} MS/s")
