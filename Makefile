@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/initpredict.toml
-BENCHES := converter lock startup bias_enable bias_startup residue ota_loop comparator
+BENCHES := converter lock startup bias_enable bias_startup residue ota_loop comparator flow
 
 .DEFAULT_GOAL := test
 .DELETE_ON_ERROR:

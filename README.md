@@ -80,7 +80,14 @@ nominal at the three corners; mismatch over five seeds at tt in flash_mc_tt.csv,
 crossings of the corners (doc/records/crossings.csv) and the CI's cost per bench
 (doc/records/ci_cost.csv). `make tolerance` has not been run on the present step control.
 
-The model (SNDR, agreement with the transistors), the logic's own bench and flow are not built yet.
+The logic (rtl/ip_logic.sv) through the kit's stock OpenROAD flow at CLK = 16 MHz, with a 5% derate
+and I/O budgets of 20% of the period, routed to 1,066 cells on a 218 um square: worst setup slack
+17.43 ns at the slow corner and 18.07 ns at the fast one, worst hold slack 0.30 and 0.10 ns, no
+detailed-route violations (`signoff sim signoff/initpredict.toml flow --corner tt`, 2026-12-23,
+3.5 minutes and 5 core-minutes). The worst setup path is STB, launched on the falling edge, to its
+output budget.
+
+The model (SNDR, agreement with the transistors) and the logic's own bench are not built yet.
 Rows not met, not run at every corner, or not built yet are listed in signoff/pending.
 
 ## Sign-off
@@ -94,11 +101,12 @@ On a fresh machine, from the project's root:
     make test          # every test; the command that .ci/run calls
 
 `make BENCH` runs one bench at the typical corner (converter, lock, startup, bias_enable,
-bias_startup, residue, ota_loop, comparator). `make gds` draws the DAC array and `make extract`
-extracts it for the benches. `signoff run signoff/initpredict.toml` runs every row at every corner,
-`signoff run signoff/ip_dac.toml` the drawn array's DRC, LVS, extraction and rows. Records outside
-CI: `make flash`, `make flash-mc`, `make startup-record`, `make crossings`, `make tolerance`,
-`make ci-cost`.
+bias_startup, residue, ota_loop, comparator, flow). `make flow` takes the logic through the kit's
+stock OpenROAD flow (flow/, output under build/flow) in about 3.5 minutes on two cores. `make gds`
+draws the DAC array and `make extract` extracts it for the benches. `signoff run
+signoff/initpredict.toml` runs every row at every corner, `signoff run signoff/ip_dac.toml` the
+drawn array's DRC, LVS, extraction and rows. Records outside CI: `make flash`, `make flash-mc`,
+`make startup-record`, `make crossings`, `make tolerance`, `make ci-cost`.
 
 ## Layout of the repository
 
@@ -109,6 +117,7 @@ CI: `make flash`, `make flash-mc`, `make startup-record`, `make crossings`, `mak
 | rtl/ | the logic and its co-simulation wrapper |
 | benches/ | ngspice decks, the converter's command bench and its d_cosim interface to the Verilated logic (cosim/) |
 | meas/ | measurement code that turns waveforms into figures |
+| flow/ | the logic's OpenROAD flow configuration, its constraints and the slack script |
 | tools/ | sizing sweeps (tables/), the DAC netlist generator, record scripts and their configurations |
 | signoff/ | sign-off configurations, the specification's limits and the pending list |
 | tests/ | unit tests, the logic's Icarus bench, the co-simulation smoke deck, planted faults |
