@@ -93,7 +93,7 @@ def deck(kind, speed, nconv, vdd, vddd, step=STEP, dbfs=-1.0):
     # logic side: digital nodes, d_ prefix; d_cosim takes each vector MSB first, ports in the order
     # of the generated outputs.h (dout_v_hi, then dout_v_lo)
     din = [f"d_q{j}" for j in range(8, -1, -1)] + ["d_en", "d_rstn", "d_clk"]
-    dhi = ["d_lk", "d_dv", "d_do9", "d_do8"]
+    dhi = ["d_ovr", "d_lk", "d_dv", "d_do9", "d_do8"]
     dlo = ([f"d_do{k}" for k in range(7, -1, -1)] + [f"d_dn{k}" for k in range(9, -1, -1)]
            + [f"d_dp{k}" for k in range(9, -1, -1)] + ["d_stb", "d_p2", "d_p1en", "d_p1n"])
     ana = {n: n[2:] for n in dhi + dlo}                              # analog side of each bridge

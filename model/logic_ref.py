@@ -13,9 +13,11 @@ boundary n + 1.
     prediction   p' = clamp(2 yc - yh + d, 0, 1023)   tracking (yh: previous result)
                  p' = clamp(yc + d, 0, 1023)           first in-range result after acquisition
                  p' = clamp(p +- step, 0, 1023)        overrange (over: +), step 256 -> /2 -> 64
+    beyond scale over with p = 1023 or under with p = 0: DOUT = that rail, DVALID and OVR high
     dither       d = floor(12 * lfsr[15:8] / 256) - 6, the 16-bit LFSR stepping once a CLK (16 a
                  conversion): at boundary k it has stepped 16 k times from the seed
-    reset        P1 and P1E high, every other output 0
+    reset        P1 and P1E high, every other output 0; RST_N low in conversion n abandons it (no
+                 boundary), and the first conversion after the release is conversion 0 of a new run
 
 HOLDOFF is read from rtl/ip_logic.sv; `python3 model/logic_ref.py holdoff` prints it.
 """
@@ -44,7 +46,7 @@ STEPMIN = 64
 TICKS = 16
 HOLDOFF = rtl_holdoff()
 RESET_OUTPUTS = {"p1": 1, "p1e": 1, "p2": 0, "stb": 0, "dp": 0, "dn": 0, "dout": 0, "dvalid": 0,
-                 "locked": 0}
+                 "locked": 0, "ovr": 0}
 VR = 0.4               # V, differential reference: code D stands for -VR + D * 2 VR / 1023
 
 
@@ -97,21 +99,28 @@ def decode(q):
 
 
 class IpLogic:
-    """State of ip_logic after reset; boundary() applies one conversion boundary."""
+    """State of ip_logic after reset; boundary() applies one conversion boundary, reset() RST_N low."""
 
     def __init__(self, holdoff=HOLDOFF, use_dither=True):
         self.holdoff = holdoff
         self.use_dither = use_dither      # test only: False forces d = 0
+        self.reset()
+
+    def reset(self):
         self.p = MID
         self.yh = MID
         self.acq = True
         self.step = STEP0
-        self.hold = holdoff
+        self.hold = self.holdoff
         self.en_q = False
         self.lfsr = SEED                  # value at boundary 0
         self.dout = 0
         self.dvalid = False
         self.locked = False
+        self.ovr = False
+
+    def outputs(self):
+        return self.dout, self.dvalid, self.locked, self.ovr
 
     def boundary(self, q, en=True):
         d = dither(self.lfsr) if self.use_dither else 0
@@ -122,14 +131,18 @@ class IpLogic:
         if not en or not en_q or self.hold != 0:
             self.p, self.yh, self.acq, self.step = MID, MID, True, STEP0
             self.hold = self.holdoff if (not en or not en_q) else self.hold - 1
-            self.dvalid = self.locked = False
+            self.dvalid = self.locked = self.ovr = False
         elif over or under:
+            rail = self.p == (1023 if over else 0)
+            if rail:
+                self.dout = 1023 if over else 0
+            self.dvalid = self.ovr = rail
+            self.locked = False
             self.p = clamp10(self.p + self.step if over else self.p - self.step)
             self.step = max(self.step >> 1, STEPMIN)
             self.acq = True
-            self.dvalid = self.locked = False
         else:
-            self.dout, self.dvalid, self.locked = yc, True, True
+            self.dout, self.dvalid, self.locked, self.ovr = yc, True, True, False
             self.p = clamp10(yc + d if self.acq else 2 * yc - self.yh + d)
             self.yh = yc
             self.acq = False
@@ -137,17 +150,27 @@ class IpLogic:
         self.lfsr = lfsr_step16(self.lfsr)
 
 
-def run(xs, en=None, holdoff=HOLDOFF, use_dither=True):
+def run(xs, en=None, holdoff=HOLDOFF, use_dither=True, rst=None):
     """Ideal-analog loop: xs[n] is the input of conversion n (LSB), en[n] the synchronised EN seen at
-    the boundary ending conversion n (EN is high through reset). Returns per conversion n a tuple
-    (D[n], dout, dvalid, locked), the last three as they are during conversion n + 1."""
+    the boundary ending conversion n (EN is high through the first reset). rst[n] true: RST_N falls
+    in conversion n before P2 and rises so that boundary 0 of the new run ends conversion n; it has
+    no P2 (D reads 0) and no boundary of its own, the outputs read their reset values, en[n] is EN
+    at that boundary 0, and conversion n + 1 is conversion 0 after the release. Returns per
+    conversion n a tuple (D[n], dout, dvalid, locked, ovr), the last four as they are during
+    conversion n + 1 (in reset for a reset conversion)."""
     lg = IpLogic(holdoff, use_dither)
-    lg.boundary(0, True)                  # boundary 0: end of the reset interval
     out = []
     for n, x in enumerate(xs):
+        e = True if en is None else en[n]
+        if n == 0 or rst is not None and rst[n - 1]:
+            lg.boundary(0, True if n == 0 or en is None else en[n - 1])   # boundary 0: end of reset
+        if rst is not None and rst[n]:
+            lg.reset()
+            out.append((0,) + lg.outputs())
+            continue
         p = lg.p
-        lg.boundary(flash(x, p), True if en is None else en[n])
-        out.append((p, lg.dout, lg.dvalid, lg.locked))
+        lg.boundary(flash(x, p), e)
+        out.append((p,) + lg.outputs())
     return out
 
 

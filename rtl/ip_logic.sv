@@ -1,7 +1,11 @@
-// initpredict conversion logic: sequencer, predictor, reconstruction, acquisition, output register.
+// ip_logic runs the converter: a conversion is 16 CLK ticks, in which it drives the core's sampling,
+// autozero, amplification and strobe phases from flops and the prediction D on the DAC. At the end of
+// each conversion it reads the flash, forms the result and predicts the next sample from the last two
+// results. On an overrange it re-acquires in halving steps, and after reset or EN rising it waits
+// HOLDOFF conversions for the bias before any result counts.
 //
-// Clock: CLK = 16 x fs, a conversion is 16 ticks t = 0..15 (tick k runs from the k-th rising CLK edge
-// of the conversion to the next; k.5 is the falling edge inside tick k). Phases, all from flops:
+// Ticks: tick k runs from the k-th rising CLK edge of the conversion to the next; k.5 is the falling
+// edge inside tick k.
 //   P1   sampling, bottom plates on the input     [0.0,  7.0)   rising-edge flop
 //   P1E  autozero, summing node closed            [0.5,  6.5)   falling-edge flop: opens half a tick
 //                                                                before P1 falls (bottom-plate sampling)
@@ -21,28 +25,31 @@
 // Prediction (tracking): p[n] = clamp(2 y[n-1] - y[n-2] + d, 0, 1023), d pseudo-random in -6..5, one
 //   full flash bin of dither: without it the reconstruction grid y = p - 42 + 12 c repeats along a slow
 //   input and the quantization error becomes tonal. The same p drives the DAC and the reconstruction,
-//   so the dither is subtracted exactly. The history holds clamped results (yc).
-//   The LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 16'hACE1) steps on every CLK rising edge, 16 steps a
-//   conversion (odd period 65535, so the sampled sequence keeps the full period); at the boundary
-//   d = floor(12 * lfsr[15:8] / 256) - 6.
+//   so the dither is subtracted exactly. The history holds clamped results (yc). The LFSR steps on
+//   every CLK rising edge, 16 steps a conversion (odd period 65535, so the sampled sequence keeps the
+//   full period); at the boundary d = floor(12 * lfsr[15:8] / 256) - 6.
 // Acquisition (after the hold-off, and on any overrange): slope cleared, p moves from the last
 //   prediction by +-step on the overrange sign (over: up); step is 256 on entry and halves on each
 //   further overrange to a floor of 64. The first in-range conversion loads the history with its y,
 //   so prediction resumes with zero slope (p = y + d), and LOCKED rises.
-// Hold-off: after reset releases or EN rises the converter is held at the start of acquisition
-//   (p = 512, history 512, step 256) for HOLDOFF full conversions (the bias settles) with DVALID and
-//   LOCKED low; the phases keep running. After reset (EN high) conversions 0..HOLDOFF-1 are discarded
-//   (conversion 0 starts on the third rising CLK edge after RST_N rises, with P1 and P1E still high
-//   from reset), conversion HOLDOFF is the first acquisition step and DVALID/LOCKED can rise at the
-//   start of conversion HOLDOFF+1 at the earliest. The conversion in progress when the synchronised
-//   EN rises is discarded too, then HOLDOFF full ones. HOLDOFF is set here only: the wrapper, the
-//   benches and model/logic_ref.py take this default.
-// Outputs: DOUT = yc of every in-range conversion, updated on the rising edge that starts the next
-//   conversion. DVALID is a level: high for the conversion period after each new DOUT (continuously
-//   high while tracking), low after an overrange or in the hold-off; DOUT and DVALID change together
-//   on that CLK edge, so a receiver samples DOUT on any later CLK edge of the period where DVALID is
-//   high (e.g. on P1 falling). LOCKED is high while tracking. DVALID and LOCKED drop on the first
-//   CLK edge at which the synchronised EN is low.
+// Beyond full scale: an over with p already at 1023, or an under with p at 0, gives DOUT = that rail
+//   with DVALID and OVR high and LOCKED low for the next conversion period; p stays at the rail and
+//   acquisition goes on. An input up to 48 LSB beyond a rail is still in range: DOUT = 1023 or 0,
+//   clamped, with OVR low.
+// Hold-off: after reset releases or EN rises the converter is held at the start of acquisition for
+//   HOLDOFF full conversions (the bias settles) with DVALID, LOCKED and OVR low; the phases keep
+//   running. After reset (EN high) conversions 0..HOLDOFF-1 are discarded (conversion 0 starts on the
+//   third rising CLK edge after RST_N rises, with P1 and P1E still high from reset), conversion HOLDOFF
+//   is the first acquisition step and DVALID/LOCKED can rise at the start of conversion HOLDOFF+1 at
+//   the earliest. The conversion in progress when the synchronised EN rises is discarded too, then
+//   HOLDOFF full ones. HOLDOFF is set here only: the wrapper, the benches and model/logic_ref.py take
+//   this default.
+// Outputs: DOUT = yc of every in-range conversion (or the rail, above), updated on the rising edge
+//   that starts the next conversion. DVALID is a level: high for the conversion period after each new
+//   DOUT (continuously high while tracking), low after an overrange away from the rails or in the
+//   hold-off; DOUT, DVALID and OVR change together on that CLK edge, so a receiver samples them on any
+//   later CLK edge of the period where DVALID is high (e.g. on P1 falling). LOCKED is high while
+//   tracking. DVALID, LOCKED and OVR drop on the first CLK edge at which the synchronised EN is low.
 // Reset: RST_N low clears every flop at once and holds phase 1 (P1 and P1E high, every other output
 // low), so the core's nodes keep a DC path; its release is synchronised to CLK (two flops), and P1
 // and P1E stay high from reset into conversion 0. EN passes through a two-flop synchroniser. No
@@ -65,7 +72,8 @@ module ip_logic #(
     output logic [9:0] dn,              // P2 and not D
     output logic [9:0] dout,
     output logic       dvalid,
-    output logic       locked
+    output logic       locked,
+    output logic       ovr              // DOUT is a rail: the input is beyond full scale
 );
   localparam logic [9:0]  MID     = 10'd512;
   localparam logic [8:0]  STEP0   = 9'd256;
@@ -174,10 +182,12 @@ module ip_logic #(
   logic               en_q;             // EN seen at the previous conversion boundary
   logic signed [12:0] p_lin;            // 2 y[n] - y[n-1] + d, or y[n] + d on the first in-range result
   logic signed [12:0] p_step;           // p +- step
+  logic               rail;             // the overrange is beyond full scale: p already at its end
   assign p_lin  = acq ? ($signed({3'b000, yc}) + d13)
                       : ($signed({2'b00, yc, 1'b0}) - $signed({3'b000, yh}) + d13);
   assign p_step = over ? ($signed({3'b000, p}) + $signed({4'b0000, step}))
                        : ($signed({3'b000, p}) - $signed({4'b0000, step}));
+  assign rail   = over ? (p == 10'd1023) : (p == 10'd0);
 
   always_ff @(posedge clk or negedge rst_i_n)
     if (!rst_i_n) begin
@@ -190,6 +200,7 @@ module ip_logic #(
       dout   <= '0;
       dvalid <= 1'b0;
       locked <= 1'b0;
+      ovr    <= 1'b0;
     end else if (eoc) begin
       en_q <= en_s;
       if (!en_s || !en_q || hold != 5'd0) begin
@@ -202,18 +213,23 @@ module ip_logic #(
         hold   <= (!en_s || !en_q) ? HOLD0 : hold - 5'd1;
         dvalid <= 1'b0;
         locked <= 1'b0;
+        ovr    <= 1'b0;
       end else if (over || under) begin
-        // overrange: acquisition, p moves by +-step, step halves to its floor
+        // overrange: acquisition, p moves by +-step, step halves to its floor; at a rail, the
+        // clipped result
         p      <= clamp10(p_step);
         step   <= (step > STEPMIN) ? (step >> 1) : STEPMIN;
         acq    <= 1'b1;
-        dvalid <= 1'b0;
         locked <= 1'b0;
+        if (rail) dout <= {10{over}};
+        dvalid <= rail;
+        ovr    <= rail;
       end else begin
         // in range: new result, tracking
         dout   <= yc;
         dvalid <= 1'b1;
         locked <= 1'b1;
+        ovr    <= 1'b0;
         yh     <= yc;
         p      <= clamp10(p_lin);
         acq    <= 1'b0;
@@ -222,5 +238,6 @@ module ip_logic #(
     end else if (!en_s) begin
       dvalid <= 1'b0;
       locked <= 1'b0;
+      ovr    <= 1'b0;
     end
 endmodule

@@ -34,7 +34,7 @@ def ensure_dump():
 
 
 def read_dump():
-    """Header {key: fields} and rows (n, x, en, D, DOUT, DVALID, LOCKED)."""
+    """Header {key: fields} and rows (n, x, en, D, DOUT, DVALID, LOCKED, OVR)."""
     head, rows = {}, []
     with open(DUMP) as f:
         for line in f:
@@ -42,9 +42,9 @@ def read_dump():
                 w = line[1:].split()
                 head[w[0]] = w[1:]
                 continue
-            n, xh, en, d, dout, dvalid, locked = line.split()
+            n, xh, en, d, dout, dvalid, locked, ovr = line.split()
             rows.append((int(n), bits_to_float(xh), en == "1", int(d), int(dout),
-                         dvalid == "1", locked == "1"))
+                         dvalid == "1", locked == "1", ovr == "1"))
     return head, rows
 
 
@@ -73,13 +73,15 @@ class TestAgainstRtl(unittest.TestCase):
         xs = [r[1] for r in rows]
         out = ref.run(xs, en=[r[2] for r in rows])
         for r, o in zip(rows, out):
-            self.assertEqual((r[3], r[4], r[5], r[6]), o, "conversion %d" % r[0])
-        # the stimulus exercised tracking, overrange re-acquisition and EN low
+            self.assertEqual((r[3], r[4], r[5], r[6], r[7]), o, "conversion %d" % r[0])
+        # the stimulus exercised tracking, overrange re-acquisition, the input beyond full scale and
+        # EN low
         self.assertGreater(sum(r[5] for r in rows), 1800)
+        self.assertGreater(sum(r[7] for r in rows), 50)
         self.assertTrue(any(not r[2] for r in rows))
         # and the bench's input expression is the model's, to the bit
         same = sum(1 for r in rows if r[1] == ref.sine(r[0], 0.45 * 511.5, 20e3, 1e6, 0.0)
-                   + (200.0 if 600 <= r[0] < 900 else 0.0))
+                   + (200.0 if 600 <= r[0] < 900 else 0.0) + (700.0 if 1500 <= r[0] < 1600 else 0.0))
         self.assertEqual(same, len(rows))
 
 
@@ -186,6 +188,34 @@ class TestModel(unittest.TestCase):
     def test_dither_range(self):
         ds = {ref.dither(v) for v in range(65536)}
         self.assertEqual(ds, set(range(-6, 6)))
+
+    def test_beyond_full_scale(self):
+        # over with p at 1023 (under with p at 0): DOUT the rail, DVALID and OVR high, LOCKED low
+        for x, rail in ((1300.0, 1023), (-300.0, 0)):
+            out = ref.run([x] * 60)
+            self.assertEqual(out[-1], (rail, rail, True, False, True))
+            first = min(k for k, o in enumerate(out) if o[4])
+            self.assertTrue(all(o[0] == rail for o in out[first:]))
+            self.assertFalse(any(o[4] for o in out[:first]))
+        # up to 48 LSB beyond the rail the loop stays in range: clamped, LOCKED, OVR low
+        self.assertEqual(ref.run([1023.0 + 47.0] * 60)[-1][1:], (1023, True, True, False))
+
+    def test_reset_mid_run(self):
+        xs = [ref.sine(n, 400.0, 3e3, 1e6, 0.0) for n in range(200)]
+        rst = [n == 90 for n in range(200)]
+        out = ref.run(xs, rst=rst)
+        self.assertEqual(out[90], (0, 0, False, False, False))
+        self.assertTrue(out[89][2])
+        self.assertEqual(out[91:], ref.run(xs[91:]))      # conversion 91 is conversion 0 again
+
+    def test_en_low_high(self):
+        xs = [ref.sine(n, 400.0, 3e3, 1e6, 0.0) for n in range(200)]
+        en = [not 80 <= n < 85 for n in range(200)]
+        out = ref.run(xs, en=en)
+        self.assertTrue(out[79][2])
+        # low from the boundary EN is seen low at, through the hold-off after it rises
+        self.assertFalse(any(o[2] or o[3] or o[4] for o in out[80:85 + ref.HOLDOFF]))
+        self.assertTrue(all(o[3] for o in out[85 + ref.HOLDOFF + 4:]))
 
     def test_reconstruction_error_in_range(self):
         for k in range(2000):

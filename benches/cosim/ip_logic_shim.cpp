@@ -5,7 +5,7 @@
 // 'Timestep too small'). Here the context and the model live as long as the instance and are
 // deleted by cleanup. Ports are fixed by rtl/ip_logic_cosim.sv:
 //   input  din[11:0]                       d_cosim input bit k   = din[11 - k]   (MSB first)
-//   output dout_v_hi[3:0], dout_v_lo[31:0] d_cosim output bit k  = bit 35 - k of {hi, lo}
+//   output dout_v_hi[4:0], dout_v_lo[31:0] d_cosim output bit k  = bit 36 - k of {hi, lo}
 // Every output is reported at the first step, so none starts UNKNOWN; after that an output is
 // reported when it changes. Verilator is two-state: an UNKNOWN input keeps the last level.
 #include <cstdint>
@@ -20,19 +20,19 @@
 namespace {
 
 constexpr unsigned kIn = 12;
-constexpr unsigned kOut = 36;
+constexpr unsigned kOut = 37;
 
 struct Instance {
     std::unique_ptr<VerilatedContext> ctx;
     std::unique_ptr<Vlng> top;
-    uint64_t last = 0;       // outputs as last reported, bit 35 first
+    uint64_t last = 0;       // outputs as last reported, bit 36 first
     bool reported = false;   // false until the first step has reported every output
 };
 
 Instance *inst(co_info *p) { return static_cast<Instance *>(p->handle); }
 
 uint64_t outputs(const Vlng &t) {
-    return (static_cast<uint64_t>(t.dout_v_hi & 0xFu) << 32) | static_cast<uint32_t>(t.dout_v_lo);
+    return (static_cast<uint64_t>(t.dout_v_hi & 0x1Fu) << 32) | static_cast<uint32_t>(t.dout_v_lo);
 }
 
 void accept_input(co_info *p, unsigned int index, Digital_t *v) {

@@ -1,7 +1,8 @@
 ip_logic_cosim smoke: every input and output bit of build/cosim/ip_logic_cosim.so through d_cosim
 * From the root, by make logic-smoke (it writes holdoff.inc). Clock 100 MHz.
 * qs: q bits set, a thermometer (0 under, 9 over, 1 + c in range). D and DOUT checked are free of
-* dither: hold-off 512, acquisition steps, clamps at 0 and 1023, the first result after each.
+* dither: hold-off 512, acquisition steps, clamps at 0 and 1023, OVR beyond either end, the first
+* result after each.
 * out_undef = 0: an output never driven reads low, so each bit's low check follows its high.
 
 .include build/cosim/holdoff.inc
@@ -12,7 +13,7 @@ ip_logic_cosim smoke: every input and output bit of build/cosim/ip_logic_cosim.s
 .param trel = {5.5*tclk}
 .param t0 = {8*tclk}
 .param nb = {2*holdoff + 14}
-.param tstop = {t0 + 16*(nb + 13)*tclk}
+.param tstop = {t0 + 16*(nb + 14)*tclk}
 .func tk(n, k) {t0 + (16*n + k)*tclk}
 .func st(n) {t0 + (16*n + 4)*tclk}
 .csparam vd = {vd}
@@ -23,23 +24,24 @@ ip_logic_cosim smoke: every input and output bit of build/cosim/ip_logic_cosim.s
 .csparam nb = {nb}
 .csparam tstop = {tstop}
 
-* ---- inputs: CLK edges at k tclk, RST_N released at 5.5 (conversion 0 from 8), again in nb+11
+* ---- inputs: CLK edges at k tclk, RST_N released at 5.5 (conversion 0 from 8), again in nb+12
 VCLK clk 0 PULSE(0 {vd} 0 {tr} {tr} {tclk/2-tr} {tclk})
 VRST rstn 0 PWL(0 0 {trel} 0 {trel+tr} {vd}
-+ {tk(nb+11,10.25)} {vd} {tk(nb+11,10.25)+tr} 0 {tk(nb+11,13.5)} 0 {tk(nb+11,13.5)+tr} {vd})
++ {tk(nb+12,10.25)} {vd} {tk(nb+12,10.25)+tr} 0 {tk(nb+12,13.5)} 0 {tk(nb+12,13.5)+tr} {vd})
 VEN en 0 PWL(0 {vd} {st(holdoff+12)} {vd} {st(holdoff+12)+tr} 0
 + {st(holdoff+13)} 0 {st(holdoff+13)+tr} {vd})
-* q changes at tick 4: over to holdoff+3, then c = 0..3 at the top between overs; EN low in
-* holdoff+12; unders from there, c = 4..7 at the bottom between unders from nb+4
+* q changes at tick 4: over to holdoff+4 (the last at 1023), then c = 0..3 at the top between overs;
+* EN low in holdoff+12; unders from there to nb+4 (the last at 0), c = 4..7 at the bottom between
+* unders from nb+5
 VQS qs 0 PWL(0 9
-+ {st(holdoff+4)} 9 {st(holdoff+4)+tr} 1   {st(holdoff+5)} 1 {st(holdoff+5)+tr} 9
-+ {st(holdoff+6)} 9 {st(holdoff+6)+tr} 2   {st(holdoff+7)} 2 {st(holdoff+7)+tr} 9
-+ {st(holdoff+8)} 9 {st(holdoff+8)+tr} 3   {st(holdoff+9)} 3 {st(holdoff+9)+tr} 9
-+ {st(holdoff+10)} 9 {st(holdoff+10)+tr} 4 {st(holdoff+13)} 4 {st(holdoff+13)+tr} 0
-+ {st(nb+4)} 0 {st(nb+4)+tr} 5   {st(nb+5)} 5 {st(nb+5)+tr} 0
-+ {st(nb+6)} 0 {st(nb+6)+tr} 6   {st(nb+7)} 6 {st(nb+7)+tr} 0
-+ {st(nb+8)} 0 {st(nb+8)+tr} 7   {st(nb+9)} 7 {st(nb+9)+tr} 0
-+ {st(nb+10)} 0 {st(nb+10)+tr} 8)
++ {st(holdoff+5)} 9 {st(holdoff+5)+tr} 1   {st(holdoff+6)} 1 {st(holdoff+6)+tr} 9
++ {st(holdoff+7)} 9 {st(holdoff+7)+tr} 2   {st(holdoff+8)} 2 {st(holdoff+8)+tr} 9
++ {st(holdoff+9)} 9 {st(holdoff+9)+tr} 3   {st(holdoff+10)} 3 {st(holdoff+10)+tr} 9
++ {st(holdoff+11)} 9 {st(holdoff+11)+tr} 4 {st(holdoff+13)} 4 {st(holdoff+13)+tr} 0
++ {st(nb+5)} 0 {st(nb+5)+tr} 5   {st(nb+6)} 5 {st(nb+6)+tr} 0
++ {st(nb+7)} 0 {st(nb+7)+tr} 6   {st(nb+8)} 6 {st(nb+8)+tr} 0
++ {st(nb+9)} 0 {st(nb+9)+tr} 7   {st(nb+10)} 7 {st(nb+10)+tr} 0
++ {st(nb+11)} 0 {st(nb+11)+tr} 8)
 BQ0 aq0 0 V = {vd} * (v(qs) > 0.5)
 BQ1 aq1 0 V = {vd} * (v(qs) > 1.5)
 BQ2 aq2 0 V = {vd} * (v(qs) > 2.5)
@@ -57,13 +59,13 @@ BQ8 aq8 0 V = {vd} * (v(qs) > 8.5)
 AIN [aq8 aq7 aq6 aq5 aq4 aq3 aq2 aq1 aq0 en rstn clk]
 +   [d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_en d_rstn d_clk] a2d
 ADUT [d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_en d_rstn d_clk]
-+    [d_lk d_dv d_do9 d_do8 d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0
++    [d_ovr d_lk d_dv d_do9 d_do8 d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0
 +     d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
 +     d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_stb d_p2 d_p1en d_p1n] dut
-AOUT [d_lk d_dv d_do9 d_do8 d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0
+AOUT [d_ovr d_lk d_dv d_do9 d_do8 d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0
 +     d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
 +     d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_stb d_p2 d_p1en d_p1n]
-+    [lk dv do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++    [ovr lk dv do9 do8 do7 do6 do5 do4 do3 do2 do1 do0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 +     dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 stb p2 p1en p1n] d2a
 
 .control
@@ -72,7 +74,7 @@ tran $&tstep $&tstop 0 $&tstep
 
 * -- phase edges, ticks: conversion 1; conversion 0 after each release (P1E held from reset)
 let tc1 = t0 + 16*tclk
-let tr2 = t0 + (16*(nb + 11) + 13.5)*tclk
+let tr2 = t0 + (16*(nb + 12) + 13.5)*tclk
 let tc2 = tr2 + 2.5*tclk
 let td1 = tc1 - 0.5*tclk
 meas tran e_p1_rise  when v(p1n)=0.6 fall=1 td=$&td1
@@ -114,8 +116,8 @@ while i lt length(e_exp)
 end
 set nedge = "$&nedge"
 
-* -- words: ctl = p1_n + 2 p1e_n + 4 p2 + 8 stb + 16 dvalid + 32 locked; dp, dn, dout binary
-let ctl = (v(p1n) + 2*v(p1en) + 4*v(p2) + 8*v(stb) + 16*v(dv) + 32*v(lk)) / vd
+* -- words: ctl = p1_n + 2 p1e_n + 4 p2 + 8 stb + 16 dvalid + 32 locked + 64 ovr; dp, dn, dout binary
+let ctl = (v(p1n) + 2*v(p1en) + 4*v(p2) + 8*v(stb) + 16*v(dv) + 32*v(lk) + 64*v(ovr)) / vd
 let dpw = (v(dp0) + 2*v(dp1) + 4*v(dp2) + 8*v(dp3) + 16*v(dp4) + 32*v(dp5) + 64*v(dp6)
 + + 128*v(dp7) + 256*v(dp8) + 512*v(dp9)) / vd
 let dnw = (v(dn0) + 2*v(dn1) + 4*v(dn2) + 8*v(dn3) + 16*v(dn4) + 32*v(dn5) + 64*v(dn6)
@@ -135,31 +137,34 @@ compose ck4  values    1    0  11.25    7   512   511     0 ; first acquisition 
 compose ck5  values    1    1  11.25    7   768   255     0 ; +256
 compose ck6  values    1    2  11.25    7   896   127     0 ; +128
 compose ck7  values    1    3  11.25    7   960    63     0 ; +64
-compose ck8  values    1    4  11.25    7  1023     0     0 ; +64, clamped; c = 0
-compose ck9  values    1    5   3.25   48     0     0   981 ; 1023 + 0 - 42: DVALID, LOCKED
-compose ck10 values    1    6  11.25    7  1023     0   981 ; over, clamped: DVALID, LOCKED low
-compose ck11 values    1    7   3.25   48     0     0   993 ; c = 1
-compose ck12 values    1    8  11.25    7  1023     0   993
-compose ck13 values    1    9   3.25   48     0     0  1005 ; c = 2
-compose ck14 values    1   10  11.25    7  1023     0  1005
-compose ck15 values    1   11   3.25   48     0     0  1017 ; c = 3
-compose ck16 values    1   12   3.25   48     0     0  (-1) ; tracking
-compose ck17 values    1   12   9.25    7  (-1)  (-1)  (-1) ; EN fell at tick 4: both low in the conversion
-compose ck18 values    1   13   3.25    0     0     0  (-1) ; EN low at the boundary
-compose ck19 values    2 (-1)  11.25    7   512   511  (-1) ; hold-off after EN ignores under
-compose ck20 values    2    0  11.25    7   512   511  (-1) ; first acquisition step: under
-compose ck21 values    2    1  11.25    7   256   767  (-1) ; -256
-compose ck22 values    2    2  11.25    7   128   895  (-1) ; -128
-compose ck23 values    2    3  11.25    7    64   959  (-1) ; -64
-compose ck24 values    2    4  11.25    7     0  1023  (-1) ; -64: 0; c = 4
-compose ck25 values    2    5   3.25   48     0     0     6 ; 0 + 48 - 42
-compose ck26 values    2    6  11.25    7     0  1023     6 ; under, clamped: DVALID, LOCKED low
-compose ck27 values    2    7   3.25   48     0     0    18 ; c = 5
-compose ck28 values    2    9   3.25   48     0     0    30 ; c = 6
-compose ck29 values    2   11   3.25   48     0     0    42 ; c = 7
-compose ck30 values    2   11  12.25    0     0     0     0 ; RST_N low from tick 10.25: all 36 low
-compose ck31 values    2   12  11.25    7   512   511     0 ; released at 13.5: conversion 0 from 16
-let nchk = 32
+compose ck8  values    1    4  11.25    7  1023     0     0 ; +64, clamped; over at 1023
+compose ck9  values    1    5   3.25   80     0     0  1023 ; beyond full scale: DVALID, OVR
+compose ck10 values    1    5  11.25   87  1023     0  1023 ; D stays at 1023; c = 0
+compose ck11 values    1    6   3.25   48     0     0   981 ; 1023 + 0 - 42: DVALID, LOCKED
+compose ck12 values    1    7  11.25    7  1023     0   981 ; over, clamped: DVALID, LOCKED low
+compose ck13 values    1    8   3.25   48     0     0   993 ; c = 1
+compose ck14 values    1    9  11.25    7  1023     0   993
+compose ck15 values    1   10   3.25   48     0     0  1005 ; c = 2
+compose ck16 values    1   11  11.25    7  1023     0  1005
+compose ck17 values    1   12   3.25   48     0     0  1017 ; c = 3
+compose ck18 values    1   12   9.25    7  (-1)  (-1)  1017 ; EN fell at tick 4: both low in the conversion
+compose ck19 values    1   13   3.25    0     0     0  1017 ; EN low at the boundary
+compose ck20 values    2 (-1)  11.25    7   512   511  1017 ; hold-off after EN ignores under
+compose ck21 values    2    0  11.25    7   512   511  1017 ; first acquisition step: under
+compose ck22 values    2    1  11.25    7   256   767  1017 ; -256
+compose ck23 values    2    2  11.25    7   128   895  1017 ; -128
+compose ck24 values    2    3  11.25    7    64   959  1017 ; -64
+compose ck25 values    2    4  11.25    7     0  1023  1017 ; -64: 0; under at 0
+compose ck26 values    2    5   3.25   80     0     0     0 ; beyond full scale: DVALID, OVR
+compose ck27 values    2    5  11.25   87     0  1023     0 ; D stays at 0; c = 4
+compose ck28 values    2    6   3.25   48     0     0     6 ; 0 + 48 - 42
+compose ck29 values    2    7  11.25    7     0  1023     6 ; under, clamped: DVALID, LOCKED low
+compose ck30 values    2    8   3.25   48     0     0    18 ; c = 5
+compose ck31 values    2   10   3.25   48     0     0    30 ; c = 6
+compose ck32 values    2   12   3.25   48     0     0    42 ; c = 7
+compose ck33 values    2   12  12.25    0     0     0     0 ; RST_N low from tick 10.25: all 37 low
+compose ck34 values    2   13  11.25    7   512   511     0 ; released at 13.5: conversion 0 from 16
+let nchk = 35
 let nbad = 0
 let i = 0
 while i lt nchk

@@ -14,10 +14,11 @@ module tb_ip_logic;
 
   logic       clk = 1'b0, rst_n = 1'b1, en = 1'b1;
   logic [8:0] q = '0;
-  wire        p1, p1e, p2, stb, dvalid, locked;
+  wire        p1, p1e, p2, stb, dvalid, locked, ovr;
   wire  [9:0] dp, dn, dout;
 
-  ip_logic dut (.clk, .rst_n, .en, .q, .p1, .p1e, .p2, .stb, .dp, .dn, .dout, .dvalid, .locked);
+  ip_logic dut (.clk, .rst_n, .en, .q, .p1, .p1e, .p2, .stb, .dp, .dn, .dout, .dvalid, .locked,
+                .ovr);
 
   int HOLDOFF = dut.HOLDOFF;                    // set in rtl/ip_logic.sv only
 
@@ -33,7 +34,7 @@ module tb_ip_logic;
       0: return s_dc;
       1: return 511.5 + s_amp * $sin(2.0 * PI * s_f * (n - s_n0) / FS + s_ph);
       2: return 511.5 + s_amp * $sin(2.0 * PI * s_f * (n - s_n0) / FS + s_ph)
-                + ((n >= 600 && n < 900) ? 200.0 : 0.0);
+                + ((n >= 600 && n < 900) ? 200.0 : 0.0) + ((n >= 1500 && n < 1600) ? 700.0 : 0.0);
       default: return s_dc + SLOPE * n;
     endcase
   endfunction
@@ -43,13 +44,13 @@ module tb_ip_logic;
   int  n = -1;                                  // conversion in progress, -1 in and just after reset
   real xs[MAXN];
   int  dd[MAXN], rdout[MAXN];
-  bit  rvalid[MAXN], rlock[MAXN], ren[MAXN];
+  bit  rvalid[MAXN], rlock[MAXN], rovr[MAXN], ren[MAXN];
   real t0 = 0.0, t_p2 = -1.0;
   int  errors = 0, passes = 0, fails = 0;
   int  m_en_rise = -1000;                       // conversion in which EN last rose
   int  rel_edges = 0;                           // rising CLK edges since RST_N rose
   bit  seen_reset = 1'b0;
-  bit  [35:0] unknown_bits = '0;                // outputs seen x/z after the first reset
+  bit  [36:0] unknown_bits = '0;                // outputs seen x/z after the first reset
 
   task automatic err(input string what);
     errors++;
@@ -67,6 +68,7 @@ module tb_ip_logic;
   // conversion n > 0 with P1's rise; results of conversion n - 1 read 1 ns later
   always @(posedge clk) begin
     bit p1_before, first;
+    real xc;
     p1_before = p1;
     rel_edges = rst_n ? rel_edges + 1 : 0;
     #0.01;
@@ -80,12 +82,17 @@ module tb_ip_logic;
         rdout[n-1]  = dout;
         rvalid[n-1] = dvalid;
         rlock[n-1]  = locked;
-        if (locked && (dout - xs[n-1] > 12.0 || xs[n-1] - dout > 12.0))
-          err($sformatf("LOCKED with |y - x| = %.2f", dout - xs[n-1]));
+        rovr[n-1]   = ovr;
+        // against x clipped to full scale: up to 48 LSB beyond, the loop stays in range
+        xc = xs[n-1] < 0.0 ? 0.0 : xs[n-1] > 1023.0 ? 1023.0 : xs[n-1];
+        if (locked && (dout - xc > 12.0 || xc - dout > 12.0))
+          err($sformatf("LOCKED with |y - x| = %.2f", dout - xc));
       end
-      if (n <= HOLDOFF && (dvalid || locked)) err("DVALID/LOCKED high in the hold-off after reset");
-      if (n >= m_en_rise && n - m_en_rise <= HOLDOFF + 1 && (dvalid || locked))
-        err("DVALID/LOCKED high in the hold-off after EN rose");
+      if (n <= HOLDOFF && (dvalid || locked || ovr)) err("DVALID/LOCKED/OVR high in the hold-off after reset");
+      if (n >= m_en_rise && n - m_en_rise <= HOLDOFF + 1 && (dvalid || locked || ovr))
+        err("DVALID/LOCKED/OVR high in the hold-off after EN rose");
+      if (ovr && (!dvalid || locked || (dout != 10'd0 && dout != 10'd1023)))
+        err("OVR without DVALID, with LOCKED, or DOUT not at a rail");
     end
   end
 
@@ -104,15 +111,15 @@ module tb_ip_logic;
 
   // ---------------------------------------------------------------- continuous checks
   // reset state, x/z, phase overlaps, DP/DN = P2 & D / P2 & ~D, edge times in ticks, EN and hold-off
-  wire [35:0] outs = {p1, p1e, p2, stb, dp, dn, dout, dvalid, locked};
+  wire [36:0] outs = {p1, p1e, p2, stb, dp, dn, dout, dvalid, locked, ovr};
   always @(posedge clk or negedge clk) begin
     #0.01;
     if (seen_reset && (^outs) === 1'bx)         // x/z anywhere makes the XOR x
-      for (int i = 0; i < 36; i++) if ((outs[i] ^ outs[i]) !== 1'b0) unknown_bits[i] = 1'b1;
+      for (int i = 0; i < 37; i++) if ((outs[i] ^ outs[i]) !== 1'b0) unknown_bits[i] = 1'b1;
     if (!rst_n) begin
-      if ({p1, p1e} !== 2'b11 || {p2, stb, dp, dn, dout, dvalid, locked} !== '0)
+      if ({p1, p1e} !== 2'b11 || {p2, stb, dp, dn, dout, dvalid, locked, ovr} !== '0)
         err($sformatf("reset state: P1 %b P1E %b, others %b (P1, P1E 1, others 0)", p1, p1e,
-                      {p2, stb, dp, dn, dout, dvalid, locked}));
+                      {p2, stb, dp, dn, dout, dvalid, locked, ovr}));
     end else if (seen_reset) begin
       if ((^outs) === 1'bx)
         err($sformatf("output x/z: %b", outs));
@@ -150,7 +157,7 @@ module tb_ip_logic;
   always @(posedge clk) begin
     en_low_edges = en ? 0 : en_low_edges + 1;
     #1;
-    if (rst_n && en_low_edges >= 3 && (dvalid || locked)) err("DVALID/LOCKED high 3 CLK after EN fell");
+    if (rst_n && en_low_edges >= 3 && (dvalid || locked || ovr)) err("DVALID/LOCKED/OVR high 3 CLK after EN fell");
   end
   always @(posedge en) m_en_rise = n;
 
@@ -313,9 +320,9 @@ module tb_ip_logic;
       end
     end
 
-    // dump for tests/test_logic_ref.py: hold-off, reset outputs, then n x EN D DOUT DVALID LOCKED
+    // dump for tests/test_logic_ref.py: hold-off, reset outputs, then n x EN D DOUT DVALID LOCKED OVR
     if ($value$plusargs("dump=%s", dumpfile)) begin
-      logic [35:0] rst_outs;
+      logic [36:0] rst_outs;
       kind = 2; s_amp = 0.45 * 511.5; s_f = 20.0e3; s_ph = 0.0; s_n0 = 0;
       e0 = errors;
       fork
@@ -336,12 +343,12 @@ module tb_ip_logic;
       fd = $fopen(dumpfile, "w");
       if (fd == 0) $fatal(1, "tb_ip_logic: cannot write %s", dumpfile);
       $fdisplay(fd, "# holdoff %0d", HOLDOFF);
-      $fdisplay(fd, "# reset p1 %0d p1e %0d p2 %0d stb %0d dp %0d dn %0d dout %0d dvalid %0d locked %0d",
-                rst_outs[35], rst_outs[34], rst_outs[33], rst_outs[32], rst_outs[31:22],
-                rst_outs[21:12], rst_outs[11:2], rst_outs[1], rst_outs[0]);
+      $fdisplay(fd, "# reset p1 %0d p1e %0d p2 %0d stb %0d dp %0d dn %0d dout %0d dvalid %0d locked %0d ovr %0d",
+                rst_outs[36], rst_outs[35], rst_outs[34], rst_outs[33], rst_outs[32:23],
+                rst_outs[22:13], rst_outs[12:3], rst_outs[2], rst_outs[1], rst_outs[0]);
       for (int k = 0; k < 2000; k++)
-        $fdisplay(fd, "%0d %h %0d %0d %0d %0d %0d", k, $realtobits(xs[k]), ren[k], dd[k], rdout[k],
-                  rvalid[k], rlock[k]);
+        $fdisplay(fd, "%0d %h %0d %0d %0d %0d %0d %0d", k, $realtobits(xs[k]), ren[k], dd[k], rdout[k],
+                  rvalid[k], rlock[k], rovr[k]);
       $fclose(fd);
       if (errors == e0) begin passes++; $display("PASS %-22s 2000 conversions to %s", "dump", dumpfile); end
       else begin fails++; $display("FAIL %-22s %0d check errors", "dump", errors - e0); end
