@@ -14,7 +14,7 @@ SPEED = 1) or at 250 kS/s for a 5 kHz band with the bias at one quarter (low pow
  VDDA EN SPEED ── constant-gm bias ──┘          ladder taps (φ1) ──┬── Cc ────────────┴── 9 StrongARM
                                               VREFP─[32 R]─VREFN ──┘  per comparator       + SR latch
  CLK (16 fs) RST_N ── logic: sequencer, predictor, y = p + 12c − 42, acquisition ── D[9:0], phases
-                                       └── DOUT[9:0] DVALID LOCKED    ◄── 7 thermometer + 2 overrange
+                                       └── DOUT[9:0] DVALID LOCKED OVR ◄── 7 thermometer + 2 overrange
 ```
 
 ## Pins
@@ -31,6 +31,28 @@ SPEED = 1) or at 250 kS/s for a 5 kHz band with the bias at one quarter (low pow
 | SPEED | input | 1 = fast, 0 = low power |
 | DOUT[9:0] | output | result, valid while DVALID is high |
 | DVALID, LOCKED | output | new result; tracking |
+| OVR | output | input beyond full scale: DOUT reads the rail, with DVALID high |
+
+## Overrange
+
+When the input lies more than 48 LSB beyond either end of the range, the flash's overrange comparator
+fires while the prediction already sits at that end. DOUT then reads the rail (1023 or 0), DVALID and
+OVR are high and LOCKED is low for that conversion period, and acquisition goes on at the rail. Up to
+48 LSB beyond an end the loop stays in range: DOUT reads the rail with LOCKED high and OVR low. While
+acquisition steps towards the rail, DVALID is low.
+
+| input comes back to | conversions to a locked result within 12 LSB, at most |
+|---|---|
+| within 48 LSB of the rail it left | 5 |
+| mid-scale | 9 |
+| the opposite end | 17 |
+
+Recovery counts conversions from the first one back inside the range to the first with DVALID and
+LOCKED high and |DOUT − x| ≤ 12 LSB, from which every later one stays so. The figures are from
+the reference model in the ideal loop, both rails, 30 to 600 LSB beyond for 1 to 100 conversions and
+16 dither phases (`make overrange-record` on commit 30bdcca, doc/records/overrange_recovery.csv). The
+worst case is the return to the opposite end after 10 or more conversions more than 48 LSB beyond:
+the acquisition step then sits at its floor of 64 LSB.
 
 The input must be driven differentially about VCM. A single-ended sensor needs a driver, because a
 common mode outside VCM ± 0.1 V moves the amplifier's summing nodes with it.
@@ -80,7 +102,14 @@ nominal at the three corners; mismatch over five seeds at tt in flash_mc_tt.csv,
 crossings of the corners (doc/records/crossings.csv) and the CI's cost per bench
 (doc/records/ci_cost.csv). `make tolerance` has not been run on the present step control.
 
-The model (SNDR, agreement with the transistors), the logic's own bench and flow are not built yet.
+The logic's bench (rows logic_bench and logic_reset, bench rtl) runs the RTL in Icarus with an ideal
+flash against the reference model over nine cases (2,800 conversions: lock stimuli, slow and
+band-edge sines, steps beyond either end, EN and RST_N low and high in mid-run): 0 mismatches, and 0
+output bits unknown after reset (`signoff sim signoff/initpredict.toml rtl --corner tt` on commit
+30bdcca). Its planted fault (the rail tested on the next prediction) gives 10 mismatches (`signoff
+run --only faults` on the same commit, with a configuration holding that fault alone).
+
+The model (SNDR, agreement with the transistors) and flow are not built yet.
 Rows not met, not run at every corner, or not built yet are listed in signoff/pending.
 
 ## Sign-off
@@ -94,11 +123,11 @@ On a fresh machine, from the project's root:
     make test          # every test; the command that .ci/run calls
 
 `make BENCH` runs one bench at the typical corner (converter, lock, startup, bias_enable,
-bias_startup, residue, ota_loop, comparator). `make gds` draws the DAC array and `make extract`
+bias_startup, residue, ota_loop, comparator, rtl). `make gds` draws the DAC array and `make extract`
 extracts it for the benches. `signoff run signoff/initpredict.toml` runs every row at every corner,
 `signoff run signoff/ip_dac.toml` the drawn array's DRC, LVS, extraction and rows. Records outside
 CI: `make flash`, `make flash-mc`, `make startup-record`, `make crossings`, `make tolerance`,
-`make ci-cost`.
+`make ci-cost`, `make overrange-record`.
 
 ## Layout of the repository
 
@@ -107,9 +136,9 @@ CI: `make flash`, `make flash-mc`, `make startup-record`, `make crossings`, `mak
 | spice/ | one leaf block a file; adc_core.spice joins them |
 | layout/ | the DAC array's gdstk script |
 | rtl/ | the logic and its co-simulation wrapper |
-| benches/ | ngspice decks, the converter's command bench and its d_cosim interface to the Verilated logic (cosim/) |
+| benches/ | ngspice decks, the converter's command bench and its d_cosim interface to the Verilated logic (cosim/), the logic's bench against the model (rtl.py) |
 | meas/ | measurement code that turns waveforms into figures |
 | tools/ | sizing sweeps (tables/), the DAC netlist generator, record scripts and their configurations |
 | signoff/ | sign-off configurations, the specification's limits and the pending list |
-| tests/ | unit tests, the logic's Icarus bench, the co-simulation smoke deck, planted faults |
+| tests/ | unit tests, the logic's Icarus benches (logic/, rtl/), the co-simulation smoke deck, planted faults |
 | doc/ | design review, design failures, run records and the layout picture |
