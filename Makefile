@@ -12,6 +12,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 .PHONY: test unittest $(BENCHES)
 
