@@ -5,6 +5,8 @@ A digital predictor guesses each sample, p = 2y[n-1] - y[n-2], a 10-bit split-ca
 subtracts the guess from the sampled input, and only the error is amplified by 8 and quantized by a
 3-bit StrongARM flash. The result is y = p + 12c - 42. It runs at 1 MS/s for a 20 kHz band (fast,
 SPEED = 1) or at 250 kS/s for a 5 kHz band with the bias at one quarter (low power, SPEED = 0).
+The datasheet, doc/datasheet.md, gives its use: pins, clock and references, start-up, timing and
+every row's figure; `make datasheet-plots` makes its plots.
 
 ```
  INP/INN ──[TG φ1]──┐ bottom plates        top plates (summing nodes)
@@ -122,3 +124,4 @@ drawn array's DRC, LVS, extraction and rows. Records outside CI: `make flash`, `
 | signoff/ | sign-off configurations, the specification's limits and the pending list |
 | tests/ | unit tests, the logic's Icarus bench, the co-simulation smoke deck, planted faults |
 | doc/ | design review, design failures, run records and the layout picture |
+| doc/datasheet.md | the datasheet, with its plots beside it in doc/ (tools/datasheet_plots.py) |

@@ -1,0 +1,245 @@
+# initpredict datasheet
+
+initpredict is an extrapolating 10-bit ADC for a microcontroller's sensor inputs on IHP SG13G2 at
+1.2 V. A digital predictor guesses each sample from the last two results, p = 2y[n-1] − y[n-2] plus
+a small dither, a 10-bit split-capacitor DAC subtracts the guess from the sampled input, and only
+the error is amplified by 8 and quantized by a 3-bit StrongARM flash. The result is y = p + 12c −
+42, where c is the flash's count. Because only the error is quantized, the converter must first find
+the input (acquisition) and then follows it (tracking).
+
+It has two modes, chosen by the SPEED pin:
+
+| mode | SPEED | sample rate | band | CLK | bias |
+|---|---|---|---|---|---|
+| fast | 1 | 1 MS/s | 20 kHz | 16 MHz | full |
+| low power | 0 | 250 kS/s | 5 kHz | 4 MHz | one quarter |
+
+```
+ INP/INN ──[TG φ1]──┐ bottom plates        top plates (summing nodes)
+ VREFP ──[φ2·D]─────┼── split DAC array ────────┬────[Cf = 4 Cu]────┐
+ VREFN ──[φ2·D̄]─────┘  10 bit, cap_cmim          └─(−) folded-cascode (+)┴── VOP/VON ──┐
+                                    autozero φ1e ──── OTA, SC CMFB to VCM              │ φ2
+ VDDA EN SPEED ── constant-gm bias ──┘          ladder taps (φ1) ──┬── Cc ────────────┴── 9 StrongARM
+                                              VREFP─[32 R]─VREFN ──┘  per comparator       + SR latch
+ CLK (16 fs) RST_N ── logic: sequencer, predictor, y = p + 12c − 42, acquisition ── D[9:0], phases
+                                       └── DOUT[9:0] DVALID LOCKED    ◄── 7 thermometer + 2 overrange
+```
+
+A conversion is 16 clock ticks. The input is sampled on the DAC's bottom plates in phase 1 (ticks 0
+to 7) and held when the summing nodes open at tick 6.5. In phase 2 (ticks 7.5 to 15.5) the bottom
+plates move to the references as the prediction D sets them, the amplifier settles, and the flash
+strobes at tick 14.5. The logic reads the flash at the end of tick 15.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | logic supply; every run holds it equal to VDDA |
+| VREFP, VREFN, VCM | input | board references: 0.8, 0.4 and 0.6 V |
+| INP, INN | input | differential input, INP − INN within ±0.4 V, common mode within VCM ± 0.1 V |
+| CLK | input | 16 × fs: 16 MHz fast, 4 MHz low power |
+| RST_N | input | reset, active low, asynchronous; holds the core in its sampling phase |
+| EN | input | bias enable; the logic sees it through a two-flop synchroniser |
+| SPEED | input | 1 = fast, 0 = low power; goes to the bias directly |
+| DOUT[9:0] | output | result, straight binary, valid while DVALID is high |
+| DVALID | output | high for the conversion period after each new result |
+| LOCKED | output | high while the converter tracks the input |
+
+Full scale is INP − INN = ±0.4 V (±VR, VR = VREFP − VREFN). Code D stands for −0.4 V + D × 0.8 V /
+1023, so one LSB is 782 uV, code 0 is −0.4 V, 1023 is +0.4 V and 0 V falls between codes 511 and
+512.
+
+The input must be driven differentially about VCM. A single-ended sensor needs a driver, because a
+common mode outside VCM ± 0.1 V moves the amplifier's summing nodes with it. Each input sees the
+bottom plates of its side of the array, about 0.34 pF (1023/32 units of about 10.5 fF), in phase 1.
+The plates arrive from the reference levels, so the driver takes a charge step at the start of each
+conversion and must settle by tick 6.5. Every bench drives each input through 500 Ohm.
+
+## Clock and references
+
+CLK runs at 16 times the sample rate. The logic uses both edges: the falling edge ends sampling
+(tick 6.5) and starts phase 2 (tick 7.5) and the strobe (tick 14.5), so each half-tick gap between
+phases lasts one clock phase. Every bench drives a 50% duty cycle, with 4 ns edges in the converter
+and lock benches and 0.5 ns in their tight set-up; other duty cycles have not been simulated. At 16
+MHz the logic, routed by the kit's OpenROAD flow, settles DOUT, DVALID and LOCKED within 80% of a
+period of the edge that launches them (the flow's budget of 20% of the period outside the block, 5%
+derate).
+
+The board supplies the three references as low-impedance sources; every bench models each as 10 Ohm
+with 1 nF at the pin.
+
+| pin | level | load |
+|---|---|---|
+| VREFP to VREFN | 0.8 V and 0.4 V | the flash ladder, 32 units of 6.25 kOhm (200 kOhm, 2.0 uA); the array's bottom plates, about 0.34 pF a side, switched to VREFP or VREFN at the start of phase 2 through switches of about 1 ns time constant |
+| VREFN | 0.4 V | also the nine comparators' gate reset in phase 1, a few fF each |
+| VCM | 0.6 V | switched charge only: the far plates of Cf (4 units a side) in phase 1 and the amplifier's switched-capacitor common-mode feedback |
+
+The reference pins' power is part of power_fast and power_lp below. The converter bench prints each
+pin's share (p_vrefp_uw, p_vrefn_uw, p_vcm_uw); no record holds it yet.
+
+## Start-up
+
+1. Apply the supplies and references, and run CLK at the mode's rate with SPEED set.
+2. Hold RST_N low. The core stays in its sampling phase, so every node has a DC path.
+3. Raise EN and RST_N, together or EN first. The bias settles within 0.71 us of EN (bias_settle).
+4. Wait for DVALID. After RST_N rises (or EN rises), the logic discards 20 conversions, the
+   hold-off (20 us fast, 80 us low power), with DVALID and LOCKED low. Conversion 0 starts on the
+   third rising CLK edge after RST_N rises.
+5. Acquisition starts at conversion 20. DVALID and LOCKED rise at the start of conversion 21 at the
+   earliest; the lock bench locks at 24 or 25 conversions (lock), about 25 us in fast mode.
+
+The hold-off is set from the measured start-up: with EN and reset rising together at mid-scale, the
+amplifier's outputs settle (common mode within 10 mV, residue within a quarter LSB) in 9 to 12
+conversions at the three corners in both modes (doc/records/startup.txt). The common-mode feedback
+starts from the wrong charge while the bias is off, so the outputs' common mode starts 0.27 to 0.55
+V high. A hold-off of 16 let the lock bench lock once on wrong data at ss_cold (CI run of 6687b3f);
+20 gives none (lock_no_false).
+
+When EN falls, the bias turns off, and DVALID and LOCKED fall on the first CLK edge at which the
+synchronised EN is low. When EN rises again, the conversion in progress is discarded and then 20
+more.
+
+**SPEED changes.** At SPEED = 0 the bias is a quarter, and the residue settles in up to 1.3 us,
+longer than the fast mode's amplification (437.5 ns, tick 7.5 to 14.5 at 16 MHz). So slow the clock
+to 4 MHz before setting SPEED = 0, and set SPEED = 1 before raising the clock to 16 MHz. SPEED goes
+to the bias unsynchronised, and the logic does not see it. A change of SPEED or of the clock while
+converting has not been simulated; DVALID is the only sign of a valid result.
+
+## Output timing
+
+DOUT and DVALID change together on the rising CLK edge that starts the next conversion (the edge
+that ends tick 15). The result of the input sampled at tick 6.5 of conversion n appears at the start
+of conversion n + 1, 9.5 ticks later: 594 ns in fast mode, 2.375 us in low power. DVALID is a level:
+high for the whole conversion period after each new DOUT, so it stays high while tracking. Sample
+DOUT on any later CLK edge of a period in which DVALID is high, for example the falling edge.
+
+| signal | changes on | holds |
+|---|---|---|
+| DOUT[9:0] | the rising CLK edge that ends tick 15, after an in-range conversion | the last in-range result |
+| DVALID | the same edge | high for the period after each new DOUT |
+| LOCKED | the same edge; falls on any CLK edge when EN is low | high while tracking |
+
+## Acquisition and lock
+
+After the hold-off the prediction starts at mid-scale (512). While the residue lies beyond the
+flash's range of ±48 LSB, the prediction moves by 256 LSB towards the input, and the step halves on
+each further overrange to a floor of 64 LSB. The first in-range conversion loads both history
+registers with its result, so prediction resumes with zero slope, and DVALID and LOCKED rise. In
+tracking the prediction extrapolates the last two results. A −1 dBFS sine at the band edge (20 kHz
+at 1 MS/s, 5 kHz at 250 kS/s) stays within the flash's range (lock bench, stim 0; model records).
+
+Any residue beyond ±48 LSB during tracking, from a step or a slope the predictor cannot follow,
+sends the converter back to acquisition: DVALID and LOCKED fall and DOUT keeps its last result until
+the next in-range conversion. The lock rows take at most 25 conversions from reset at every corner.
+In the logic's own bench, 20 of 360 starting phases of a −1 dBFS band-edge sine need 33 to 37
+conversions (Design review, R3). Lock is measured in fast mode only.
+
+## Overrange
+
+When the input is beyond full scale (|INP − INN| > 0.4 V), DOUT reads the rail, 0 or 1023, with OVR
+high. OVR: see the logic's section.
+
+| condition | DOUT | DVALID | LOCKED |
+|---|---|---|---|
+| in range, tracking | a new result each conversion | high | high |
+| residue beyond ±48 LSB inside full scale | the last result | low | low |
+| input beyond full scale | OVR: see the logic's section | | |
+
+## Results
+
+Every transistor figure is from one run of .ci/run on a clean clone of commit 51cd4df (2026-12-23):
+`signoff run` on signoff/initpredict.toml and signoff/ip_dac.toml; the run column names the bench.
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C); "all" is the three.
+The flow rows are from `make flow` (`signoff sim signoff/initpredict.toml flow --corner tt`,
+2026-12-23), timed at the flow's own slow and fast corners. The last eight rows are the project's
+own, from its design review (S2, S3, R5); the others are the specification's.
+
+| row | figure | limit | value | corners | source | run |
+|---|---|---|---|---|---|---|
+| track_tt | worst \|DOUT − x\| after lock, fast / low power | ≤ 12 LSB | 6.19 / 6.19 LSB | tt | extracted | CI 51cd4df, converter |
+| track | as track_tt, both modes | ≤ 12 LSB | 6.11 to 6.27 LSB | all | extracted | CI 51cd4df, converter |
+| power_fast | power into VDDA and the references, fast | ≤ 50 uW | 18.4 uW (30.9 at ff_hot) | tt | extracted | CI 51cd4df, converter |
+| power_lp | as power_fast, low power | ≤ 14 uW | 7.07 uW (4.46 at ss_cold, 11.6 at ff_hot) | tt | extracted | CI 51cd4df, converter |
+| model_agree | model against transistors, RMS error ratio | ≤ 1.5 dB | to be filled from the CI run | all | extracted | converter |
+| lock | conversions to lock, stim −1 / 0 / 1 | ≤ 32 | 25 / 24 / 25 | all | extracted | CI 51cd4df, lock |
+| bias_settle | bias within 2% after EN | ≤ 20 us | 0.14 to 0.71 us | all | schematic | CI 51cd4df, bias_enable |
+| bias_startup | bias within 2% after a supply ramp | ≤ 20 us | 0.11 to 0.44 us | all | schematic | CI 51cd4df, bias_startup |
+| res_gain | residue gain | 7.6 to 8.4 | 7.84 to 7.89 | all | extracted | CI 51cd4df, residue |
+| res_settle_fast | residue within 0.5%, fast | ≤ 400 ns | 280 to 369 ns | all | extracted | CI 51cd4df, residue |
+| res_settle_lp | residue within 0.5%, low power | ≤ 1600 ns | 756 to 1229 ns | all | extracted | CI 51cd4df, residue |
+| ota_pm | phase margin, differential loop | ≥ 55° | 89.1 to 92.0° | all | extracted | CI 51cd4df, ota_loop |
+| cmfb_pm | phase margin, common-mode loop | ≥ 55° | 85.7 to 90.4° | all | extracted | CI 51cd4df, ota_loop |
+| cmp_offset | comparator offset, sigma of 30 samples | ≤ 8 mV | 7.34 mV | tt | schematic | CI 51cd4df, comparator |
+| sndr_fast | SNDR, −1 dBFS, 20 kHz band, 4 samples | ≥ 48 dB | to be filled from the CI run | all | model | model |
+| sndr_lp | SNDR, −1 dBFS, 5 kHz band, 4 samples | ≥ 48 dB | to be filled from the CI run | all | model | model |
+| sndr_fast_stretch | as sndr_fast, stretch goal, gates nothing | ≥ 50 dB | to be filled from the CI run | all | model | model |
+| logic_bench | cycles where the RTL and the model differ | 0 | to be filled from the CI run | tt | schematic | rtl |
+| logic_reset | outputs unknown after reset | 0 | to be filled from the CI run | tt | schematic | rtl |
+| flow_setup_slow | worst setup slack, slow corner | ≥ 0 ns | 17.43 ns | flow's slow | extracted | make flow |
+| flow_hold_slow | worst hold slack, slow corner | ≥ 0 ns | 0.30 ns | flow's slow | extracted | make flow |
+| flow_setup_fast | worst setup slack, fast corner | ≥ 0 ns | 18.07 ns | flow's fast | extracted | make flow |
+| flow_hold_fast | worst hold slack, fast corner | ≥ 0 ns | 0.10 ns | flow's fast | extracted | make flow |
+| flow_route | detailed-route violations | 0 | 0 | flow's | extracted | make flow |
+| ip_dac array_gain | charge gain of the array alone | 7.6 to 8.4 | 7.967 to 7.972 | all | extracted | CI 51cd4df, array |
+| lock_no_false | conversions locked on wrong data, EN and reset together | 0 | 0 in nine runs | all | extracted | CI 51cd4df, lock |
+| res_gain_cm | as res_gain, VCM ± 0.1 V | 7.6 to 8.4 | 7.86 to 7.89 | ss_cold | extracted | CI 51cd4df, residue |
+| res_settle_cm_fast | as res_settle_fast, VCM ± 0.1 V | ≤ 400 ns | 361 to 377 ns | ss_cold | extracted | CI 51cd4df, residue |
+| res_settle_cm_lp | as res_settle_lp, VCM ± 0.1 V | ≤ 1600 ns | 1173 to 1292 ns | ss_cold | extracted | CI 51cd4df, residue |
+| lock_cm | as lock, VCM ± 0.1 V, stim −1, 0, 1 | ≤ 32 | 24 to 25 | ss_cold | extracted | CI 51cd4df, lock |
+| lock_no_false_cm | as lock_no_false, on the lock_cm runs | 0 | 0 | ss_cold | extracted | CI 51cd4df, lock |
+| ip_dac array_ls | L-to-S coupling beyond the bridge | ≤ 0.35 fF | 0.118 fF | all | extracted | CI 51cd4df, array |
+| ip_dac array_lgnd | LSB node to ground | ≤ 10.5 fF | 9.62 fF | all | extracted | CI 51cd4df, array |
+
+"Extracted" means the DAC array extracted from its drawn layout, the rest schematic; the ip_dac rows
+are the extracted array alone. On the flow rows it means the routed logic with its extracted wiring,
+and on the logic rows "schematic" means the RTL. The model rows run the model of the next section.
+
+The residue settling at ss_cold, the worse of the two amplifications that res_settle measures in
+each mode, is in doc/residue_settling.png (`make datasheet-plots`, tools/datasheet_plots.py, from
+`signoff sim signoff/initpredict.toml residue --corner ss_cold --out build/plots/residue_ss_cold` on
+the commit named in its footer): 369 ns fast and 1229 ns low power, the CI figures. The drawn array
+is in [doc/ip_dac_layout.png](ip_dac_layout.png) (`make layout-png`, tools/plot_layout.py).
+
+![residue settling, ss_cold](residue_settling.png)
+
+## Model
+
+model/adc.py is the converter at conversion level: a sampler with kT/C noise, the DAC's ten bit
+weights, the residue amplifier's gain and single-pole settling over the amplification time, and the
+nine flash thresholds, around model/logic_ref.py, the bit-exact reference of the logic that the
+Icarus bench checks. Its parameters come from block runs, one file per corner and mode; tests/cases
+holds ideal ones. The kT/C noise is an estimate from .noise, not a transient figure. The model
+leaves out the reference's settling, clock jitter, the amplifier's non-linearity and the
+comparators' metastability. `python3 -m model.sndr PARAMS.json` prints the SNDR of a −1 dBFS tone:
+the worse of a 10 Hz and an in-band kHz tone, coherent over one 10 Hz cycle.
+
+The spectra below are of the in-band tone with the ideal parameters, made by `make datasheet-plots`
+(tools/datasheet_plots.py, which calls model/adc.py's tone_run): doc/spectrum_fast.png from
+tests/cases/model_ideal_fast.json (3.01 kHz, SNDR 53.4 dB in 20 kHz) and doc/spectrum_lp.png from
+tests/cases/model_ideal_lp.json (1.01 kHz, SNDR 53.4 dB in 5 kHz). The file and the commit are in
+each plot's footer.
+
+![model spectrum, fast](spectrum_fast.png)
+![model spectrum, low power](spectrum_lp.png)
+
+The SNDR against sampling rate and residue gain, with ideal parameters, is in
+[doc/model_sndr_fs.png](model_sndr_fs.png) and [doc/model_sndr_gain.png](model_sndr_gain.png) (`make
+model-records`, tools/model_records.py, commit 0610c86; doc/records/model_sndr.md).
+
+## Records
+
+Records outside CI, each with the run that made it:
+
+| record | what it shows | run |
+|---|---|---|
+| doc/records/startup.txt | the amplifier's start-up with EN and reset rising together at mid-scale, three corners, both modes: 9 to 12 conversions; sets the hold-off | `make startup-record` on 667ca49, 2026-12-23 |
+| doc/records/ci_cost.csv | core-minutes a bench of the whole CI run: 386 in all, 76 minutes on 8 cores | `make ci-cost`, CI run of 51cd4df |
+| doc/records/crossings.csv | the block benches once at each crossing of the corners' ranges (ss_cold, ff_hot_lv, ff_hot_wcs, ss_cold_bcs), DAC array extracted as tools/crossings.toml sets it | `make crossings` on 350a93c with the comparator and core changed in the work tree (its header lists them), 2026-12-23 |
+| doc/records/flash_tt.csv, flash_ss_cold.csv, flash_ff_hot.csv | the nine flash thresholds, all comparators strobed together on the real amplifier output: within 0.68 LSB of nominal | `make flash`, 2026-12-23, comparators' gates reset to VCM |
+| doc/records/flash_mc_tt.csv | the same with mismatch at tt, six seeds (one stopped): sigma 0.38 to 1.23 LSB | `make flash-mc`, 2026-12-23, gates reset to VCM |
+| doc/records/residue.csv | residue gain and settling, three corners, both modes | scratch run of 2026-12-22, before the strobe gate; superseded by the CI figures |
+| doc/records/model_sndr.md, model_sndr_fs.csv, model_sndr_gain.csv | the model's SNDR against sampling rate and residue gain, ideal parameters, and how the gain sweep compares with the method's paper | `make model-records` on 0610c86 |
+
+The flash records predate the comparators' gate reset to VREFN and have not been run again
+(signoff/pending).
