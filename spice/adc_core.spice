@@ -2,17 +2,14 @@
 .subckt adc_core VDDA VSSA VREFP VREFN VCM INP INN EN SPEED RSTN P1ND P1END P2D STBD
 + DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
-* Logic inputs at 0 / vddd: P1ND and P1END active low, P2D, STBD, DPk = P2 and D[k],
-* DNk = P2 and not D[k]. Q(j+4) = 1 when VOP - VON > 75 j mV. RSTN low holds phase 1.
-* Wire loads are estimates until drawn: 20 fF on each OTA output and flash input bus, 5 fF on
-* each flash output; the summing nodes' and bottom plates' loads sit in ip_dac.
 
 * ---- phase buffers
-* P1 and P1E leave on the buffers' YB, so RSTN low gives phase 1
+* P1ND and P1END are active low. P1 and P1E leave on the buffers' YB, so RSTN low holds phase 1.
 XPB1  VDDA VSSA P1ND  RSTN P1B  P1  ip_pbuf
 XPB1E VDDA VSSA P1END RSTN P1EB P1E ip_pbuf
 XPB2  VDDA VSSA P2D   RSTN P2   P2B ip_pbuf
 XPBS  VDDA VSSA STBD  RSTN STB  STBB ip_pbuf
+
 * ---- bias and residue amplifier
 XBIAS VDDA VSSA EN SPEED IBN ICN IBP ICP ip_bias
 XOTA  VDDA VSSA SN SP VOP VON VCM P1 P1B P2 P2B IBN ICN IBP ICP RSTN ip_ota
@@ -28,33 +25,38 @@ XSW6 VDDA VSSA INP INN VREFP VREFN P1 P1B DP6 DN6 BP6 BN6 ip_dacsw
 XSW7 VDDA VSSA INP INN VREFP VREFN P1 P1B DP7 DN7 BP7 BN7 ip_dacsw
 XSW8 VDDA VSSA INP INN VREFP VREFN P1 P1B DP8 DN8 BP8 BN8 ip_dacsw
 XSW9 VDDA VSSA INP INN VREFP VREFN P1 P1B DP9 DN9 BP9 BN9 ip_dacsw
+* Wire loads are estimates until the core is drawn. The summing nodes' and bottom plates' loads
+* sit in ip_dac.
 XWOP VOP VSSA cparasitic c=20f
 XWON VON VSSA cparasitic c=20f
-* ---- strobe gate (shared by the nine comparators): the far plates leave VOP/VON before the tails
-* turn on, so no comparator's kickback reaches the OTA outputs that the others are deciding on.
-*   P2C  = NOR(P2B, STB):   the comparators' P2: opens when STB rises, closes again from STB's fall
-*                           to P2's (the decisions are latched by then)
-*   P2CB = NAND(P2, STBB):  its complement
-*   STBC = NOR(STBB, P2C):  the comparators' strobe, rises only once P2C is below the NOR's threshold
-*                           (~0.5 V: the NMOS far-plate switches, sources at 0.45 V or more, are off)
-* The falling P2C and rising P2CB are slowed to ~0.7 ns (0.15u/1u and 0.4u/1u) so that most of the
-* switches' channel charge leaves on the OTA side (tt: STB at 0.6 V to P2C at 0.6 V 0.67 ns, to STBC
-* 0.89 ns; ff_hot 0.65 / 0.74 ns). Other devices minimum or 2x; loads ~10 fF (18 small switch gates)
-* and ~12 fF (nine strobe inverters).
+
+* ---- strobe gate of the nine comparators
+* The far plates leave VOP and VON before the tails turn on, so no comparator's kickback reaches the
+* OTA outputs that the others are still deciding on. P2C's fall and P2CB's rise are slowed to about
+* 0.7 ns by their 1u-long devices, so that most of the switches' channel charge leaves on the OTA
+* side. From STB at 0.6 V, P2C reaches 0.6 V in 0.67 ns and STBC in 0.89 ns at tt (ff_hot 0.65 and
+* 0.74 ns). The other devices are small, for loads of about 10 fF (18 switch gates) on P2C and P2CB
+* and 12 fF (nine strobe inverters) on STBC.
+* P2C = NOR(P2B, STB), the comparators' P2. It closes again from STB's fall to P2's.
 XG1A P2C  P2B  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XG1B P2C  STB  VSSA VSSA sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.06p ad=0.06p ps=1.1u  pd=1.1u
 XG1C G1   STB  VDDA VDDA sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XG1D P2C  P2B  G1   VDDA sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* P2CB = NAND(P2, STBB)
 XG2A P2CB P2   G2   VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XG2B G2   STBB VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XG2C P2CB P2   VDDA VDDA sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XG2D P2CB STBB VDDA VDDA sg13_lv_pmos w=0.4u  l=1u    ng=1 as=0.14p ad=0.14p ps=1.5u  pd=1.5u
+* STBC = NOR(STBB, P2C), the comparators' strobe. It rises only once P2C is below the NOR's
+* threshold of about 0.5 V, where the NMOS far-plate switches (sources at 0.45 V or more) are off.
 XG3A STBC STBB VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XG3B STBC P2C  VSSA VSSA sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XG3C G3   P2C  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XG3D STBC STBB G3   VDDA sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ---- flash: ladder and nine comparators, threshold 75 j mV; their gates reset to VREFN, 0.2 V
-* below VCM, for the PMOS pairs' headroom at ss_cold (ip_cmp, VGR)
+
+* ---- flash ladder and comparators
+* Q(j+4) is high when VOP - VON > 75 j mV. The comparators' gates reset to VREFN, 0.2 V below VCM,
+* for the PMOS pairs' headroom at ss_cold.
 XLAD VREFP VREFN VSSA L4 L7 L10 L13 L16 L19 L22 L25 L28 ip_ladder
 XC0 VDDA VSSA VREFN VOP VON L4 L28 P1 P1B P1E P1EB P2C P2CB STBC Q0 ip_cmp
 XC1 VDDA VSSA VREFN VOP VON L7 L25 P1 P1B P1E P1EB P2C P2CB STBC Q1 ip_cmp
@@ -65,6 +67,7 @@ XC5 VDDA VSSA VREFN VOP VON L19 L13 P1 P1B P1E P1EB P2C P2CB STBC Q5 ip_cmp
 XC6 VDDA VSSA VREFN VOP VON L22 L10 P1 P1B P1E P1EB P2C P2CB STBC Q6 ip_cmp
 XC7 VDDA VSSA VREFN VOP VON L25 L7 P1 P1B P1E P1EB P2C P2CB STBC Q7 ip_cmp
 XC8 VDDA VSSA VREFN VOP VON L28 L4 P1 P1B P1E P1EB P2C P2CB STBC Q8 ip_cmp
+* flash output wires
 XWQ0 Q0 VSSA cparasitic c=5f
 XWQ1 Q1 VSSA cparasitic c=5f
 XWQ2 Q2 VSSA cparasitic c=5f

@@ -1,11 +1,7 @@
-* ip_ladder: the flash's threshold ladder of initpredict.
-* 32 equal rppd units from VREFN (0.4 V) to VREFP (0.8 V): 12.5 mV a unit, node Lk is k units above
-* VREFN. Comparator j (j = -4..4) takes TP = L(16+3j), TN = L(16-3j): TP - TN = 75 mV * j.
-* Unit w = 1u, l = 24u: 260 Ohm/sq x 24 sq = 6.25 kOhm, 200 kOhm in all, 2.0 uA and 0.8 uW from the
-* reference. 1u width: rppd's sheet mismatch (1.5 % for a 1 um^2 patch) falls as 1/sqrt(24 um^2) to
-* ~0.3 % a unit, < 0.1 mV on any tap. Settling: Thevenin at L16 = 50 kOhm, two 32 fF input caps
-* a tap: tau ~ 3.5 ns, far inside a 62.5 ns tick.
+* ip_ladder: the flash's threshold ladder of initpredict
 .subckt ip_ladder VREFP VREFN VSSA L4 L7 L10 L13 L16 L19 L22 L25 L28
+* 32 units of 12.5 mV, node Lk k units above VREFN. Comparator j takes L(16+3j) - L(16-3j) = 75 j mV.
+* 1u x 24u: 6.25 kOhm, 2.0 uA from the reference, 0.3 % sheet mismatch a unit, tau 3.5 ns at L16
 XR1 N1 VREFN VSSA rppd w=1u l=24u b=0
 XR2 N2 N1 VSSA rppd w=1u l=24u b=0
 XR3 N3 N2 VSSA rppd w=1u l=24u b=0
