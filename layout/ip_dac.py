@@ -1,18 +1,7 @@
-"""ip_dac: draws the DAC unit array of initpredict (schematic spice/ip_dac.spice) with gdstk.
+"""ip_dac: draws initpredict's DAC unit array with gdstk (`make gds`).
 
-Run: python3 layout/ip_dac.py [out.gds]   (default build/gds/ip_dac.gds; `make gds`)
-
-Per side a 9-column grid of cap_cmim units at a 5 um pitch, side N the mirror of side P:
-  MSB block   ring of dummies around 5 x 7 units: bits 5..9 and Cf, common centroid (bit 5 in
-              the middle, every other net in pairs about it); top plates on S
-  bridge      alone in a channel between the blocks: S feed from above, L feed from below
-  LSB block   ring of dummies around 5 x 7 places: bits 0..4 (bit 0 in the middle), the four
-              corners empty; top plates on L
-Dummies have both plates on VSSA (shorted, dropped by LVS); their TopMetal1 straps form a grounded
-frame around each block, and grounded Metal5 fills the MSB column gaps. Bottom plates: Via4 down
-to a Metal4 track a net under each row (only as far as the net's last unit), Via3 to a Metal3
-collector a net outside the ring, port labels at the collectors' lower ends. Top plates: a
-TopMetal1 strap a row; S's joined by TopMetal2 spines over every column gap, L's by one spine.
+Each side is a common-centroid MSB block and an LSB block, each in a ring of grounded dummies, with
+the bridge alone in a channel between them. Side N mirrors side P.
 """
 import os
 import sys
