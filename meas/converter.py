@@ -1,15 +1,13 @@
-"""Figures of the whole converter from one transistor run (bench converter) and the lock bench.
+"""Figures of the whole converter from the converter and lock benches.
 
-One code scale for the DAC, the ideal sampler and these figures: code D stands for the differential
-input -VR + D * 2 VR / 1023 (the array's full scale is 1023/32 Cu). The ideal sample is not quantized.
-Residue and flash: r = x - p in LSB; comparator j (j = -4..4) fires when the amplified residue
-exceeds 12 j LSB, i.e. 75 j mV at the output for a gain of 8; y = p + 12 c - 42.
+Code D stands for the differential input -VR + D * 2 VR / 1023, for the DAC, the ideal sampler and
+these figures alike. The ideal sample is not quantized.
 """
 import numpy as np
 
 VR = 0.4                     # V, VREFP - VREFN
 CODES = 1023                 # steps of the full scale 2 VR
-GAIN = 8.0                   # residue gain of the specification
+GAIN = 8.0                   # residue gain
 DELTA = 12                   # quantizer step at the input, LSB
 VTH_OUT = 0.075              # V, flash threshold step at the output (ladder: 6 units of 12.5 mV)
 
