@@ -1,25 +1,8 @@
 """Bit-exact reference of rtl/ip_logic.sv at conversion level, and the ideal analog loop around it.
 
-One step of the model is the CLK rising edge that ends tick 15 of a conversion (the conversion
-boundary): the flash result q of the conversion just ended is read, y and the next prediction are
-formed. Conversion 0 starts on the third rising CLK edge after RST_N rises (P1 and P1E high from
-reset); that edge is boundary 0 (the end of the reset interval), the boundary ending conversion n is
-boundary n + 1.
-
-    residue      r = x - p                              (LSB of the 10-bit code)
-    flash        q[j+4] = (r > 12 j), j = -4..4
-    count        c = q[1] + ... + q[7],  under = not q[0],  over = q[8]
-    result       y = p + 12 c - 42,  yc = clamp(y, 0, 1023)
-    prediction   p' = clamp(2 yc - yh + d, 0, 1023)   tracking (yh: previous result)
-                 p' = clamp(yc + d, 0, 1023)           first in-range result after acquisition
-                 p' = clamp(p +- step, 0, 1023)        overrange (over: +), step 256 -> /2 -> 64
-    beyond scale over with p = 1023 or under with p = 0: DOUT = that rail, DVALID and OVR high
-    dither       d = floor(12 * lfsr[15:8] / 256) - 6, the 16-bit LFSR stepping once a CLK (16 a
-                 conversion): at boundary k it has stepped 16 k times from the seed
-    reset        P1 and P1E high, every other output 0; RST_N low in conversion n abandons it (no
-                 boundary), and the first conversion after the release is conversion 0 of a new run
-
-HOLDOFF is read from rtl/ip_logic.sv; `python3 model/logic_ref.py holdoff` prints it.
+One step is the CLK edge that ends a conversion, where the flash result is read and the result and
+next prediction are formed. Conversion 0 starts on the third rising CLK edge after RST_N rises, and
+that edge is boundary 0.
 """
 
 import math
