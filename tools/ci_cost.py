@@ -1,9 +1,7 @@
 """Core-minutes of each bench in a finished `signoff run`, from its run folders.
 
-    python3 tools/ci_cost.py build/signoff/initpredict [--label TEXT] > doc/records/ci_cost.csv
-
-A run's time is from its first command file (written as a tool starts) to the newest file in its
-folder. signoff gives each ngspice run one core, so this wall time is that run's core time.
+A run's time is taken from its first command file to the newest file in its folder. signoff gives
+each ngspice run one core, so that wall time is the run's core time.
 """
 import argparse
 import glob

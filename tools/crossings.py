@@ -1,12 +1,7 @@
-"""The block benches at the crossings of the specification's ranges (a record run, outside CI).
+"""The block benches once at each crossing corner of tools/crossings.toml, a record outside CI.
 
-    python3 tools/crossings.py run -o doc/records/crossings.csv     # signoff sim, then the record
-    python3 tools/crossings.py table build/crossings/sim.out        # the record from a printout
-
-Each bench runs once a crossing corner (tools/crossings.toml) with `signoff sim`; its printout
-("BENCH CORNER k=v: name=value, ...") gives the figures, and the limits are the included rows'.
-A row with samples (cmp_offset, a sigma) judges the nominal run's |offset| by the same bound.
-A figure that is not printed, or a run that failed, is a failure of its line.
+A figure that is not printed, or a run that failed, fails its line. A row with samples judges the
+nominal run's |offset| by the bound of its sigma.
 """
 import argparse
 import csv

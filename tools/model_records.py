@@ -1,4 +1,4 @@
-"""Model records with ideal parameters: SNDR against sampling rate and against residue gain (make model-records)."""
+"""Model SNDR against sampling rate and residue gain, ideal parameters (make model-records)."""
 import csv
 import datetime
 import math

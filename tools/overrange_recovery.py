@@ -1,10 +1,7 @@
-"""Recovery from beyond full scale, model/logic_ref.py in the ideal analog loop (make overrange-record).
+"""Recovery from beyond full scale, the reference logic in the ideal analog loop (make overrange-record).
 
-The input tracks a level, steps beyond a rail for a number of conversions and steps back inside. The
-recovery is counted in conversions from the first one back inside to the first whose result has
-DVALID and LOCKED high and |DOUT - x| <= 12 LSB (1: that first conversion's own result), and to the
-first from which every result is so. Each row is the worst and best over two levels before the step
-(the level it comes back to, and mid-scale) and 16 onsets (16 dither phases).
+Recovery counts conversions from the first one back inside, 1 being that conversion's own result.
+Each row is the worst and best over two levels before the step and 16 dither phases.
 """
 
 import argparse

@@ -1,8 +1,4 @@
-"""Draws a GDS into a small PNG with the kit's layer colours (doc/ip_dac_layout.png).
-
-Run: $PYTHON_EXE tools/plot_layout.py build/gds/ip_dac.gds doc/ip_dac_layout.png   (`make layout-png`)
-Needs KLayout's Python module. The picture says which script made it from which file.
-"""
+"""Draws a GDS into a small PNG with the kit's layer colours; needs KLayout's Python module."""
 import os
 import sys
 

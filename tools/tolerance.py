@@ -1,12 +1,6 @@
-"""Step control of the converter and lock benches against the tight set-up (a record, outside CI).
+"""Step control of the converter and lock benches against the tight set-up, a record outside CI.
 
-    python3 tools/tolerance.py -o doc/records/converter_tolerance.csv
-
-Runs, at tt, through `signoff sim tools/tolerance.toml`: the converter bench (fast mode, -1 dBFS)
-with benches/converter.py's STEP and with TIGHT, the -20 dBFS sine with STEP, and the lock bench
-(stim -1, 0, 1) with both. Each line gives a figure under both set-ups with their difference, and
-each run's time points and analysis seconds from its ngspice log. A run that failed, a figure not
-printed or a log not found fails the tool.
+A run that failed, a figure not printed or an ngspice log not found fails the tool.
 """
 import argparse
 import csv

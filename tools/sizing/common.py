@@ -1,9 +1,4 @@
-"""Shared ngspice runner for the sizing scripts.
-
-Each call makes a fresh temporary folder, copies the kit's .spiceinit (OSDI lines) beside the
-deck with `set num_threads=1`, runs `ngspice -b`, and returns the columns that the deck wrote
-with `wrdata`. There is no result cache: every table is regenerated from the kit models.
-"""
+"""Shared ngspice runner for the sizing scripts; every table is regenerated from the kit models."""
 import os
 import re
 import shutil

@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos.
 
-DC sweep of |VGS| at |VDS| = 0.6 V, VSB = 0, W = 1 um (ng = 1), for L in LENGTHS, at tt, ss_cold
-and ff_hot. Values are the PSP device's own operating-point quantities (ids, gm, gds, cgg and the
-overlap capacitances cgsol, cgdol), read from the OSDI instance inside the kit's subcircuit
-(@n.xmN.nsg13_lv_nmos[gm]). fT = gm / (2 pi Cgg) with Cgg = cgg + cgsol + cgdol (intrinsic plus
-overlap and fringe, which the kit models separately and which dominate at short L).
-
-Usage: python3 tools/sizing/gmid.py            (writes tables/gmid_nmos.csv, tables/gmid_pmos.csv)
+Cgg adds the overlap and fringe capacitances, which the kit models apart from the PSP device and
+which dominate at short L.
 """
 import math
 import os

@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
 """Delay and slew of minimum-length inverters (x1, x2, x4) against load and supply.
 
-x1 = sg13_lv_nmos W 0.5u / sg13_lv_pmos W 1.0u, L 0.13u (PMOS twice as wide for near-equal
-rise and fall); x2, x4 are 2 and 4 fingers of the same. Each inverter is driven by an x1
-inverter fed from an ideal ramp (so its input edge is a real gate's edge) and loaded by an
-ideal capacitor (2, 10, 50, 200 fF) on top of its own drain capacitance. The process is tt at
-27 C at 1.08, 1.2 and 1.32 V, plus the ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V,
-85 C) corners. Delays are 50%-50%; slews are 10%-90% of the supply. cin is the inverter's input
-capacitance from the gate charge drawn over a full input swing (Q / VDD). energy is the supply
-energy of one full output cycle (rise + fall) including the load, per cycle.
-
-Usage: python3 tools/sizing/inverter_delay.py      (writes tables/inverter_delay.csv)
+Each inverter is driven by an x1 inverter from an ideal ramp, so that its input edge is a real gate's.
 """
 import os
 import sys

@@ -1,24 +1,8 @@
 #!/usr/bin/env python3
-"""Decision delay of the flash's StrongARM (ip_cmp's core) against input, load and supply.
+"""Decision delay of ip_cmp's StrongARM, device for device, against input, load and supply.
 
-The core is ip_cmp's, device for device: strobe inverter (0.3u/0.6u, L 0.13u), PMOS tail 1u/0.13u,
-PMOS input pair 2.4u/0.5u (2 fingers), cross-coupled PMOS 1u/0.3u, cross-coupled NMOS 0.6u/0.3u,
-reset NMOS 0.3u/0.13u on XP, XN, DP, DN, and the NOR SR latch on XP/XN (minimum devices). The input
-network (switches and coupling caps) is left out: the gates GP/GN are driven by ideal sources at
-VCM +- vid/2, VCM = 0.6 V (the common mode at which ip_cmp's floating gates sit).
-
-Each case is one copy of the core on its own metered supply. STB is an ideal ramp (0.5 ns edges, a
-phase buffer's edge) held high for 200 ns so that slow decisions are still measured (in the
-converter STB is high for half a tick: 31 ns fast, 125 ns low-power). A first strobe with -vid sets
-Q low; the input then flips to +vid during reset, and the second strobe is measured:
-  t_dec_ns: STB rising through VDD/2 to XN (the StrongARM output that rises) through VDD/2
-  t_q_ns:   STB rising through VDD/2 to Q rising through VDD/2 (the latched decision)
-  e_fj:     supply energy of that strobe cycle (decision, latch and reset), per decision
-cload_fF is an extra capacitance on each of XP and XN on top of the SR latch's own gates.
-The process is tt at 27 C at 1.08, 1.2 and 1.32 V, plus ss_cold (ss, 1.08 V, -20 C) and ff_hot
-(ff, 1.32 V, 85 C).
-
-Usage: python3 tools/sizing/strongarm_delay.py     (writes tables/strongarm_delay.csv)
+The input network is left out, and ideal sources hold the gates at 0.6 V +- vid/2. STB stays high
+for 200 ns, so that slow decisions are still measured.
 """
 import os
 import sys

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""On-resistance of NMOS, PMOS and transmission-gate switches at signal levels 0.4, 0.6, 0.8 V.
-
-Each switch is fully on (NMOS gate at the corner's VDD, PMOS gate at 0, bulks at 0 and VDD), one
-terminal at the signal level and the other 1 mV above it; Ron = 1 mV / current from a DC operating
-point. cgate is the switch's total gate capacitance when on (PSP cgg plus overlaps, all devices),
-the load that it puts on its phase driver. Corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C)
-and ff_hot (ff, 1.32 V, 85 C).
-
-Usage: python3 tools/sizing/switch_ron.py        (writes tables/switch_ron.csv)
-"""
+"""On-resistance and gate load of NMOS, PMOS and transmission-gate switches at 0.4, 0.6 and 0.8 V."""
 import os
 import sys
 
