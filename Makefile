@@ -1,4 +1,4 @@
-# initpredict: make logic-so, make test (every test), make NAME (one bench at tt). GNU make, root.
+# initpredict, GNU make from the root
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
@@ -24,6 +24,7 @@ unittest: logic-icarus
 converter lock startup: logic-so
 converter lock startup residue ota_loop: extract
 
+# one bench at tt
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 

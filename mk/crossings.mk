@@ -1,5 +1,4 @@
-# mk/crossings.mk: the block benches once at each crossing of the specification's ranges (outside CI;
-# tools/crossings.toml), record doc/records/crossings.csv. Included by the Makefile.
+# block benches at the crossing corners, a record outside CI
 
 CROSS_CONFIG  := tools/crossings.toml
 CROSS_CORNERS := ss_cold,ff_hot_lv,ff_hot_wcs,ss_cold_bcs

@@ -1,5 +1,4 @@
-# mk/layout.mk: the drawn DAC array (layout/ip_dac.py, gdstk); included by the Makefile.
-# Always rewritten: the script takes a second, and a planted fault patches it in a copy.
+# drawn DAC array
 
 LAYOUT_GDS := build/gds/ip_dac.gds
 PYTHON     ?= python3
@@ -8,6 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: gds extract layout-png
 
+# Always rewritten, as the script takes a second and a planted fault patches it in a copy.
 gds:
 	mkdir -p build/gds
 	$(PYTHON) layout/ip_dac.py $(LAYOUT_GDS)

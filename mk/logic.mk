@@ -1,4 +1,4 @@
-# mk/logic.mk: the logic's library, lint, Icarus bench and smoke deck; included by the Makefile.
+# logic library, lint, Icarus bench and smoke deck
 
 LOGIC_RTL     := rtl/ip_logic.sv
 LOGIC_COSIM   := rtl/ip_logic_cosim.sv
@@ -20,10 +20,10 @@ PYTHON    ?= python3
 
 logic-so: $(LOGIC_SO)
 
-# Built in build/cosim/new and renamed into place: a run that has the old library open keeps it.
-# Verilator makes the model; the project's own d_cosim interface (LOGIC_SHIM) is linked to it in
-# place of vlnggen's, which frees the model's VerilatedContext while the model still uses it.
-# cosim.h and cmtypes.h come with ngspice. -march=native is refused (gcc 12 miscompiles under it).
+# Build in build/cosim/new and rename into place, so that a run with the old library open keeps it.
+# The project's own d_cosim interface (LOGIC_SHIM) replaces vlnggen's, which frees the model's
+# VerilatedContext while the model still uses it. -march=native is refused, as gcc 12 miscompiles
+# under it.
 LOGIC_SHIM    := benches/cosim/ip_logic_shim.cpp
 CXX           ?= g++
 VERILATOR_INC  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include

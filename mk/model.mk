@@ -1,4 +1,4 @@
-# mk/model.mk: the converter model's records (not gating); included by the Makefile.
+# converter model's records, not gating
 
 PYTHON ?= python3
 
