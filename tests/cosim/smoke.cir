@@ -1,10 +1,6 @@
 ip_logic_cosim smoke: every input and output bit of build/cosim/ip_logic_cosim.so through d_cosim
-* From the root, by make logic-smoke (it writes holdoff.inc). Clock 100 MHz.
-* qs: q bits set, a thermometer (0 under, 9 over, 1 + c in range). D and DOUT checked are free of
-* dither: hold-off 512, acquisition steps, clamps at 0 and 1023, OVR beyond either end, the first
-* result after each.
-* out_undef = 0: an output never driven reads low, so each bit's low check follows its high.
 
+* holdoff.inc comes from make logic-smoke, run from the root
 .include build/cosim/holdoff.inc
 
 .param vd = 1.2
@@ -24,15 +20,16 @@ ip_logic_cosim smoke: every input and output bit of build/cosim/ip_logic_cosim.s
 .csparam nb = {nb}
 .csparam tstop = {tstop}
 
-* ---- inputs: CLK edges at k tclk, RST_N released at 5.5 (conversion 0 from 8), again in nb+12
+* ---- inputs
+* CLK at 100 MHz, RST_N released at tick 5.5 (conversion 0 from 8) and again in conversion nb+12
 VCLK clk 0 PULSE(0 {vd} 0 {tr} {tr} {tclk/2-tr} {tclk})
 VRST rstn 0 PWL(0 0 {trel} 0 {trel+tr} {vd}
 + {tk(nb+12,10.25)} {vd} {tk(nb+12,10.25)+tr} 0 {tk(nb+12,13.5)} 0 {tk(nb+12,13.5)+tr} {vd})
 VEN en 0 PWL(0 {vd} {st(holdoff+12)} {vd} {st(holdoff+12)+tr} 0
 + {st(holdoff+13)} 0 {st(holdoff+13)+tr} {vd})
-* q changes at tick 4: over to holdoff+4 (the last at 1023), then c = 0..3 at the top between overs;
-* EN low in holdoff+12; unders from there to nb+4 (the last at 0), c = 4..7 at the bottom between
-* unders from nb+5
+* qs counts the q bits set, 0 under and 9 over. It changes at tick 4, over up to holdoff+4 (the
+* last at 1023) and then c = 0 to 3 between overs. EN is low in holdoff+12. Unders follow up to nb+4
+* (the last at 0), then c = 4 to 7 between unders.
 VQS qs 0 PWL(0 9
 + {st(holdoff+5)} 9 {st(holdoff+5)+tr} 1   {st(holdoff+6)} 1 {st(holdoff+6)+tr} 9
 + {st(holdoff+7)} 9 {st(holdoff+7)+tr} 2   {st(holdoff+8)} 2 {st(holdoff+8)+tr} 9
@@ -54,6 +51,7 @@ BQ8 aq8 0 V = {vd} * (v(qs) > 8.5)
 
 * ---- the logic; digital nodes d_, each vector MSB first, outputs in the order of outputs.h
 .model a2d adc_bridge(in_low = {vd/2} in_high = {vd/2} rise_delay = 10p fall_delay = 10p)
+* An output never driven reads low, so each bit's low check follows its high.
 .model d2a dac_bridge(out_low = 0 out_high = {vd} out_undef = 0 t_rise = 0.1n t_fall = 0.1n)
 .model dut d_cosim(simulation = "build/cosim/ip_logic_cosim.so" delay = 10p)
 AIN [aq8 aq7 aq6 aq5 aq4 aq3 aq2 aq1 aq0 en rstn clk]
@@ -126,8 +124,9 @@ let dow = (v(do0) + 2*v(do1) + 4*v(do2) + 8*v(do3) + 16*v(do4) + 32*v(do5) + 64*
 + + 128*v(do7) + 256*v(do8) + 512*v(do9)) / vd
 linearize ctl dpw dnw dow
 
-* -- checks: conversion off + (0, holdoff, nb)[base]; -1 not checked (dithered). Negative entries
-*    in parentheses: compose reads "1 -1" as 1 - 1. A failed look-up leaves bad = 1.
+* -- checks at conversion off + (0, holdoff, nb)[base]
+* Only results free of dither are checked, and -1 marks a dithered entry. Negative entries are in
+* parentheses, as compose reads "1 -1" as 1 - 1. A failed look-up leaves bad = 1.
 *                   base  off   tick  ctl    dp    dn  dout
 compose ck0  values    0    1   3.25    0     0     0     0 ; P1, P1E high; DP, DN low outside P2
 compose ck1  values    0    1  11.25    7   512   511     0 ; P2, hold-off D = 512

@@ -242,7 +242,7 @@ module tb_ip_logic;
       $display("FAIL %-22s %0d check errors, %0d outputs x/z", "reset", errors - e0, nunk);
     end
 
-    // lock: the specification's stimuli, zero-crossing starts, range ends; last flag: must step
+    // lock cases, the last flag set where an acquisition step is required
     lock_case("dc_code_1",           0, 1.0,    0.0,      0,       1);
     lock_case("dc_code_1022",        0, 1022.0, 0.0,      0,       1);
     lock_case("sine_peak_at_reset",  1, 0.0,    PI / 2.0, 0,       1);

@@ -1,5 +1,4 @@
-// tb_rtl: ip_logic in an ideal analog loop for benches/rtl.py (Icarus, iverilog -g2012).
-// +stim=FILE +dump=FILE: one case, a conversion a line; +reset_test: outputs x/z after reset.
+// tb_rtl: ip_logic in an ideal analog loop for benches/rtl.py (Icarus)
 `timescale 1ns / 1ps
 module tb_rtl;
   localparam real TCLK = 62.5;                  // 16 MHz: 1 MS/s
