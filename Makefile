@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/initpredict.toml
-BENCHES := converter lock startup bias_enable bias_startup residue ota_loop comparator flow rtl
+BENCHES := converter lock startup bias_enable bias_startup residue ota_loop comparator model flow rtl
 
 .DEFAULT_GOAL := test
 .DELETE_ON_ERROR:
@@ -23,7 +23,7 @@ unittest: logic-icarus
 	$(PYTHON) -m unittest discover -s tests
 
 converter lock startup: logic-so
-converter lock startup residue ota_loop: extract
+converter lock startup residue ota_loop model: extract
 
 # one bench at tt
 $(BENCHES):

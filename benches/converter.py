@@ -15,7 +15,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from meas import converter as cv  # noqa: E402
 from meas import wave  # noqa: E402
+from model import adc  # noqa: E402
 from model import logic_ref  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import blocks  # noqa: E402
 
 SO = os.path.join(ROOT, "build", "cosim", "ip_logic_cosim.so")
 VR, VCM, VREFP, VREFN = 0.4, 0.6, 0.8, 0.4
@@ -266,6 +269,32 @@ def figures(kind, path, tck, vddd, nconv):
     print(f"p_analog_uw = {p_w * 1e6:.4f}")
     for name, (v, i) in zip(("vdda", "vrefp", "vrefn", "vcm"), pins):
         print(f"p_{name}_uw = {cv.mean_power(t, [(v, i)], ts[k_lock] - 6.5 * tck, ts[-1] - 6.5 * tck) * 1e6:.4f}")
+    agree(x, p, dout, k_lock)
+
+
+def agree(x, d, dout, k_lock):
+    """The model on the same input from reset, its parameters from the block runs at this corner:
+    agree_db compares the RMS reconstruction errors after the lock. A block run that fails leaves
+    agree_db unprinted, so its row fails while the transistor figures stand."""
+    run, speed = env("SIGNOFF_DIR"), int(round(float(env("SIGNOFF_SPEED"))))
+    try:
+        params, _ = blocks.parameters(run, speed, env("SIGNOFF_CORNER"), None)
+        m = adc.run(params, x, noise=False)
+        # from the later of the two locks, over the same conversions
+        lost = np.nonzero(~m.dvalid)[0]
+        first = max(k_lock, int(lost[-1]) + 1 if lost.size else 0)
+        e_tr = adc.rms_error(dout, x, first, x.size)
+        e_model = adc.rms_error(m.dout, x, first, x.size)
+        a = adc.agree_db(params, x, dout, first, x.size)
+    except (blocks.BlockError, adc.ParamsError, adc.ModelError) as e:
+        print(f"converter.py: no agree_db: {e}", file=sys.stderr)
+        return
+    print(f"rms_err_lsb = {e_tr:.4f}")
+    print(f"model_rms_err_lsb = {e_model:.4f}")
+    print(f"model_lock_conversion = {int(np.argmax(m.locked)) + 1}")
+    print(f"agree_from_conversion = {first + 1}")
+    print(f"model_d_same = {int(np.count_nonzero(m.d == d))}")
+    print(f"agree_db = {a:.4f}")
 
 
 def settled_from(x, tol):

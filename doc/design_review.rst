@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn (R1 to R6), a second time by reading alone (S1
-to S3), and once more on the first circuits (L1 to L9); L10 was found while closing the corners.
+to S3), and once more on the first circuits (L1 to L9); L10 was found while closing the corners,
+M1 to M5 in the review of the model, F1 in the flow and O1 in the logic.
 Each finding below has its failing case,
 its severity, the fix (or the reason for none) and the test or run that covers it, with where it
 stands now. Figures name the run that made them; all are transistor schematic at the typical corner
@@ -172,3 +173,54 @@ unless the line says otherwise.
      - Scratch decks (2026-12-23): the flash deck's operating point at tt has every Q low and 13.5 uA
        from VDDA in reset; one comparator clears Q within 0.6 ns at ss_cold. Flash records read Q
        before the clear. The ss_cold fast converter run is not repeated yet.
+   * - M1
+     - The model's flash thresholds, taken from one long amplification with 109 strobes on a swept
+       residue, came out of order: the comparators' floating gates keep each strobe's kickback until
+       the next phase 1.
+     - serious
+     - The model bench takes one decision a conversion, as the converter does: interleaved searches
+       of 3, 1.5 and 0.75 LSB over the nine comparators (28 conversions) on the whole core
+       (Design failures, 'Flash thresholds from one long amplification read out of order').
+     - Model bench (benches/model_bench.py, benches/blocks.py); thresholds within a bracket of the
+       flash records at tt (scratch runs, 2026-12-23).
+   * - M2
+     - The sampled noise was read as sqrt(onoise_total), 17.6 LSB rms in place of 0.22.
+     - serious
+     - ngspice's onoise_total is already the rms voltage; the bench prints it as is.
+     - Spectrum of the same .noise run integrated by hand: 0.19 mV. Model bench, tt: 0.22 LSB.
+   * - M3
+     - The amplifier's gain read at the strobe already holds its incomplete settling, which the model
+       applies again.
+     - minor
+     - The bench divides the gain at the strobe by the settling factor before it writes the model's
+       parameters, so the model's gain at the strobe is the measured one.
+     - benches/blocks.py, parameters().
+   * - M4
+     - A comparator on a far tap pair or with crossed inputs lies outside the first search, and the
+       model bench would stop with no figure.
+     - serious
+     - Such a comparator gets a second search over the whole range in both senses; the model holds
+       each comparator's sense (key inverted).
+     - Planted fault (the middle comparator's inputs crossed), caught by sndr_fast; tests/test_model.py
+       (a crossed middle comparator costs more than 13 dB).
+   * - M5
+     - With the dither the residue stays within about ±12 LSB in tracking, so the model's SNDR hardly
+       sees threshold shifts, the amplifier's gain error or the outer comparators: comparator 3 on
+       comparator 5's tap pair left 49.4 to 50.3 dB at tt (model bench, scratch copy, 2 samples).
+     - note
+     - None needed. The SNDR rests on the DAC's linearity and the decisions around zero, which the
+       drawn array and the middle comparators carry.
+     - The planted circuit fault acts on the middle comparator.
+   * - F1
+     - Hold slack at the flow's fast corner is 0.097 ns, what its 0.1 ns hold margin leaves.
+     - minor
+     - None: met with the 5% derate; the worst hold paths are flop to flop in the LFSR.
+     - Bench flow (rows flow_hold_fast, flow_hold_slow).
+   * - O1
+     - An input beyond full scale left DOUT at the last in-range result, with DVALID low.
+     - serious
+     - With the prediction at a rail and the residue still beyond it, DOUT reads that rail, OVR and
+       DVALID are high and LOCKED is low. Inputs up to 48 LSB past a rail are inside the flash's
+       range: DOUT reads the rail and LOCKED stays high.
+     - Bench rtl (overrange steps, 0 mismatches); smoke deck (OVR at both rails); recovery after the
+       input returns, worst 17 conversions (``make overrange-record``, doc/records/overrange_recovery.csv).

@@ -19,11 +19,11 @@ def nominal_lsb(j):
     return DELTA * (j - 4)
 
 
-def probes(path):
+def probes(path, order=tuple(range(N))):
     """(comparator, r in LSB, VOP - VON at the strobe in V, decision) of every strobe in a wrdata
     file of time, v(r), v(xcore.vop), v(xcore.von), v(stbd) and v(q0)..v(q8).
 
-    Probe i (the i-th strobe) serves comparator i mod 9. A decision is read READ_TICKS after its
+    Probe i (the i-th strobe) serves comparator order[i mod len(order)]. A decision is read READ_TICKS after its
     strobe (tick 15.75 of the conversion, as the converter bench reads it): the latch holds Q only
     until P1E rises half a tick into the next conversion, where the cell clears it.
     """
@@ -36,7 +36,7 @@ def probes(path):
     if np.max(qs) < 0.5:
         raise FlashError(f"{path}: no comparator output ever rises above 0.5 V")
     strobes = wave.rising_edges(t, stb, 0.5 * np.max(stb))
-    if strobes.size < N:
+    if strobes.size < len(order):
         raise FlashError(f"{path}: {strobes.size} strobes, fewer than one probe a comparator")
     period = np.median(np.diff(strobes))
     read = strobes + READ_TICKS * period / TICKS
@@ -45,7 +45,7 @@ def probes(path):
     r = wave.at(t, w["v(r)"], strobes)
     vod = wave.at(t, w["v(xcore.vop)"] - w["v(xcore.von)"], strobes)
     level = 0.5 * np.max(qs)
-    comp = np.arange(strobes.size) % N
+    comp = np.asarray(order)[np.arange(strobes.size) % len(order)]
     q = np.array([np.interp(tr, t, qs[j]) > level for tr, j in zip(read, comp)])
     return comp, r, vod, q
 
@@ -65,7 +65,9 @@ def thresholds(comp, r, vod, q):
         row = {"q": j, "nominal_lsb": nominal_lsb(j), "nominal_mv": 1e3 * VTH_OUT * (j - 4),
                "probes": int(sel.sum()), "threshold_lsb": None, "threshold_mv": None,
                "res_lsb": None}
-        if not qj.any():
+        if not sel.any():
+            row["status"] = "no probe"
+        elif not qj.any():
             row["status"] = f"above {rj.max():.2f} LSB"
         elif qj.all():
             row["status"] = f"below {rj.min():.2f} LSB"

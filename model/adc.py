@@ -74,9 +74,15 @@ def _thresholds(v):
     for j, t in enumerate(v):
         if abs(t) > 1000:
             return f"threshold {j} at {t!r} mV, outside +-1000 mV"
-    for j in range(1, 9):
-        if not v[j] > v[j - 1]:
-            return f"not increasing: threshold {j} ({v[j]!r} mV) <= threshold {j - 1} ({v[j - 1]!r} mV)"
+    return None
+
+
+def _senses(v):
+    if not isinstance(v, list) or len(v) != 9:
+        return "not a list of 9 booleans"
+    for i, e in enumerate(v):
+        if type(e) is not bool:
+            return f"element {i} is not a boolean ({e!r})"
     return None
 
 
@@ -108,6 +114,7 @@ CHECKS = {
     "res_settle_ns": _range(0.0, 1e5, low_open=True),
     "t_amp_ns": _range(0.0, 1e5, low_open=True),
     "thresholds_mv": _thresholds,
+    "inverted": _senses,
     "noise_lsb_rms": _range(0.0, 50.0),
     "noise_note": _noise_note,
 }
@@ -178,11 +185,11 @@ def residue_v(x_s, p_eff, gain, lsb, settle):
     return gain * (x_s - p_eff) * lsb * settle
 
 
-def flash(v, thresholds_v):
-    """q[j] = v > threshold j, j = 0..8, packed as the logic's q[8:0]."""
+def flash(v, thresholds_v, inverted=(False,) * 9):
+    """q[j] = (v > threshold j) xor inverted j, j = 0..8, packed as the logic's q[8:0]."""
     q = 0
-    for j, th in enumerate(thresholds_v):
-        if v > th:
+    for j, (th, inv) in enumerate(zip(thresholds_v, inverted)):
+        if (v > th) != inv:
             q |= 1 << j
     return q
 
@@ -195,12 +202,12 @@ def input_thresholds_lsb(params):
 
 # ---- closed loop
 
-Conversions = collections.namedtuple("Conversions", "d dout dvalid locked")
+Conversions = collections.namedtuple("Conversions", "d dout dvalid locked ovr")
 
 
 def run(params, x, seed=SEED, en=None, noise=True):
     """The loop from reset on input codes x[n] (as logic_ref.run): per conversion n, D[n] and DOUT,
-    DVALID, LOCKED as they are during conversion n + 1."""
+    DVALID, LOCKED, OVR as they are during conversion n + 1."""
     x = np.asarray(x, dtype=float)
     sigma = params["noise_lsb_rms"] if noise else 0.0
     x_s = sample(x, sigma, np.random.default_rng(seed)).tolist()
@@ -210,15 +217,16 @@ def run(params, x, seed=SEED, en=None, noise=True):
     th = [t / 1000.0 for t in params["thresholds_mv"]]
     n = x.size
     d, dout = np.empty(n, dtype=int), np.empty(n, dtype=int)
-    dvalid, locked = np.empty(n, dtype=bool), np.empty(n, dtype=bool)
+    dvalid, locked, ovr = (np.empty(n, dtype=bool) for _ in range(3))
     logic = logic_ref.IpLogic()
     logic.boundary(0, True)                  # boundary 0: end of the reset interval
     for k in range(n):
         code = logic.p
         v = residue_v(x_s[k], p_eff[code], gain, lsb, settle)
-        logic.boundary(flash(v, th), True if en is None else bool(en[k]))
-        d[k], dout[k], dvalid[k], locked[k] = code, logic.dout, logic.dvalid, logic.locked
-    return Conversions(d, dout, dvalid, locked)
+        logic.boundary(flash(v, th, params["inverted"]), True if en is None else bool(en[k]))
+        d[k] = code
+        dout[k], dvalid[k], locked[k], ovr[k] = logic.outputs()
+    return Conversions(d, dout, dvalid, locked, ovr)
 
 
 def rms_error(dout, x, first, last):

@@ -42,7 +42,7 @@ class Ideal(unittest.TestCase):
         en = [not 1200 <= n < 1210 for n in range(2000)]
         ref = logic_ref.run(xs, en=en)
         m = adc.run(p, xs, en=en)
-        got = list(zip(m.d.tolist(), m.dout.tolist(), m.dvalid.tolist(), m.locked.tolist()))
+        got = list(zip(m.d.tolist(), m.dout.tolist(), m.dvalid.tolist(), m.locked.tolist(), m.ovr.tolist()))
         self.assertEqual(got, ref)
         self.assertGreater(sum(1 for o in ref if not o[2]), 40)
 
@@ -55,6 +55,15 @@ class Ideal(unittest.TestCase):
             for db in (s.db_10hz, s.db_khz):
                 self.assertAlmostEqual(db, expect, delta=0.3, msg=path)
             self.assertEqual(s.db, min(s.db_10hz, s.db_khz))
+
+    def test_inverted_comparator(self):
+        # a comparator with its inputs crossed fires below its threshold
+        self.assertEqual(adc.flash(0.010, [0.0] * 9), 0x1FF)
+        self.assertEqual(adc.flash(0.010, [0.0] * 9, [j == 4 for j in range(9)]), 0x1EF)
+        # the middle one crossed: residues either side of 0 read a step off, about 20 dB lost
+        p = adc.load_params(FAST)
+        p["inverted"] = [j == 4 for j in range(9)]
+        self.assertLess(adc.sndr_db(p).db, 40.0)
 
     def test_sampler_noise(self):
         rng = np.random.default_rng(5)
@@ -219,13 +228,16 @@ class ParamFile(unittest.TestCase):
         self.fails("sample", self.changed("sample", "3"))
         self.fails("corner", self.changed("corner", 3))
 
-    def test_thresholds_not_increasing(self):
+    def test_thresholds_out_of_order(self):
+        # a comparator on the wrong tap pair is a circuit fault the model must show, not refuse
         th = list(self.good["thresholds_mv"])
-        th[5], th[6] = th[6], th[5]
-        self.assertIn("not increasing", self.fails("thresholds_mv", self.changed("thresholds_mv", th)))
-        th = list(self.good["thresholds_mv"])
-        th[3] = th[4]
-        self.fails("thresholds_mv", self.changed("thresholds_mv", th))
+        th[3] = -th[3]
+        p = adc.load_params(self.write(self.changed("thresholds_mv", th)))
+        self.assertEqual(p["thresholds_mv"][3], th[3])
+
+    def test_inverted_key(self):
+        self.fails("inverted", self.changed("inverted", [False] * 8))
+        self.fails("inverted", self.changed("inverted", [0] * 9))
 
     def test_out_of_range(self):
         self.fails("res_gain", self.changed("res_gain", 80.0))

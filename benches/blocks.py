@@ -1,0 +1,271 @@
+"""Block runs that set the model's parameters at one corner and sample (benches model and converter)."""
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from meas import flash  # noqa: E402
+from meas import settle  # noqa: E402
+from meas import wave  # noqa: E402
+
+VR = 0.4
+LSB_V = 2 * VR / 1023
+TICKS = 16
+T_AMP_TICKS = 7                 # P2 rises at tick 7.5, STB at 14.5
+NOISE_NOTE = ("estimate from .noise: the sampled input's noise (each bit's plate to its summing node, "
+              "as the array weighs it) in the sampling phase, integrated from 1 Hz to 100 GHz; the "
+              "flicker below fs that autozero removes is counted too; ngspice's devices are silent "
+              "in transient")
+
+# flash searches: each probes one comparator a conversion, moving its residue against each
+# decision by step0, step0/2, ... Thresholds lie within 0.5 LSB of nominal at every corner with a
+# sigma of about 1 LSB, so the first pass spans 5.25 LSB; a comparator found outside it gets a
+# second pass over the whole range.
+RERUNS = 0                      # searches run again after a stop
+NARROW = (3.0, 3)               # step0 (LSB), probes: 0.75 LSB last step
+WIDE = (24.0, 6)                # 47.25 LSB either side, both senses
+EDGE = 2e-9                     # phase and strobe edges
+# (reltol, largest step in ticks, residue offset in LSB): reltol 1e-3 gave the thresholds and gain
+# of the header's 1e-4 at tt with 45% fewer time points. The flash decks stop now and then at a
+# strobe ('timestep too small', one of the six mismatch samples of make flash-mc), and a search
+# that stopped once can stop at the same strobe with tighter steps: a stopped search runs again
+# from the start with the next set-up, the last two with every probe moved by a third of an LSB.
+SETUPS = ((1e-3, 1 / 10, 0.0), (1e-4, 1 / 10, 0.0), (1e-3, 1 / 10, 0.33), (1e-4, 1 / 11, 0.33))
+
+
+class BlockError(Exception):
+    """A block run failed or printed no figure."""
+
+
+class Stopped(BlockError):
+    """ngspice stopped with 'timestep too small'."""
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BlockError(f"{name} is not set (run through signoff)")
+    return v
+
+
+def tick_s(speed):
+    return 1 / ((1e6 if speed else 250e3) * TICKS)
+
+
+def body_of(path):
+    """A bench deck without its title line, with $ROOT filled in."""
+    with open(path) as f:
+        lines = f.read().split("\n")
+    return "\n".join(lines[1:]).replace("$ROOT", ROOT)
+
+
+def ngspice(run, name, title, body):
+    """Runs one deck in the run folder: the log's text. A failed run raises BlockError."""
+    text = "\n".join([f"{title}", f".include {env('SIGNOFF_HEADER')}",
+                      f".include {env('SIGNOFF_NETLIST')}", body])
+    with open(os.path.join(run, f"{name}.sp"), "w") as f:
+        f.write(text if text.endswith("\n") else text + "\n")
+    log = os.path.join(run, f"{name}.log")
+    with open(log, "w") as out:
+        rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=out,
+                            stderr=subprocess.STDOUT).returncode
+    with open(log) as f:
+        logtext = f.read()
+    if "timestep too small" in logtext.lower():
+        raise Stopped(f"{name}: ngspice stopped ('timestep too small'), see {log}")
+    if rc != 0:
+        raise BlockError(f"{name}: ngspice failed (exit {rc}), see {log}")
+    return logtext
+
+
+def printed(logtext, names, what):
+    """name = value lines of an ngspice print, all of names required."""
+    out = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", logtext, re.M):
+        out[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in out or not math.isfinite(out[n])]
+    if missing:
+        raise BlockError(f"{what}: {', '.join(missing)} not printed")
+    return [out[n] for n in names]
+
+
+# ---- DAC: bit weights of the extracted array, both sides' mean
+def dac_weights(run):
+    log = ngspice(run, "array", "array: bit weights of the drawn DAC array",
+                  body_of(os.path.join(ROOT, "benches", "array.sp")))
+    wp = printed(log, [f"wp{k}" for k in range(10)], "array")
+    wn = printed(log, [f"wn{k}" for k in range(10)], "array")
+    return [0.5 * (a + b) for a, b in zip(wp, wn)]
+
+
+# ---- flash: thresholds on the OTA's own output, all nine strobed together; and from the same
+# conversions the residue amplifier's gain (final output against residue) and settling (the
+# largest residues)
+def search_deck(searches, step0, nprobe, setup=SETUPS[0]):
+    """flash.sp's searches, (comparator, inverted) each, one a conversion in turn. An inverted
+    search moves with the decision, for a comparator whose inputs are crossed."""
+    n = len(searches)
+    p = [".param tick = {speed > 0.5 ? 62.5n : 250n}", ".param tconv = {16*tick}",
+         f".param tr = {EDGE:.3g}",
+         ".param vr = 0.4", ".param lsb = {2*vr/1023}",
+         "VDD vdda 0 {vdd}",
+         "VRPS vrps 0 0.8", "RRP vrps vrefp 10", "CRP vrefp 0 1n",
+         "VRNS vrns 0 0.4", "RRN vrns vrefn 10", "CRN vrefn 0 1n",
+         "VCMS vcms 0 0.6", "RCM vcms vcm 10", "CCM vcm 0 1n",
+         # bench-side search state: probe m of search i is conversion 1 + n m + i; the residue
+         # moves in ticks 15..16 of that conversion, after STB and before P1E clears Q
+         ".subckt search st sel w q i=0 n=9 step0=3 sense=1",
+         "VSEL sel 0 PULSE(0 1 {(1 + i)*tconv - 0.3*tick} 1n 1n {tconv - 1n} {n*tconv})",
+         "VW w 0 PULSE(0 1 {(2 + i)*tconv - tick} 1n 1n {tick - 1n} {n*tconv})",
+         "CS st 0 1",
+         "BU 0 st I = v(w)*step0*pow(0.5, floor((time - (2 + i)*tconv + 2*tick)/(n*tconv)))"
+         "*sense*(v(q) > vdd/2 ? -1 : 1)/tick",
+         ".ends search",
+         ".ic " + " ".join(f"v(st{i})={flash.nominal_lsb(j) + setup[2]:g}"
+                           for i, (j, _) in enumerate(searches))]
+    p += [f"XS{i} st{i} sel{i} w{i} q{j} search i={i} n={n} step0={step0:g} sense={-1 if inv else 1}"
+          for i, (j, inv) in enumerate(searches)]
+    p += ["BR r 0 V = " + " + ".join(f"v(sel{i})*v(st{i})" for i in range(n)),
+          "BINP inps 0 V = 0.6 + 0.5*(-vr + (512 + v(r))*lsb)",
+          "BINN inns 0 V = 0.6 - 0.5*(-vr + (512 + v(r))*lsb)",
+          "RINP inps inp 500", "RINN inns inn 500",
+          "VEN en 0 {vddd}", "VSPD speed 0 {speed*vddd}",
+          "VRST rstn 0 PWL(0 0 {tconv + tick} 0 {tconv + tick + tr} {vddd})",
+          "VP1  p1nd  0 PULSE(0 {vddd} {tconv + 7*tick} {tr} {tr} {9*tick - tr} {tconv})",
+          "VP1E p1end 0 PULSE(0 {vddd} {tconv + 6.5*tick} {tr} {tr} {10*tick - tr} {tconv})",
+          "VP2  p2d   0 PULSE(0 {vddd} {tconv + 7.5*tick} {tr} {tr} {8*tick - tr} {tconv})",
+          "VSTB stbd  0 PULSE(0 {vddd} {tconv + 14.5*tick} {tr} {tr} {0.5*tick - tr} {tconv})",
+          "VZERO zero 0 0",
+          # D = 512
+          "XCORE vdda 0 vrefp vrefn vcm inp inn en speed rstn p1nd p1end p2d stbd",
+          "+ zero zero zero zero zero zero zero zero zero p2d",
+          "+ p2d p2d p2d p2d p2d p2d p2d p2d p2d zero",
+          "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 adc_core",
+          f".include {os.path.join(ROOT, 'spice', 'adc_core.spice')}"]
+    save = ("v(p2d) v(r) v(xcore.vop) v(xcore.von) v(stbd) "
+            + " ".join(f"v(q{j})" for j in range(flash.N)))
+    p += [f".save {save}", f".options reltol={setup[0]:g}",
+          f".tran 1n {{{1 + n * nprobe}*tconv}} 0 {{tick*{setup[1]:.6g}}}",
+          ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+          "rusage tranpoints trantime", f"wrdata {{name}}.txt {save}", ".endc", ".end"]
+    return "\n".join(p)
+
+
+def search(run, name, searches, step0, nprobe):
+    """{(comparator, inverted): row of meas.flash.thresholds}, and the probes. An inverted search's
+    row is found with its decisions negated."""
+    global RERUNS
+    for k, setup in enumerate(SETUPS):
+        try:
+            ngspice(run, name, "flash: threshold searches, whole analog core",
+                    search_deck(searches, step0, nprobe, setup).replace("{name}", name))
+            break
+        except Stopped as e:
+            shutil.copy(os.path.join(run, f"{name}.log"), os.path.join(run, f"{name}_stopped{k}.log"))
+            if k == len(SETUPS) - 1:
+                raise
+            RERUNS += 1
+            print(f"blocks.py: {e}; runs again with reltol {SETUPS[k + 1][0]:g}", file=sys.stderr)
+    path = os.path.join(run, f"{name}.txt")
+    order = [j for j, _ in searches]
+    try:
+        comp, r, vod, q = pr = flash.probes(path, order)
+        turn = np.arange(r.size) % len(searches)
+        rows = {}
+        for i, (j, inv) in enumerate(searches):
+            sel = turn == i
+            rows[(j, inv)] = flash.thresholds(comp[sel], r[sel], vod[sel], q[sel] != inv)[j]
+    except (flash.FlashError, wave.WaveError) as e:
+        raise BlockError(f"{name}: {e}")
+    return rows, pr
+
+
+def flash_search(run):
+    """Thresholds (mV at the OTA output, LSB at the input) and senses of the nine comparators, and
+    the amplifier's gain at the strobe and settling time."""
+    rows, (comp, r, vod, q) = search(run, "flash", [(j, False) for j in range(flash.N)], *NARROW)
+    found = {j: (x, False) for (j, _), x in rows.items() if x["status"] == "ok"}
+    out = [j for j in range(flash.N) if j not in found]
+    if out:
+        wide, _ = search(run, "flash_wide", [(j, inv) for j in out for inv in (False, True)], *WIDE)
+        for j in out:
+            ok = [inv for inv in (False, True) if wide[(j, inv)]["status"] == "ok"]
+            if len(ok) == 1:
+                found[j] = (wide[(j, ok[0])], ok[0])
+    bad = [f"q{j} {rows[(j, False)]['status']}" for j in range(flash.N) if j not in found]
+    if bad:
+        raise BlockError("flash: " + "; ".join(bad))
+    path = os.path.join(run, "flash.txt")
+    try:
+        w = wave.read_wrdata(path, need=("v(p2d)", "v(stbd)", "v(xcore.vop)", "v(xcore.von)"))
+        spans = settle.windows(w["time"], w["v(p2d)"], w["v(stbd)"])
+        if len(spans) != r.size:
+            raise BlockError(f"flash: {len(spans)} amplifications for {r.size} probes")
+        vd = w["v(xcore.vop)"] - w["v(xcore.von)"]
+        ends = [int(np.argmin(r)), int(np.argmax(r))]
+        settle_ns = 1e9 * max(settle.settle_time(w["time"], vd, *spans[i], r[i])[0] for i in ends)
+    except (settle.SettleError, wave.WaveError) as e:
+        raise BlockError(f"flash: {e}")
+    gain = float(np.polyfit(r * LSB_V, vod, 1)[0])
+    th = [found[j][0] for j in range(flash.N)]
+    return ([x["threshold_mv"] for x in th], [x["threshold_lsb"] for x in th],
+            [found[j][1] for j in range(flash.N)], gain, settle_ns)
+
+
+# ---- sampled noise: .noise of the sampling network, reset holds the sampling phase
+def noise_deck(weights):
+    wsum = sum(weights)
+    probe = " + ".join(f"{w / wsum:.6f}*(v(xcore.bp{k}) - v(xcore.sp) - v(xcore.bn{k}) + v(xcore.sn))"
+                       for k, w in enumerate(weights))
+    p = ["VDD vdda 0 {vdd}",
+         "VRP vrefp 0 0.8", "VRN vrefn 0 0.4", "VCM vcm 0 0.6",
+         "VINP inps 0 dc 0.6 ac 1", "VINN inns 0 0.6", "RINP inps inp 500", "RINN inns inn 500",
+         "VEN en 0 {vddd}", "VSPD speed 0 {speed*vddd}", "VRST rstn 0 0", "VZERO zero 0 0",
+         "XCORE vdda 0 vrefp vrefn vcm inp inn en speed rstn zero zero zero zero",
+         "+ zero zero zero zero zero zero zero zero zero zero",
+         "+ zero zero zero zero zero zero zero zero zero zero",
+         "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 adc_core",
+         f".include {os.path.join(ROOT, 'spice', 'adc_core.spice')}",
+         # the probe is the sampled differential input: each bit's plate voltage to its summing
+         # node, weighted as the array weighs it
+         f"BPROBE probe 0 V = {probe}",
+         ".control", "option numdgt=8",
+         "noise v(probe) vinp dec 20 1 100g",
+         # onoise_total is already the rms voltage
+         "setplot noise2", "let noise_v = onoise_total", "print noise_v",
+         ".endc", ".end"]
+    return "\n".join(p)
+
+
+def noise_lsb(run, weights):
+    log = ngspice(run, "noise", "noise: sampled noise of the input network", noise_deck(weights))
+    (v,) = printed(log, ["noise_v"], "noise")
+    return v / LSB_V
+
+
+def parameters(run, speed, corner, sample):
+    """Every block run, then the model's parameter file params.json in the run folder."""
+    weights = dac_weights(run)
+    th_mv, th_lsb, inverted, gain_strobe, settle_ns = flash_search(run)
+    t_amp_ns = T_AMP_TICKS * tick_s(speed) * 1e9
+    # the model multiplies its gain by the settling factor: the gain read at the strobe is divided
+    # by it here
+    gain = gain_strobe / (1 - math.exp(-t_amp_ns * math.log(200) / settle_ns))
+    nl = noise_lsb(run, weights)
+    tck = tick_s(speed)
+    p = {"source": f"transistors, corner {corner}, sample {sample}: array, flash and "
+                   f"noise runs in {run}",
+         "corner": corner, "sample": sample, "speed": speed, "fs_hz": 1 / (TICKS * tck),
+         "vr_v": VR, "dac_weights_lsb": weights, "res_gain": gain, "res_settle_ns": settle_ns,
+         "t_amp_ns": t_amp_ns, "thresholds_mv": th_mv, "inverted": inverted,
+         "noise_lsb_rms": nl, "noise_note": NOISE_NOTE}
+    with open(os.path.join(run, "params.json"), "w") as f:
+        json.dump(p, f, indent=1)
+    return p, th_lsb

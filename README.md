@@ -33,28 +33,7 @@ every row's figure; `make datasheet-plots` makes its plots.
 | SPEED | input | 1 = fast, 0 = low power |
 | DOUT[9:0] | output | result, valid while DVALID is high |
 | DVALID, LOCKED | output | new result; tracking |
-| OVR | output | input beyond full scale: DOUT reads the rail, with DVALID high |
-
-## Overrange
-
-When the input lies more than 48 LSB beyond either end of the range, the flash's overrange comparator
-fires while the prediction already sits at that end. DOUT then reads the rail (1023 or 0), DVALID and
-OVR are high and LOCKED is low for that conversion period, and acquisition goes on at the rail. Up to
-48 LSB beyond an end the loop stays in range: DOUT reads the rail with LOCKED high and OVR low. While
-acquisition steps towards the rail, DVALID is low.
-
-| input comes back to | conversions to a locked result within 12 LSB, at most |
-|---|---|
-| within 48 LSB of the rail it left | 5 |
-| mid-scale | 9 |
-| the opposite end | 17 |
-
-Recovery counts conversions from the first one back inside the range to the first with DVALID and
-LOCKED high and |DOUT − x| ≤ 12 LSB, from which every later one stays so. The figures are from
-the reference model in the ideal loop, both rails, 30 to 600 LSB beyond for 1 to 100 conversions and
-16 dither phases (`make overrange-record` on commit 30bdcca, doc/records/overrange_recovery.csv). The
-worst case is the return to the opposite end after 10 or more conversions more than 48 LSB beyond:
-the acquisition step then sits at its floor of 64 LSB.
+| OVR | output | input beyond full scale: DOUT reads the rail, with DVALID high (datasheet, Overrange) |
 
 The input must be driven differentially about VCM. A single-ended sensor needs a driver, because a
 common mode outside VCM ± 0.1 V moves the amplifier's summing nodes with it.

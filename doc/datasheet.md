@@ -45,6 +45,7 @@ strobes at tick 14.5. The logic reads the flash at the end of tick 15.
 | DOUT[9:0] | output | result, straight binary, valid while DVALID is high |
 | DVALID | output | high for the conversion period after each new result |
 | LOCKED | output | high while the converter tracks the input |
+| OVR | output | input beyond full scale: DOUT reads the rail, with DVALID high |
 
 Full scale is INP − INN = ±0.4 V (±VR, VR = VREFP − VREFN). Code D stands for −0.4 V + D × 0.8 V /
 1023, so one LSB is 782 uV, code 0 is −0.4 V, 1023 is +0.4 V and 0 V falls between codes 511 and
@@ -119,6 +120,7 @@ DOUT on any later CLK edge of a period in which DVALID is high, for example the 
 | DOUT[9:0] | the rising CLK edge that ends tick 15, after an in-range conversion | the last in-range result |
 | DVALID | the same edge | high for the period after each new DOUT |
 | LOCKED | the same edge; falls on any CLK edge when EN is low | high while tracking |
+| OVR | the same edge | high for the period after a result read at a rail beyond full scale |
 
 ## Acquisition and lock
 
@@ -137,14 +139,31 @@ conversions (Design review, R3). Lock is measured in fast mode only.
 
 ## Overrange
 
-When the input is beyond full scale (|INP − INN| > 0.4 V), DOUT reads the rail, 0 or 1023, with OVR
-high. OVR: see the logic's section.
+When the input lies more than 48 LSB beyond either end of the range, the flash's overrange comparator
+fires while the prediction already sits at that end. DOUT then reads the rail (1023 or 0), DVALID and
+OVR are high and LOCKED is low for that conversion period, and acquisition goes on at the rail. Up to
+48 LSB beyond an end the loop stays in range, so DOUT reads the rail with LOCKED high and OVR low.
+While acquisition steps towards the rail, DVALID is low.
 
-| condition | DOUT | DVALID | LOCKED |
-|---|---|---|---|
-| in range, tracking | a new result each conversion | high | high |
-| residue beyond ±48 LSB inside full scale | the last result | low | low |
-| input beyond full scale | OVR: see the logic's section | | |
+| condition | DOUT | DVALID | LOCKED | OVR |
+|---|---|---|---|---|
+| in range, tracking | a new result each conversion | high | high | low |
+| residue beyond ±48 LSB inside full scale | the last result | low | low | low |
+| input more than 48 LSB beyond full scale, prediction at that rail | the rail, 0 or 1023 | high | low | high |
+
+| input comes back to | conversions to a locked result within 12 LSB, at most |
+|---|---|
+| within 48 LSB of the rail it left | 5 |
+| mid-scale | 9 |
+| the opposite end | 17 |
+
+Recovery counts conversions from the first one back inside the range to the first with DVALID and
+LOCKED high and |DOUT − x| ≤ 12 LSB, from which every later one stays so. The figures are from the
+reference model in the ideal loop, both rails, 30 to 600 LSB beyond for 1 to 100 conversions and 16
+dither phases (`make overrange-record` on commit 30bdcca, doc/records/overrange_recovery.csv). The
+worst case is the return to the opposite end after 10 or more conversions beyond the range, because
+the acquisition step then sits at its floor of 64 LSB. The rtl bench checks the RTL against the
+model on such steps, and the co-simulation smoke deck reads OVR at both rails.
 
 ## Results
 

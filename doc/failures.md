@@ -162,3 +162,21 @@ read 'in range, c = 7'. At VCM the same case locked cleanly; the lock_cm rows ra
 Fix: the comparators' gates reset to VREFN (0.4 V) in place of VCM (ip_cmp's VGR); the same run then
 decided in 6 ns and locked at conversion 25 with DOUT 1017. The lock_cm rows now run all three
 stimuli at both ends of the range.
+
+## Flash thresholds from one long amplification read out of order
+
+To give the model its nine thresholds cheaply, a first deck held one amplification for 109 strobes
+while the references closed in and swept the residue by 1 LSB a strobe (D = 1023). Comparators 4, 6
+and 8 then read 1 and, one strobe later at a higher residue, 0 (tt, reltol 1e-3, scratch run of
+2026-12-23). The cause is that the comparators' gates float through phase 2 and are reset only in
+phase 1, so each strobe's kickback charge stays on them and moves the next decision. The model bench
+now takes one decision a conversion, as the converter does: interleaved searches of 3, 1.5 and
+0.75 LSB (28 conversions), and a second search over the whole range for a comparator found outside
+the first (benches/blocks.py).
+
+## Sampled noise read as 17.6 LSB
+
+The first noise deck printed sqrt(onoise_total) and the model bench reported 17.6 LSB rms at the
+sampler. ngspice's onoise_total is already the integrated rms voltage (0.19 mV here, the spectrum
+integrated by hand from the same run gave the same), so the square root was wrong. The bench now
+prints onoise_total: 0.22 LSB rms at tt (model bench, tt, low power, 2026-12-23).
