@@ -32,12 +32,19 @@ RERUNS = 0                      # searches run again after a stop
 NARROW = (3.0, 3)               # step0 (LSB), probes: 0.75 LSB last step
 WIDE = (24.0, 6)                # 47.25 LSB either side, both senses
 EDGE = 2e-9                     # phase and strobe edges
-# (reltol, largest step in ticks, residue offset in LSB): reltol 1e-3 gave the thresholds and gain
-# of the header's 1e-4 at tt with 45% fewer time points. The flash decks stop now and then at a
-# strobe ('timestep too small', one of the six mismatch samples of make flash-mc), and a search
-# that stopped once can stop at the same strobe with tighter steps: a stopped search runs again
-# from the start with the next set-up, the last two with every probe moved by a third of an LSB.
-SETUPS = ((1e-3, 1 / 10, 0.0), (1e-4, 1 / 10, 0.0), (1e-3, 1 / 10, 0.33), (1e-4, 1 / 11, 0.33))
+# (integration, reltol, largest step in ticks, residue offset in LSB, references last). Under gear
+# the flash decks stop now and then ('timestep too small') at a phase buffer's input edge, with a
+# state that runs through when only the deck's line order changes (scratch runs, 2026-12-23): a
+# numerical accident, not the circuit. Trap ran those decks through with the same decisions and
+# residues within 15 uV. A stopped search runs again from the start with the next set-up: another
+# integration or tolerance, every probe moved by a third of an LSB, the nodes in another order.
+# rshunt (1 pS from every node to ground) lets the operating point converge at ss_cold where it
+# failed with reltol 1e-4 (one mismatch sample, low power); a floating gate loses under 0.1 mV to
+# it in a phase.
+SETUPS = (("trap", 1e-3, 1 / 10, 0.0, False), ("gear", 1e-3, 1 / 10, 0.33, True),
+          ("trap", 1e-4, 1 / 10, 0.33, False), ("gear", 1e-4, 1 / 11, 0.67, True),
+          ("trap", 1e-3, 1 / 11, 0.67, True), ("gear", 1e-3, 1 / 12, 0.0, False),
+          ("trap", 1e-4, 1 / 12, 0.5, True), ("gear", 1e-4, 1 / 10, 0.5, False))
 
 
 class BlockError(Exception):
@@ -116,9 +123,6 @@ def search_deck(searches, step0, nprobe, setup=SETUPS[0]):
          f".param tr = {EDGE:.3g}",
          ".param vr = 0.4", ".param lsb = {2*vr/1023}",
          "VDD vdda 0 {vdd}",
-         "VRPS vrps 0 0.8", "RRP vrps vrefp 10", "CRP vrefp 0 1n",
-         "VRNS vrns 0 0.4", "RRN vrns vrefn 10", "CRN vrefn 0 1n",
-         "VCMS vcms 0 0.6", "RCM vcms vcm 10", "CCM vcm 0 1n",
          # bench-side search state: probe m of search i is conversion 1 + n m + i; the residue
          # moves in ticks 15..16 of that conversion, after STB and before P1E clears Q
          ".subckt search st sel w q i=0 n=9 step0=3 sense=1",
@@ -128,7 +132,7 @@ def search_deck(searches, step0, nprobe, setup=SETUPS[0]):
          "BU 0 st I = v(w)*step0*pow(0.5, floor((time - (2 + i)*tconv + 2*tick)/(n*tconv)))"
          "*sense*(v(q) > vdd/2 ? -1 : 1)/tick",
          ".ends search",
-         ".ic " + " ".join(f"v(st{i})={flash.nominal_lsb(j) + setup[2]:g}"
+         ".ic " + " ".join(f"v(st{i})={flash.nominal_lsb(j) + setup[3]:g}"
                            for i, (j, _) in enumerate(searches))]
     p += [f"XS{i} st{i} sel{i} w{i} q{j} search i={i} n={n} step0={step0:g} sense={-1 if inv else 1}"
           for i, (j, inv) in enumerate(searches)]
@@ -149,10 +153,14 @@ def search_deck(searches, step0, nprobe, setup=SETUPS[0]):
           "+ p2d p2d p2d p2d p2d p2d p2d p2d p2d zero",
           "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 adc_core",
           f".include {os.path.join(ROOT, 'spice', 'adc_core.spice')}"]
+    refs = ["VRPS vrps 0 0.8", "RRP vrps vrefp 10", "CRP vrefp 0 1n",
+            "VRNS vrns 0 0.4", "RRN vrns vrefn 10", "CRN vrefn 0 1n",
+            "VCMS vcms 0 0.6", "RCM vcms vcm 10", "CCM vcm 0 1n"]
+    p = p + refs if setup[4] else p[:6] + refs + p[6:]
     save = ("v(p2d) v(r) v(xcore.vop) v(xcore.von) v(stbd) "
             + " ".join(f"v(q{j})" for j in range(flash.N)))
-    p += [f".save {save}", f".options reltol={setup[0]:g}",
-          f".tran 1n {{{1 + n * nprobe}*tconv}} 0 {{tick*{setup[1]:.6g}}}",
+    p += [f".save {save}", f".options method={setup[0]} reltol={setup[1]:g} rshunt=1e12",
+          f".tran 1n {{{1 + n * nprobe}*tconv}} 0 {{tick*{setup[2]:.6g}}}",
           ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
           "rusage tranpoints trantime", f"wrdata {{name}}.txt {save}", ".endc", ".end"]
     return "\n".join(p)
@@ -172,7 +180,7 @@ def search(run, name, searches, step0, nprobe):
             if k == len(SETUPS) - 1:
                 raise
             RERUNS += 1
-            print(f"blocks.py: {e}; runs again with reltol {SETUPS[k + 1][0]:g}", file=sys.stderr)
+            print(f"blocks.py: {e}; runs again with set-up {SETUPS[k + 1]}", file=sys.stderr)
     path = os.path.join(run, f"{name}.txt")
     order = [j for j, _ in searches]
     try:

@@ -257,7 +257,6 @@ Records outside CI, each with the run that made it:
 | doc/records/crossings.csv | the block benches once at each crossing of the corners' ranges (ss_cold, ff_hot_lv, ff_hot_wcs, ss_cold_bcs), DAC array extracted as tools/crossings.toml sets it | `make crossings` on 350a93c with the comparator and core changed in the work tree (its header lists them), 2026-12-23 |
 | doc/records/flash_tt.csv, flash_ss_cold.csv, flash_ff_hot.csv | the nine flash thresholds, all comparators strobed together on the real amplifier output: within 0.68 LSB of nominal | `make flash`, 2026-12-23, comparators' gates reset to VCM |
 | doc/records/flash_mc_tt.csv | the same with mismatch at tt, six seeds (one stopped): sigma 0.38 to 1.23 LSB | `make flash-mc`, 2026-12-23, gates reset to VCM |
-| doc/records/residue.csv | residue gain and settling, three corners, both modes | scratch run of 2026-12-22, before the strobe gate; superseded by the CI figures |
 | doc/records/model_sndr.md, model_sndr_fs.csv, model_sndr_gain.csv | the model's SNDR against sampling rate and residue gain, ideal parameters, and how the gain sweep compares with the method's paper | `make model-records` on 0610c86 |
 
 The flash records predate the comparators' gate reset to VREFN and have not been run again
