@@ -252,8 +252,23 @@ def noise_deck(weights):
     return "\n".join(p)
 
 
+# the operating point in reset: gmin and source stepping failed at ss_cold, low power, on one
+# mismatch sample (CI run of feb6931), and the transient operating point with the header's gear and
+# reltol 1e-4 too; with trap, reltol 1e-3 and rshunt it converged. Tried in this order.
+NOISE_OPTIONS = ("", ".options method=trap reltol=1e-3 rshunt=1e12", ".options rshunt=1e12")
+
+
 def noise_lsb(run, weights):
-    log = ngspice(run, "noise", "noise: sampled noise of the input network", noise_deck(weights))
+    for k, opt in enumerate(NOISE_OPTIONS):
+        deck = noise_deck(weights).replace(".control", f"{opt}\n.control", 1) if opt else noise_deck(weights)
+        try:
+            log = ngspice(run, "noise", "noise: sampled noise of the input network", deck)
+            break
+        except Stopped as e:
+            shutil.copy(os.path.join(run, "noise.log"), os.path.join(run, f"noise_stopped{k}.log"))
+            if k == len(NOISE_OPTIONS) - 1:
+                raise
+            print(f"blocks.py: {e}; runs again with '{NOISE_OPTIONS[k + 1]}'", file=sys.stderr)
     (v,) = printed(log, ["noise_v"], "noise")
     return v / LSB_V
 

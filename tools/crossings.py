@@ -129,13 +129,13 @@ def record(runs, rows, corners, benches):
     return lines, failed
 
 
-def provenance():
-    """The commit, and the circuit and bench files that differ from it in the work tree."""
+def provenance(paths=("spice", "benches", "meas")):
+    """The commit, and the files under paths that differ from it in the work tree."""
     def git(*words):
         done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
         return done.stdout if done.returncode == 0 else None
     head = (git("rev-parse", "--short", "HEAD") or "").strip() or None
-    changed = git("status", "--porcelain", "--", "spice", "benches", "meas")
+    changed = git("status", "--porcelain", "--", *paths)
     if head is None or changed is None:
         return "commit unknown"
     files = sorted(line[3:] for line in changed.splitlines())

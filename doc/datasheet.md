@@ -226,12 +226,26 @@ is in [doc/ip_dac_layout.png](ip_dac_layout.png) (`make layout-png`, tools/plot_
 
 model/adc.py is the converter at conversion level: a sampler with kT/C noise, the DAC's ten bit
 weights, the residue amplifier's gain and single-pole settling over the amplification time, and the
-nine flash thresholds, around model/logic_ref.py, the bit-exact reference of the logic that the
-Icarus bench checks. Its parameters come from block runs, one file per corner and mode; tests/cases
-holds ideal ones. The kT/C noise is an estimate from .noise, not a transient figure. The model
-leaves out the reference's settling, clock jitter, the amplifier's non-linearity and the
-comparators' metastability. `python3 -m model.sndr PARAMS.json` prints the SNDR of a −1 dBFS tone:
-the worse of a 10 Hz and an in-band kHz tone, coherent over one 10 Hz cycle.
+nine flash comparators (threshold and sense), around model/logic_ref.py, the bit-exact reference of
+the logic that the rtl bench checks. The kT/C noise is an estimate from .noise, not a transient
+figure. The model leaves out the reference's settling, clock jitter, the amplifier's non-linearity
+and the comparators' metastability. `python3 -m model.sndr PARAMS.json` prints the SNDR of a −1 dBFS
+tone: the worse of a 10 Hz and an in-band kHz tone, coherent over one 10 Hz cycle.
+
+Its parameters come from block runs on transistors at the same corner and mismatch sample, made by
+the model bench itself (benches/model_bench.py, benches/blocks.py):
+
+| parameter | block run |
+|---|---|
+| bit weights | the extracted DAC array alone, small-signal (benches/array.sp), both sides' mean |
+| thresholds, senses | the whole analog core, one decision a conversion, nine interleaved searches of 3, 1.5 and 0.75 LSB with all nine comparators strobed together on the amplifier's output (28 conversions); a comparator outside the first search gets a second one over the whole range in both senses |
+| gain | the same conversions: the output at the strobe against the residue, divided by the settling factor |
+| settling | the same conversions: the largest residues' settling to 0.5% |
+| sampled noise | .noise of the sampled input in the sampling phase, integrated from 1 Hz to 100 GHz (flicker that autozero removes included) |
+
+The converter bench writes the same parameter file at its corner and runs the model on its own
+input from reset; model_agree compares the two RMS reconstruction errors over the conversions after
+both have locked.
 
 The spectra below are of the in-band tone with the ideal parameters, made by `make datasheet-plots`
 (tools/datasheet_plots.py, which calls model/adc.py's tone_run): doc/spectrum_fast.png from
@@ -255,9 +269,10 @@ Records outside CI, each with the run that made it:
 | doc/records/startup.txt | the amplifier's start-up with EN and reset rising together at mid-scale, three corners, both modes: 9 to 12 conversions; sets the hold-off | `make startup-record` on 667ca49, 2026-12-23 |
 | doc/records/ci_cost.csv | core-minutes a bench of the whole CI run: 386 in all, 76 minutes on 8 cores | `make ci-cost`, CI run of 51cd4df |
 | doc/records/crossings.csv | the block benches once at each crossing of the corners' ranges (ss_cold, ff_hot_lv, ff_hot_wcs, ss_cold_bcs), DAC array extracted as tools/crossings.toml sets it | `make crossings` on 350a93c with the comparator and core changed in the work tree (its header lists them), 2026-12-23 |
-| doc/records/flash_tt.csv, flash_ss_cold.csv, flash_ff_hot.csv | the nine flash thresholds, all comparators strobed together on the real amplifier output: within 0.68 LSB of nominal | `make flash`, 2026-12-23, comparators' gates reset to VCM |
-| doc/records/flash_mc_tt.csv | the same with mismatch at tt, six seeds (one stopped): sigma 0.38 to 1.23 LSB | `make flash-mc`, 2026-12-23, gates reset to VCM |
+| doc/records/flash_tt.csv, flash_ss_cold.csv, flash_ff_hot.csv | the nine flash thresholds, all comparators strobed together on the real amplifier output: within 0.53 LSB of nominal | `make flash` (benches/flash.py record at each corner), 2026-12-23 18:16 UTC |
+| doc/records/flash_mc_tt.csv | the same with mismatch at tt, six seeds (one stopped with 'timestep too small'): sigma 0.78 to 1.71 LSB, worst −3.08 LSB | `make flash-mc`, 2026-12-23 18:16 UTC |
+| doc/records/overrange_recovery.csv | conversions to a locked result after the input comes back from beyond full scale | `make overrange-record` on 30bdcca |
 | doc/records/model_sndr.md, model_sndr_fs.csv, model_sndr_gain.csv | the model's SNDR against sampling rate and residue gain, ideal parameters, and how the gain sweep compares with the method's paper | `make model-records` on 0610c86 |
 
-The flash records predate the comparators' gate reset to VREFN and have not been run again
-(signoff/pending).
+The start-up record was made before the comparators' gates were reset to VREFN and has not been run
+again; the flash records were.

@@ -180,3 +180,18 @@ The first noise deck printed sqrt(onoise_total) and the model bench reported 17.
 sampler. ngspice's onoise_total is already the integrated rms voltage (0.19 mV here, the spectrum
 integrated by hand from the same run gave the same), so the square root was wrong. The bench now
 prints onoise_total: 0.22 LSB rms at tt (model bench, tt, low power, 2026-12-23).
+
+## Flash searches and the noise deck stopped at ss_cold
+
+In the model bench's first runs the flash searches stopped with 'timestep too small' ("trouble with
+node vrefp") on up to four set-ups in a row at ss_cold, low power, and now and then at tt and
+ff_hot, at a phase buffer's input edge; on one mismatch sample the transient operating point failed
+outright. A reproducer ran through when only the order of the deck's lines changed, so the stop is
+a numerical accident of gear integration, not the circuit (the node that ngspice names is only the
+first one it checks). The searches now start with trap (same decisions, residues within 15 uV of
+the run with an ideal reference), add rshunt (1 pS a node), and after a stop run again with another
+integration, tolerance, probe offset or node order (benches/blocks.py): the four samples at
+ss_cold, low power, then ran through on the first set-up (scratch signoff sim, 2026-12-23). In the
+CI run of feb6931 the noise deck's operating point then failed on one of those samples (gmin and
+source stepping, then the transient operating point). It now tries trap with reltol 1e-3 and
+rshunt after a failure, which converged on that sample (0.226 LSB rms).
