@@ -132,11 +132,13 @@ def search_deck(searches, step0, nprobe, setup=SETUPS[0]):
          "BU 0 st I = v(w)*step0*pow(0.5, floor((time - (2 + i)*tconv + 2*tick)/(n*tconv)))"
          "*sense*(v(q) > vdd/2 ? -1 : 1)/tick",
          ".ends search",
-         ".ic " + " ".join(f"v(st{i})={flash.nominal_lsb(j) + setup[3]:g}"
-                           for i, (j, _) in enumerate(searches))]
+         ]
     p += [f"XS{i} st{i} sel{i} w{i} q{j} search i={i} n={n} step0={step0:g} sense={-1 if inv else 1}"
           for i, (j, inv) in enumerate(searches)]
-    p += ["BR r 0 V = " + " + ".join(f"v(sel{i})*v(st{i})" for i in range(n)),
+    # each search's state st starts at 0 and r adds its start: an .ic on st was scaled with the
+    # supplies where ngspice fell back to a transient operating point (ss_cold, CI run of feb6931)
+    start = [flash.nominal_lsb(j) + setup[3] for j, _ in searches]
+    p += ["BR r 0 V = " + " + ".join(f"v(sel{i})*({start[i]:g} + v(st{i}))" for i in range(n)),
           "BINP inps 0 V = 0.6 + 0.5*(-vr + (512 + v(r))*lsb)",
           "BINN inns 0 V = 0.6 - 0.5*(-vr + (512 + v(r))*lsb)",
           "RINP inps inp 500", "RINN inns inn 500",

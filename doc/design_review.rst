@@ -25,7 +25,7 @@ unless the line says otherwise.
      - The threshold is subtracted in charge: two input caps per comparator sample their tap pair in
        phase 1 and move to VOP/VON in phase 2, in front of one PMOS pair (ip_cmp).
      - Flash run, all nine comparators strobed together on the real OTA output (``make flash``,
-       record in doc/records/flash_tt.csv). The strobe kickback of the decided comparators moved the marginal one by up to 5.2 LSB at tt, 7.9 LSB at ss_cold and 3.4 LSB at ff_hot (budget 1.3 LSB). Fix: adc_core's strobe gate opens the far plates from VOP/VON (P2C) before the tails turn on (STBC); small phase-2 switches and 8 fF far-plate anchors (Design failures, 'Flash thresholds moved by the strobe's kickback'). Met: worst 0.38 LSB at tt, 0.68 LSB at ss_cold, 0.38 LSB at ff_hot (flash records of 2026-12-23). Costs: cmp_offset 5.38 mV sigma (4.70), residue settling 319 / 369 ns at tt / ss_cold (266 / 298). Mismatch run of the whole flash (``make flash-mc``, doc/records/flash_mc_tt.csv, 6 seeds at tt, about 70 core-minutes): threshold sigma 0.38 to 1.23 LSB, worst 2.0 LSB (q7); seed 2 stopped with 'timestep too small' at a strobe.
+       record in doc/records/flash_tt.csv). The strobe kickback of the decided comparators moved the marginal one by up to 5.2 LSB at tt, 7.9 LSB at ss_cold and 3.4 LSB at ff_hot (budget 1.3 LSB). Fix: adc_core's strobe gate opens the far plates from VOP/VON (P2C) before the tails turn on (STBC); small phase-2 switches and 8 fF far-plate anchors (Design failures, 'Flash thresholds moved by the strobe's kickback'). Met: worst 0.38 LSB at tt, 0.68 LSB at ss_cold, 0.38 LSB at ff_hot (flash records of 2026-12-23). Costs: cmp_offset 5.38 mV sigma (4.70), 7.34 mV once the gates reset to VREFN (S3; CI runs of 51cd4df and feb6931), residue settling 319 / 369 ns at tt / ss_cold (266 / 298). Mismatch run of the whole flash (``make flash-mc``, doc/records/flash_mc_tt.csv, 6 seeds at tt, about 70 core-minutes): threshold sigma 0.38 to 1.23 LSB, worst 2.0 LSB (q7); seed 2 stopped with 'timestep too small' at a strobe.
    * - R2
      - The comparators' input networks load the OTA well beyond the 120 fF first planned, so the
        residue settles late or low power runs over its power.
@@ -63,7 +63,7 @@ unless the line says otherwise.
      - serious
      - Faults aim at short benches; benches share no results; converter runs made cheaper (L8).
      - Per-bench core-minutes recorded from the whole CI run (``make ci-cost``,
-       doc/records/ci_cost.csv). Open, listed in signoff/pending: the CI run of 51cd4df took 386 core-minutes (converter 250, lock 125) and 76 minutes on 8 cores (budget 200 and 30 minutes).
+       doc/records/ci_cost.csv). Open, listed in signoff/pending: the CI run of feb6931 took 463 core-minutes in its spec part alone (converter 251, lock 121, model 76) and 80 minutes on 8 cores (budget 200 and 30 minutes).
    * - S1
      - For slow tones the quantization error is tonal: 46 dB where 48 dB is required.
      - serious
@@ -71,7 +71,7 @@ unless the line says otherwise.
        D and y.
      - Icarus bench: a slow ramp's results fill all 12 classes modulo 12 (with d = 0 only two).
        Python reference in ``make test``: 45.7 dB without dither, 53.2 dB with it at 10 Hz, 53.3 dB
-       at 3 kHz (ideal loop). The model's sndr rows are not built yet.
+       at 3 kHz (ideal loop). Model bench, four mismatch samples a corner (CI run of feb6931 and, at ss_cold, scratch runs after a mend): sndr_fast 51.8 to 53.5 dB, sndr_lp 52.6 to 53.9 dB.
    * - S2
      - After EN rises the unbiased OTA looks in range, and LOCKED rises on wrong data.
      - serious
@@ -156,9 +156,9 @@ unless the line says otherwise.
        'Timestep too small').
        Counted on 30 fast conversions: about 2,100 Newton iterations a conversion, 3.5 ms of one
        core each (83% of it in the devices' load), so a 128-conversion run is about 16 core-minutes.
-     - Open, listed in signoff/pending: CI run of 51cd4df, 76 minutes and 386 core-minutes;
-       converter runs 250 core-minutes over six, lock runs 125 over fifteen; 13 of the 21 stopped
-       once or twice and ran again, none with the tight set-up (doc/records/ci_cost.csv).
+     - Open, listed in signoff/pending: CI run of feb6931, spec part 80 minutes and 463
+       core-minutes; converter runs 251 core-minutes over six, five of them after one or two stops,
+       none with the tight set-up; lock runs 121 over fifteen (doc/records/ci_cost.csv).
    * - L9
      - Rows that pass stood in the pending list.
      - minor

@@ -40,64 +40,59 @@ common mode outside VCM ± 0.1 V moves the amplifier's summing nodes with it.
 
 ## Results
 
-Every figure below is from one run of .ci/run on a clean clone of commit 51cd4df (8 cores, empty
-HOME, 2026-12-23, 76 minutes): `signoff run` on signoff/initpredict.toml and signoff/ip_dac.toml;
-the run column names the bench. The circuits are the transistor schematic with the DAC array
-extracted from its drawn layout (layout/ip_dac.py, doc/ip_dac_layout.png); the ip_dac rows are the
-extracted array alone. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V,
-85 C). The hold-off is 20 conversions; the flash comparators' gates reset to VREFN (Design failures,
-'False lock at the top of the common-mode range').
+The figures below are from one run of .ci/run on a clean clone of commit feb6931 (8 cores, empty
+HOME, 2026-12-23): `signoff run` on signoff/initpredict.toml and signoff/ip_dac.toml. The source
+column says where each comes from: extracted (transistor schematic with the DAC array extracted
+from its drawn layout, layout/ip_dac.py), schematic (transistors, no DAC array in the bench), model
+(Python model fed by block runs at the same corner and mismatch sample), or logic (the RTL and its
+routed netlist). Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C).
+The datasheet (doc/datasheet.md) has every row with its limit and notes.
 
-| row | figure | limit | corners | run |
+| row | figure | limit | corners | source, bench |
 |---|---|---|---|---|
-| track_tt, fast / low power | 6.19 / 6.19 LSB | ≤ 12 | tt | converter |
-| track | 6.11 to 6.27 LSB, both modes | ≤ 12 | all | converter |
-| power_fast | 18.4 uW (30.9 at ff_hot) | ≤ 50 | tt | converter |
-| power_lp | 7.07 uW (4.46 at ss_cold, 11.6 at ff_hot) | ≤ 14 | tt | converter |
-| lock, stim −1 / 0 / 1 | 25 / 24 / 25 conversions at every corner | ≤ 32 | all | lock |
-| lock_no_false | 0 in all nine runs | 0 | all | lock |
-| bias_settle | 0.14 to 0.71 us | ≤ 20 | all | bias_enable |
-| bias_startup | 0.11 to 0.44 us | ≤ 20 | all | bias_startup |
-| res_gain | 7.84 to 7.89 | 7.6 to 8.4 | all | residue |
-| res_settle_fast | 280 to 369 ns | ≤ 400 | all | residue |
-| res_settle_lp | 756 to 1229 ns | ≤ 1600 | all | residue |
-| ota_pm | 89.1 to 92.0° | ≥ 55 | all | ota_loop |
-| cmfb_pm | 85.7 to 90.4° | ≥ 55 | all | ota_loop |
-| cmp_offset | 7.34 mV sigma, 30 samples | ≤ 8 | tt | comparator |
-| res_gain_cm (VCM ± 0.1 V) | 7.86 to 7.89 | 7.6 to 8.4 | ss_cold | residue |
-| res_settle_cm_fast / _lp | 361 to 377 / 1173 to 1292 ns | ≤ 400 / ≤ 1600 | ss_cold | residue |
-| lock_cm, lock_no_false_cm (stim −1, 0, 1) | 24 to 25 conversions; 0 false | ≤ 32, 0 | ss_cold | lock |
-| ip_dac array_gain | 7.967 to 7.972 | 7.6 to 8.4 | all | array (extracted) |
-| ip_dac array_ls, array_lgnd | 0.118 fF, 9.62 fF | ≤ 0.35, ≤ 10.5 fF | all | array (extracted) |
+| track_tt, track | 6.11 to 6.27 LSB, both modes | ≤ 12 | all | extracted, converter |
+| power_fast | 18.4 uW (30.9 at ff_hot) | ≤ 50 | tt | extracted, converter |
+| power_lp | 7.07 uW (4.46 at ss_cold, 11.6 at ff_hot) | ≤ 14 | tt | extracted, converter |
+| model_agree | 0.02 to 0.38 dB | ≤ 1.5 | all | model against extracted, converter |
+| lock, stim −1 / 0 / 1 | 25 / 24 / 25 conversions at every corner | ≤ 32 | all | extracted, lock |
+| lock_no_false | 0 in every run | 0 | all | extracted, lock |
+| bias_settle | 0.14 to 0.71 us | ≤ 20 | all | schematic, bias_enable |
+| bias_startup | 0.11 to 0.44 us | ≤ 20 | all | schematic, bias_startup |
+| res_gain | 7.84 to 7.89 | 7.6 to 8.4 | all | extracted, residue |
+| res_settle_fast | 280 to 369 ns | ≤ 400 | all | extracted, residue |
+| res_settle_lp | 756 to 1229 ns | ≤ 1600 | all | extracted, residue |
+| ota_pm | 89.1 to 92.0° | ≥ 55 | all | extracted, ota_loop |
+| cmfb_pm | 85.7 to 90.4° | ≥ 55 | all | extracted, ota_loop |
+| cmp_offset | 7.34 mV sigma, 30 samples | ≤ 8 | tt | schematic, comparator |
+| sndr_fast | 51.8 to 53.5 dB, 4 samples a corner | ≥ 48 | all | model |
+| sndr_lp | 52.6 to 53.9 dB, 4 samples a corner | ≥ 48 | all | model |
+| sndr_fast_stretch | 51.8 to 53.5 dB | ≥ 50, gates nothing | all | model |
+| logic_bench, logic_reset | 0 mismatches, 0 unknown outputs | 0 | | logic, rtl |
+| flow_setup_slow / _fast | 17.43 / 18.06 ns | ≥ 0 | slow, fast | logic, flow |
+| flow_hold_slow / _fast | 0.32 / 0.10 ns | ≥ 0 | slow, fast | logic, flow |
+| flow_route | 0 violations | 0 | | logic, flow |
+| res_gain_cm (VCM ± 0.1 V) | 7.86 to 7.89 | 7.6 to 8.4 | ss_cold | extracted, residue |
+| res_settle_cm_fast / _lp | 361 to 377 / 1173 to 1292 ns | ≤ 400 / ≤ 1600 | ss_cold | extracted, residue |
+| lock_cm, lock_no_false_cm (stim −1, 0, 1) | 24 to 25 conversions; 0 false | ≤ 32, 0 | ss_cold | extracted, lock |
+| ip_dac array_gain | 7.967 to 7.972 | 7.6 to 8.4 | all | extracted, array |
+| ip_dac array_ls, array_lgnd (the project's own rows) | 0.118 fF, 9.62 fF | ≤ 0.35, ≤ 10.5 fF | all | extracted, array |
 
-ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched (same run). Both planted faults are
-[[fault]] entries caught in that run: the layout one by LVS (26 cap_cmim in the layout against 24),
-the comparator one by cmp_offset (22.4 mV). 13 of its 21 converter and lock runs stopped
-('timestep too small') and ran again from the start (Design failures); the run took 76 minutes
-against the aim of 30 (signoff/pending, ci_cost).
+ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched. In that run every row above passed
+but two: three of the 24 model runs at ss_cold gave no figure. Two stopped in their noise deck's
+operating point and one, whose flash searches had started from scaled initial states after a failed
+operating point, ran out of time (Design failures, 'Flash searches and the noise deck stopped at
+ss_cold'). Both causes are mended in b9fe878 and the commit after it, and `signoff sim` of the model
+at ss_cold, both modes, four samples each, then gave 52.6 to 53.5 dB with every run through. The
+whole CI has not been run again on those commits. The converter runs took up to 80 minutes, most of
+them after one or two stops ('timestep too small') and a rerun, so the spec part alone took 80
+minutes and 463 core-minutes against the aim of 30 and 200 (signoff/pending, ci_cost).
 
-Records outside CI, each naming its run: the flash thresholds with all nine comparators strobed
-together (doc/records/flash_*.csv, on the cells with the gates reset to VCM: within 0.68 LSB of
-nominal at the three corners; mismatch over five seeds at tt in flash_mc_tt.csv, sigma 0.38 to
-1.23 LSB), the start-up that sets the hold-off (doc/records/startup.txt), the block benches at the
-crossings of the corners (doc/records/crossings.csv) and the CI's cost per bench
-(doc/records/ci_cost.csv). `make tolerance` has not been run on the present step control.
-
-The logic (rtl/ip_logic.sv) through the kit's stock OpenROAD flow at CLK = 16 MHz, with a 5% derate
-and I/O budgets of 20% of the period, routed to 1,066 cells on a 218 um square: worst setup slack
-17.43 ns at the slow corner and 18.07 ns at the fast one, worst hold slack 0.30 and 0.10 ns, no
-detailed-route violations (`signoff sim signoff/initpredict.toml flow --corner tt`, 2026-12-23,
-3.5 minutes and 5 core-minutes). The worst setup path is STB, launched on the falling edge, to its
-output budget.
-
-The logic's bench (rows logic_bench and logic_reset, bench rtl) runs the RTL in Icarus with an ideal
-flash against the reference model over nine cases (2,800 conversions: lock stimuli, slow and
-band-edge sines, steps beyond either end, EN and RST_N low and high in mid-run): 0 mismatches, and 0
-output bits unknown after reset (`signoff sim signoff/initpredict.toml rtl --corner tt` on commit
-30bdcca). Its planted fault (the rail tested on the next prediction) gives 10 mismatches (`signoff
-run --only faults` on the same commit, with a configuration holding that fault alone).
-
-Rows not met, not run at every corner, or not built yet are listed in signoff/pending.
+Records outside CI, each naming its run, are listed in the datasheet: the flash thresholds with all
+nine comparators strobed together (within 0.53 LSB of nominal at the three corners; sigma 0.78 to
+1.71 LSB over six mismatch seeds at tt), the start-up that sets the hold-off, the block benches at
+the crossings of the corners, the model's SNDR against sampling rate and residue gain, the recovery
+after an overrange and the CI's cost per bench. Rows not met and parts not yet done are listed in
+signoff/pending.
 
 ## Sign-off
 
@@ -110,12 +105,12 @@ On a fresh machine, from the project's root:
     make test          # every test; the command that .ci/run calls
 
 `make BENCH` runs one bench at the typical corner (converter, lock, startup, bias_enable,
-bias_startup, residue, ota_loop, comparator, flow, rtl). `make flow` takes the logic through the kit's
+bias_startup, residue, ota_loop, comparator, model, flow, rtl). `make flow` takes the logic through the kit's
 stock OpenROAD flow (flow/, output under build/flow) in about 3.5 minutes on two cores. `make gds`
 draws the DAC array and `make extract` extracts it for the benches. `signoff run
 signoff/initpredict.toml` runs every row at every corner, `signoff run signoff/ip_dac.toml` the
 drawn array's DRC, LVS, extraction and rows. Records outside CI: `make flash`, `make flash-mc`,
-`make startup-record`, `make crossings`, `make tolerance`, `make ci-cost`, `make overrange-record`.
+`make startup-record`, `make crossings`, `make tolerance`, `make ci-cost`, `make overrange-record`, `make model-records`, `make datasheet-plots`.
 
 ## Layout of the repository
 
