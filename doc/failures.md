@@ -195,3 +195,8 @@ ss_cold, low power, then ran through on the first set-up (scratch signoff sim, 2
 CI run of feb6931 the noise deck's operating point then failed on one of those samples (gmin and
 source stepping, then the transient operating point). It now tries trap with reltol 1e-3 and
 rshunt after a failure, which converged on that sample (0.226 LSB rms).
+In the same CI run one fast run at ss_cold timed out: after its operating point had failed,
+ngspice's transient fallback had scaled the searches' initial states (.ic) with the supplies, so
+every probe sat at 0.62 of its nominal residue and seven comparators fell outside the first search.
+The searches' states now start at 0 and each search adds its start in the residue; the four fast
+samples at ss_cold then ran through, 52.74 to 53.10 dB (scratch signoff sim, 2026-12-23).
