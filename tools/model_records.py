@@ -111,6 +111,15 @@ def write_csv(path, head, columns, rows):
         w.writerows(rows)
 
 
+def log2_axes(ax, xlabel, ylabel, title, title_size, legend_size):
+    ax.set_xscale("log", base=2)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=title_size)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=legend_size)
+
+
 def plot_fs(rows, head, path):
     fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=80)
     for speed, style in ((1, "-"), (0, "--")):
@@ -124,12 +133,7 @@ def plot_fs(rows, head, path):
         ax.text(1.0, 48.0, f"band edge: no lock at {', '.join(f'{k:g}' for k in lost)} x", fontsize=7)
     ks = sorted({float(r[1]) / 1e6 for r in rows if r[0] == 1})
     ax.plot(ks, [float(r[7]) for r in rows if r[0] == 1][::2], ":", color="gray", label="white, step 12 LSB")
-    ax.set_xscale("log", base=2)
-    ax.set_xlabel("fs / nominal fs (1 MS/s fast, 250 kS/s low power)")
-    ax.set_ylabel("SNDR, dB (-1 dBFS)")
-    ax.set_title("Model, gain 8, ideal parameters", fontsize=9)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
+    log2_axes(ax, "fs / nominal fs (1 MS/s fast, 250 kS/s low power)", "SNDR, dB (-1 dBFS)", "Model, gain 8, ideal parameters", 9, 7)
     fig.text(0.01, 0.01, head, fontsize=5, color="gray")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(os.path.join(ROOT, path))
@@ -144,12 +148,7 @@ def plot_gain(rows, fs_rows, head, path):
         top = [(float(r[3]), float(r[6])) for r in rows if r[0] == 1 and float(r[1]) == 1e6 * k and r[8] == 1]
         left.plot(*zip(*top), "o", color=line.get_color(), ms=5)
     left.axvline(8, color="gray", ls=":", lw=1)
-    left.set_xscale("log", base=2)
-    left.set_xlabel("residue gain A (step 96/A LSB)")
-    left.set_ylabel("SNDR in 20 kHz, dB")
-    left.set_title("Fast mode, 19.96 kHz tone; dot: largest stable A", fontsize=8)
-    left.grid(True, alpha=0.3)
-    left.legend(fontsize=6)
+    log2_axes(left, "residue gain A (step 96/A LSB)", "SNDR in 20 kHz, dB", "Fast mode, 19.96 kHz tone; dot: largest stable A", 8, 6)
     # both modes give the same rows (same tone and OSR, same seed): fast shown
     top = [r for r in rows if r[0] == 1 and r[8] == 1]
     ks = [float(r[1]) / 1e6 for r in top]
@@ -160,12 +159,7 @@ def plot_gain(rows, fs_rows, head, path):
                label="2 bits an octave")
     fixed = [(float(r[1]) / 1e6, float(r[6])) for r in fs_rows if r[0] == 1 and float(r[3]) > 4e3 and r[6]]
     right.plot(*zip(*fixed), "s", color="black", ms=4, label="A = 8 (ours), bit-exact, in band")
-    right.set_xscale("log", base=2)
-    right.set_xlabel("fs / nominal fs")
-    right.set_ylabel("SNDR at the largest stable A, dB")
-    right.set_title("At the largest stable A (both modes alike)", fontsize=8)
-    right.grid(True, alpha=0.3)
-    right.legend(fontsize=6)
+    log2_axes(right, "fs / nominal fs", "SNDR at the largest stable A, dB", "At the largest stable A (both modes alike)", 8, 6)
     fig.text(0.01, 0.01, head + "; algorithmic loop, not bit-exact", fontsize=5, color="gray")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(os.path.join(ROOT, path))
