@@ -261,7 +261,7 @@ each plot's footer.
 
 The SNDR against sampling rate and residue gain, with ideal parameters, is in
 [doc/model_sndr_fs.png](model_sndr_fs.png) and [doc/model_sndr_gain.png](model_sndr_gain.png) (`make
-model-records`, tools/model_records.py, commit 0610c86; doc/records/model_sndr.md).
+model-records`, tools/model_records.py, commit fbe6f51; doc/records/model_sndr.md).
 
 ## Records
 
@@ -275,7 +275,7 @@ Records outside CI, each with the run that made it:
 | doc/records/flash_tt.csv, flash_ss_cold.csv, flash_ff_hot.csv | the nine flash thresholds, all comparators strobed together on the real amplifier output: within 0.53 LSB of nominal | `make flash` (benches/flash.py record at each corner), 2026-12-23 18:16 UTC |
 | doc/records/flash_mc_tt.csv | the same with mismatch at tt, six seeds (one stopped with 'timestep too small'): sigma 0.78 to 1.71 LSB, worst −3.08 LSB | `make flash-mc`, 2026-12-23 18:16 UTC |
 | doc/records/overrange_recovery.csv | conversions to a locked result after the input comes back from beyond full scale | `make overrange-record` on 30bdcca |
-| doc/records/model_sndr.md, model_sndr_fs.csv, model_sndr_gain.csv | the model's SNDR against sampling rate and residue gain, ideal parameters, and how the gain sweep compares with the method's paper | `make model-records` on 0610c86 |
+| doc/records/model_sndr.md, model_sndr_fs.csv, model_sndr_gain.csv | the model's SNDR against sampling rate and residue gain, ideal parameters, and how the gain sweep compares with the method's paper | `make model-records` on fbe6f51 |
 
 The start-up record was made before the comparators' gates were reset to VREFN and has not been run
 again; the flash records were.
