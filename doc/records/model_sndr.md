@@ -1,6 +1,6 @@
 # Model SNDR against sampling rate and residue gain
 
-Figures from `make model-records` at commit 0610c86 (doc/records/model_sndr_fs.csv,
+Figures from `make model-records` at commit 0610c86, rows unchanged at fbe6f51 (doc/records/model_sndr_fs.csv,
 model_sndr_gain.csv; doc/model_sndr_fs.png, model_sndr_gain.png), ideal parameters, -1 dBFS tones.
 The gain sweep uses an algorithmic loop, not the bit-exact logic: step 96/A LSB with the thresholds
 at the same output voltages, the 10-bit DAC, the output not rounded, a random dither over one step,
