@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn (R1 to R6), a second time by reading alone (S1
 to S3), and once more on the first circuits (L1 to L9); L10 was found while closing the corners,
-M1 to M5 in the review of the model, F1 in the flow and O1 in the logic.
+M1 to M6 in the review of the model, F1 in the flow and O1 in the logic.
 Each finding below has its failing case,
 its severity, the fix (or the reason for none) and the test or run that covers it, with where it
 stands now. Figures name the run that made them; all are transistor schematic at the typical corner
@@ -211,6 +211,15 @@ unless the line says otherwise.
      - None needed. The SNDR rests on the DAC's linearity and the decisions around zero, which the
        drawn array and the middle comparators carry.
      - The planted circuit fault acts on the middle comparator.
+   * - M6
+     - The model stopped with no figure when its loop lost lock inside a record, so the planted
+       crossed-comparator fault gave no value in 6 of its 12 runs (CI run of aa45831) and was not
+       caught.
+     - serious
+     - The SNDR is of DOUT as captured, which holds its last value while DVALID is low, and
+       invalid_conversions gives their count.
+     - tests/test_model.py (a loop that drops out of lock gives a low figure); the fault at tt,
+       ss_cold and ff_hot gave 12 values, 31.3 to 39.4 dB (scratch signoff sim, 2026-12-24).
    * - F1
      - Hold slack at the flow's fast corner is 0.097 ns, what its 0.1 ns hold margin leaves.
      - minor

@@ -272,13 +272,12 @@ def tone_run(params, cycles, nrec, dbfs=-1.0, seed=SEED):
     return cycles * fs / nrec, out.dout[SETTLE:], int(np.count_nonzero(~out.dvalid[SETTLE:]))
 
 
-def record_sndr(params, f0, dout, invalid):
-    if invalid:
-        raise ModelError(f"{f0:g} Hz tone: {invalid} conversions of the record not valid (lost lock)")
+def record_sndr(params, f0, dout):
+    """SNDR of DOUT as captured; over conversions not valid it holds its last value (or reads a rail)."""
     return logic_ref.sndr_db(dout, params["fs_hz"], f0, BAND_HZ[params["speed"]])
 
 
-Sndr = collections.namedtuple("Sndr", "db db_10hz db_khz f_khz worse")
+Sndr = collections.namedtuple("Sndr", "db db_10hz db_khz f_khz worse invalid")
 
 
 def sndr_db(params, seed=SEED):
@@ -287,9 +286,9 @@ def sndr_db(params, seed=SEED):
     nrec = record_len(params["fs_hz"])
     f10, y10, bad10 = tone_run(params, 1, nrec, seed=seed)
     fk, yk, badk = tone_run(params, KHZ_CYCLES[params["speed"]], nrec, seed=seed)
-    s10 = record_sndr(params, f10, y10, bad10)
-    sk = record_sndr(params, fk, yk, badk)
-    return Sndr(min(s10, sk), s10, sk, fk, "10 Hz" if s10 <= sk else "kHz")
+    s10 = record_sndr(params, f10, y10)
+    sk = record_sndr(params, fk, yk)
+    return Sndr(min(s10, sk), s10, sk, fk, "10 Hz" if s10 <= sk else "kHz", bad10 + badk)
 
 
 # ---- the method for any residue gain (records only; not bit-exact)

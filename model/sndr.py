@@ -24,6 +24,10 @@ def main(argv=None):
     print(f"sndr_khz_db = {s.db_khz:.3f}")
     print(f"khz_tone_hz = {s.f_khz:.6g}")
     print(f"worse tone: {s.worse}")
+    print(f"invalid_conversions = {s.invalid}")
+    if s.invalid:
+        print(f"lost lock: {s.invalid} conversions of the two records not valid; the SNDR is of DOUT as "
+              f"captured, which holds its last value over them")
     print(f"noise: {p['noise_lsb_rms']:.4g} LSB rms at the sampler, an estimate from .noise; the file says: "
           f"{p['noise_note']}")
 

@@ -65,6 +65,14 @@ class Ideal(unittest.TestCase):
         p["inverted"] = [j == 4 for j in range(9)]
         self.assertLess(adc.sndr_db(p).db, 40.0)
 
+    def test_lost_lock_gives_a_figure(self):
+        # residue gain 12: the outer comparators fire at two thirds of the residue, the loop drops out of lock
+        # again and again; the figure is of DOUT as held over those conversions, and it is low
+        s = adc.sndr_db(with_(adc.load_params(LP), res_gain=12.0))
+        self.assertGreater(s.invalid, 1000)
+        self.assertLess(s.db, 45.0)
+        self.assertEqual(adc.sndr_db(adc.load_params(LP)).invalid, 0)
+
     def test_sampler_noise(self):
         rng = np.random.default_rng(5)
         n = adc.sample(np.zeros(200000), 2.0, rng)
@@ -300,6 +308,7 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(float(figures["sndr_db"]),
                          min(float(figures["sndr_10hz_db"]), float(figures["sndr_khz_db"])))
         self.assertRegex(r.stdout, r"(?m)^noise: .*an estimate from \.noise")
+        self.assertEqual(figures["invalid_conversions"], "0")
 
     def test_garbled_file_fails(self):
         with tempfile.TemporaryDirectory() as tmp:

@@ -58,7 +58,7 @@ def fs_sweep():
             osr = p["fs_hz"] / (2 * adc.BAND_HZ[speed])
             for cycles in (adc.EDGE_CYCLES[speed], adc.KHZ_CYCLES[speed]):
                 f0, dout, invalid = adc.tone_run(p, cycles, nrec)
-                s = "" if invalid else f"{adc.record_sndr(p, f0, dout, invalid):.2f}"
+                s = "" if invalid else f"{adc.record_sndr(p, f0, dout):.2f}"
                 rows.append([speed, f"{p['fs_hz']:g}", f"{osr:g}", f"{f0:g}", nrec, invalid, s,
                              f"{white_db(12.0, osr):.2f}"])
                 print(f"fs sweep: {MODE[speed]}, fs {p['fs_hz']:g} Hz, tone {f0:g} Hz: "

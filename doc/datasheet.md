@@ -233,7 +233,9 @@ nine flash comparators (threshold and sense), around model/logic_ref.py, the bit
 the logic that the rtl bench checks. The kT/C noise is an estimate from .noise, not a transient
 figure. The model leaves out the reference's settling, clock jitter, the amplifier's non-linearity
 and the comparators' metastability. `python3 -m model.sndr PARAMS.json` prints the SNDR of a −1 dBFS
-tone: the worse of a 10 Hz and an in-band kHz tone, coherent over one 10 Hz cycle.
+tone: the worse of a 10 Hz and an in-band kHz tone, coherent over one 10 Hz cycle. Where the loop
+loses lock in a record, the SNDR is of DOUT as captured (it holds its last value while DVALID is low)
+and invalid_conversions gives their count.
 
 Its parameters come from block runs on transistors at the same corner and mismatch sample, made by
 the model bench itself (benches/model_bench.py, benches/blocks.py):

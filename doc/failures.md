@@ -200,3 +200,13 @@ ngspice's transient fallback had scaled the searches' initial states (.ic) with 
 every probe sat at 0.62 of its nominal residue and seven comparators fell outside the first search.
 The searches' states now start at 0 and each search adds its start in the residue; the four fast
 samples at ss_cold then ran through, 52.74 to 53.10 dB (scratch signoff sim, 2026-12-23).
+
+## The model gave no figure when its loop lost lock
+
+The model stopped with an error when a record held conversions not valid. With the middle
+comparator's inputs crossed (the planted fault), the loop drops out of lock now and then, and in the
+CI run of aa45831 six of the fault's twelve model runs printed no sndr_db, so the fault was not
+caught. A converter that loses lock still has an output: the model now takes the SNDR of DOUT as
+captured, which holds its last value while DVALID is low, and prints invalid_conversions. The fault
+then gave 31.3 to 39.4 dB in all twelve runs, 0 to 65 conversions not valid (scratch signoff sim at
+tt, ss_cold and ff_hot, fast, 4 samples each, 2026-12-24).
