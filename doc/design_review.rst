@@ -63,7 +63,7 @@ unless the line says otherwise.
      - serious
      - Faults aim at short benches; benches share no results; converter runs made cheaper (L8).
      - Per-bench core-minutes recorded from the whole CI run (``make ci-cost``,
-       doc/records/ci_cost.csv). Open, listed in signoff/pending: the CI run of feb6931 took 463 core-minutes in its spec part alone (converter 251, lock 121, model 76) and 80 minutes on 8 cores (budget 200 and 30 minutes).
+       doc/records/ci_cost.csv). Open, listed in signoff/pending: the CI run of 32d8704 took 424 core-minutes in its spec part alone (converter 234, lock 105, model 73) and 91 minutes in all on 8 cores (budget 200 and 30 minutes).
    * - S1
      - For slow tones the quantization error is tonal: 46 dB where 48 dB is required.
      - serious
@@ -71,7 +71,7 @@ unless the line says otherwise.
        D and y.
      - Icarus bench: a slow ramp's results fill all 12 classes modulo 12 (with d = 0 only two).
        Python reference in ``make test``: 45.7 dB without dither, 53.2 dB with it at 10 Hz, 53.3 dB
-       at 3 kHz (ideal loop). Model bench, four mismatch samples a corner (CI run of feb6931 and, at ss_cold, scratch runs after a mend): sndr_fast 51.8 to 53.5 dB, sndr_lp 52.6 to 53.9 dB.
+       at 3 kHz (ideal loop). Model bench, four mismatch samples a corner (CI run of 32d8704): sndr_fast 51.8 to 53.9 dB, sndr_lp 52.2 to 54.3 dB.
    * - S2
      - After EN rises the unbiased OTA looks in range, and LOCKED rises on wrong data.
      - serious
@@ -156,9 +156,9 @@ unless the line says otherwise.
        'Timestep too small').
        Counted on 30 fast conversions: about 2,100 Newton iterations a conversion, 3.5 ms of one
        core each (83% of it in the devices' load), so a 128-conversion run is about 16 core-minutes.
-     - Open, listed in signoff/pending: CI run of feb6931, spec part 80 minutes and 463
-       core-minutes; converter runs 251 core-minutes over six, five of them after one or two stops,
-       none with the tight set-up; lock runs 121 over fifteen (doc/records/ci_cost.csv).
+     - Open, listed in signoff/pending: CI run of 32d8704, spec part 71 minutes and 424
+       core-minutes; converter runs 234 core-minutes over six, five of them after one or two stops,
+       none with the tight set-up; lock runs 105 over fifteen (doc/records/ci_cost.csv).
    * - L9
      - Rows that pass stood in the pending list.
      - minor
@@ -219,7 +219,7 @@ unless the line says otherwise.
      - The SNDR is of DOUT as captured, which holds its last value while DVALID is low, and
        invalid_conversions gives their count.
      - tests/test_model.py (a loop that drops out of lock gives a low figure); the fault at tt,
-       ss_cold and ff_hot gave 12 values, 31.3 to 39.4 dB (scratch signoff sim, 2026-12-24).
+       ss_cold and ff_hot gave 12 values, 31.3 to 39.4 dB, and was caught (CI run of 32d8704).
    * - F1
      - Hold slack at the flow's fast corner is 0.097 ns, what its 0.1 ns hold margin leaves.
      - minor

@@ -40,8 +40,8 @@ common mode outside VCM ± 0.1 V moves the amplifier's summing nodes with it.
 
 ## Results
 
-The figures below are from one run of .ci/run on a clean clone of commit feb6931 (8 cores, empty
-HOME, 2026-12-23): `signoff run` on signoff/initpredict.toml and signoff/ip_dac.toml. The source
+The figures below are from one run of .ci/run on a clean clone of commit 32d8704 (8 cores, empty
+HOME, 2026-12-24): `signoff run` on signoff/initpredict.toml and signoff/ip_dac.toml. The source
 column says where each comes from: extracted (transistor schematic with the DAC array extracted
 from its drawn layout, layout/ip_dac.py), schematic (transistors, no DAC array in the bench), model
 (Python model fed by block runs at the same corner and mismatch sample), or logic (the RTL and its
@@ -64,9 +64,9 @@ The datasheet (doc/datasheet.md) has every row with its limit and notes.
 | ota_pm | 89.1 to 92.0° | ≥ 55 | all | extracted, ota_loop |
 | cmfb_pm | 85.7 to 90.4° | ≥ 55 | all | extracted, ota_loop |
 | cmp_offset | 7.34 mV sigma, 30 samples | ≤ 8 | tt | schematic, comparator |
-| sndr_fast | 51.8 to 53.5 dB, 4 samples a corner | ≥ 48 | all | model |
-| sndr_lp | 52.6 to 53.9 dB, 4 samples a corner | ≥ 48 | all | model |
-| sndr_fast_stretch | 51.8 to 53.5 dB | ≥ 50, gates nothing | all | model |
+| sndr_fast | 51.8 to 53.9 dB, 4 samples a corner | ≥ 48 | all | model |
+| sndr_lp | 52.2 to 54.3 dB, 4 samples a corner | ≥ 48 | all | model |
+| sndr_fast_stretch | 51.8 to 53.9 dB | ≥ 50, gates nothing | all | model |
 | logic_bench, logic_reset | 0 mismatches, 0 unknown outputs | 0 | | logic, rtl |
 | flow_setup_slow / _fast | 17.43 / 18.06 ns | ≥ 0 | slow, fast | logic, flow |
 | flow_hold_slow / _fast | 0.32 / 0.10 ns | ≥ 0 | slow, fast | logic, flow |
@@ -77,15 +77,11 @@ The datasheet (doc/datasheet.md) has every row with its limit and notes.
 | ip_dac array_gain | 7.967 to 7.972 | 7.6 to 8.4 | all | extracted, array |
 | ip_dac array_ls, array_lgnd (the project's own rows) | 0.118 fF, 9.62 fF | ≤ 0.35, ≤ 10.5 fF | all | extracted, array |
 
-ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched. In that run every row above passed
-but two: three of the 24 model runs at ss_cold gave no figure. Two stopped in their noise deck's
-operating point and one, whose flash searches had started from scaled initial states after a failed
-operating point, ran out of time (Design failures, 'Flash searches and the noise deck stopped at
-ss_cold'). Both causes are mended in b9fe878 and the commit after it, and `signoff sim` of the model
-at ss_cold, both modes, four samples each, then gave 52.6 to 53.5 dB with every run through. The
-whole CI has not been run again on those commits. The converter runs took up to 80 minutes, most of
-them after one or two stops ('timestep too small') and a rerun, so the spec part alone took 80
-minutes and 463 core-minutes against the aim of 30 and 200 (signoff/pending, ci_cost).
+ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched. In that run every row above passed,
+the four planted faults were caught, and both configurations ended SIGNOFF PASS. The converter runs
+took up to 71 minutes, five of the six after one or two stops ('timestep too small') and a rerun, so
+the spec part alone took 71 minutes and 424 core-minutes, and the whole CI 91 minutes, against the
+aim of 30 minutes and 200 core-minutes (signoff/pending, ci_cost).
 
 Records outside CI, each naming its run, are listed in the datasheet: the flash thresholds with all
 nine comparators strobed together (within 0.53 LSB of nominal at the three corners; sigma 0.78 to

@@ -167,51 +167,48 @@ model on such steps, and the co-simulation smoke deck reads OVR at both rails.
 
 ## Results
 
-Every transistor, model and logic figure is from one run of .ci/run on a clean clone of commit
-feb6931 (2026-12-23), `signoff run` on signoff/initpredict.toml, and the ip_dac rows from the same
-on commit 51cd4df, whose array and circuits are the same; the run column names the bench. In the run
-of feb6931 three of the 24 model runs at ss_cold gave no figure; the sndr rows' ss_cold figures are
-from `signoff sim` of the model bench at ss_cold after the mend (scratch runs, 2026-12-23, Design
-failures, 'Flash searches and the noise deck stopped at ss_cold').
+Every figure is from one run of .ci/run on a clean clone of commit 32d8704 (2026-12-24), `signoff
+run` on signoff/initpredict.toml and signoff/ip_dac.toml, both SIGNOFF PASS; the run column names the
+bench.
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C); "all" is the three.
 The flow rows are timed at the flow's own slow and fast corners. The last eight rows are the project's
 own, from its design review (S2, S3, R5); the others are the specification's.
 
 | row | figure | limit | value | corners | source | run |
 |---|---|---|---|---|---|---|
-| track_tt | worst \|DOUT − x\| after lock, fast / low power | ≤ 12 LSB | 6.19 / 6.19 LSB | tt | extracted | CI feb6931, converter |
-| track | as track_tt, both modes | ≤ 12 LSB | 6.11 to 6.27 LSB | all | extracted | CI feb6931, converter |
-| power_fast | power into VDDA and the references, fast | ≤ 50 uW | 18.4 uW (30.9 at ff_hot) | tt | extracted | CI feb6931, converter |
-| power_lp | as power_fast, low power | ≤ 14 uW | 7.07 uW (4.46 at ss_cold, 11.6 at ff_hot) | tt | extracted | CI feb6931, converter |
-| model_agree | model against transistors, RMS error ratio | ≤ 1.5 dB | 0.02 to 0.38 dB (0.38 at ss_cold, fast) | all | model against extracted | CI feb6931, converter |
-| lock | conversions to lock, stim −1 / 0 / 1 | ≤ 32 | 25 / 24 / 25 | all | extracted | CI feb6931, lock |
-| bias_settle | bias within 2% after EN | ≤ 20 us | 0.14 to 0.71 us | all | schematic | CI feb6931, bias_enable |
-| bias_startup | bias within 2% after a supply ramp | ≤ 20 us | 0.11 to 0.44 us | all | schematic | CI feb6931, bias_startup |
-| res_gain | residue gain | 7.6 to 8.4 | 7.84 to 7.89 | all | extracted | CI feb6931, residue |
-| res_settle_fast | residue within 0.5%, fast | ≤ 400 ns | 280 to 369 ns | all | extracted | CI feb6931, residue |
-| res_settle_lp | residue within 0.5%, low power | ≤ 1600 ns | 756 to 1229 ns | all | extracted | CI feb6931, residue |
-| ota_pm | phase margin, differential loop | ≥ 55° | 89.1 to 92.0° | all | extracted | CI feb6931, ota_loop |
-| cmfb_pm | phase margin, common-mode loop | ≥ 55° | 85.7 to 90.4° | all | extracted | CI feb6931, ota_loop |
-| cmp_offset | comparator offset, sigma of 30 samples | ≤ 8 mV | 7.34 mV | tt | schematic | CI feb6931, comparator |
-| sndr_fast | SNDR, −1 dBFS, 20 kHz band, 4 samples | ≥ 48 dB | 51.8 to 53.5 dB | all | model | CI feb6931 (tt, ff_hot) and scratch signoff sim (ss_cold), model |
-| sndr_lp | SNDR, −1 dBFS, 5 kHz band, 4 samples | ≥ 48 dB | 52.6 to 53.9 dB | all | model | CI feb6931 (tt, ff_hot) and scratch signoff sim (ss_cold), model |
-| sndr_fast_stretch | as sndr_fast, stretch goal, gates nothing | ≥ 50 dB | 51.8 to 53.5 dB | all | model | as sndr_fast |
-| logic_bench | conversions where the RTL and the model differ | 0 | 0 over 2,800 conversions | | schematic | CI feb6931, rtl |
-| logic_reset | outputs unknown after reset | 0 | 0 | | schematic | CI feb6931, rtl |
-| flow_setup_slow | worst setup slack, slow corner | ≥ 0 ns | 17.43 ns | flow's slow | extracted | CI feb6931, flow |
-| flow_hold_slow | worst hold slack, slow corner | ≥ 0 ns | 0.32 ns | flow's slow | extracted | CI feb6931, flow |
-| flow_setup_fast | worst setup slack, fast corner | ≥ 0 ns | 18.06 ns | flow's fast | extracted | CI feb6931, flow |
-| flow_hold_fast | worst hold slack, fast corner | ≥ 0 ns | 0.10 ns | flow's fast | extracted | CI feb6931, flow |
-| flow_route | detailed-route violations | 0 | 0 | flow's | extracted | CI feb6931, flow |
-| ip_dac array_gain | charge gain of the array alone | 7.6 to 8.4 | 7.967 to 7.972 | all | extracted | CI 51cd4df, array |
-| lock_no_false | conversions locked on wrong data, EN and reset together | 0 | 0 in every run | all | extracted | CI feb6931, lock |
-| res_gain_cm | as res_gain, VCM ± 0.1 V | 7.6 to 8.4 | 7.86 to 7.89 | ss_cold | extracted | CI feb6931, residue |
-| res_settle_cm_fast | as res_settle_fast, VCM ± 0.1 V | ≤ 400 ns | 361 to 377 ns | ss_cold | extracted | CI feb6931, residue |
-| res_settle_cm_lp | as res_settle_lp, VCM ± 0.1 V | ≤ 1600 ns | 1173 to 1292 ns | ss_cold | extracted | CI feb6931, residue |
-| lock_cm | as lock, VCM ± 0.1 V, stim −1, 0, 1 | ≤ 32 | 24 to 25 | ss_cold | extracted | CI feb6931, lock |
-| lock_no_false_cm | as lock_no_false, on the lock_cm runs | 0 | 0 | ss_cold | extracted | CI feb6931, lock |
-| ip_dac array_ls | L-to-S coupling beyond the bridge | ≤ 0.35 fF | 0.118 fF | all | extracted | CI 51cd4df, array |
-| ip_dac array_lgnd | LSB node to ground | ≤ 10.5 fF | 9.62 fF | all | extracted | CI 51cd4df, array |
+| track_tt | worst \|DOUT − x\| after lock, fast / low power | ≤ 12 LSB | 6.19 / 6.19 LSB | tt | extracted | CI 32d8704, converter |
+| track | as track_tt, both modes | ≤ 12 LSB | 6.11 to 6.27 LSB | all | extracted | CI 32d8704, converter |
+| power_fast | power into VDDA and the references, fast | ≤ 50 uW | 18.4 uW (30.9 at ff_hot) | tt | extracted | CI 32d8704, converter |
+| power_lp | as power_fast, low power | ≤ 14 uW | 7.07 uW (4.46 at ss_cold, 11.6 at ff_hot) | tt | extracted | CI 32d8704, converter |
+| model_agree | model against transistors, RMS error ratio | ≤ 1.5 dB | 0.02 to 0.38 dB (0.38 at ss_cold, fast) | all | model against extracted | CI 32d8704, converter |
+| lock | conversions to lock, stim −1 / 0 / 1 | ≤ 32 | 25 / 24 / 25 | all | extracted | CI 32d8704, lock |
+| bias_settle | bias within 2% after EN | ≤ 20 us | 0.14 to 0.71 us | all | schematic | CI 32d8704, bias_enable |
+| bias_startup | bias within 2% after a supply ramp | ≤ 20 us | 0.11 to 0.44 us | all | schematic | CI 32d8704, bias_startup |
+| res_gain | residue gain | 7.6 to 8.4 | 7.84 to 7.89 | all | extracted | CI 32d8704, residue |
+| res_settle_fast | residue within 0.5%, fast | ≤ 400 ns | 280 to 369 ns | all | extracted | CI 32d8704, residue |
+| res_settle_lp | residue within 0.5%, low power | ≤ 1600 ns | 756 to 1229 ns | all | extracted | CI 32d8704, residue |
+| ota_pm | phase margin, differential loop | ≥ 55° | 89.1 to 92.0° | all | extracted | CI 32d8704, ota_loop |
+| cmfb_pm | phase margin, common-mode loop | ≥ 55° | 85.7 to 90.4° | all | extracted | CI 32d8704, ota_loop |
+| cmp_offset | comparator offset, sigma of 30 samples | ≤ 8 mV | 7.34 mV | tt | schematic | CI 32d8704, comparator |
+| sndr_fast | SNDR, −1 dBFS, 20 kHz band, 4 samples | ≥ 48 dB | 51.8 to 53.9 dB | all | model | CI 32d8704, model |
+| sndr_lp | SNDR, −1 dBFS, 5 kHz band, 4 samples | ≥ 48 dB | 52.2 to 54.3 dB | all | model | CI 32d8704, model |
+| sndr_fast_stretch | as sndr_fast, stretch goal, gates nothing | ≥ 50 dB | 51.8 to 53.9 dB | all | model | as sndr_fast |
+| logic_bench | conversions where the RTL and the model differ | 0 | 0 over 2,800 conversions | | schematic | CI 32d8704, rtl |
+| logic_reset | outputs unknown after reset | 0 | 0 | | schematic | CI 32d8704, rtl |
+| flow_setup_slow | worst setup slack, slow corner | ≥ 0 ns | 17.43 ns | flow's slow | extracted | CI 32d8704, flow |
+| flow_hold_slow | worst hold slack, slow corner | ≥ 0 ns | 0.32 ns | flow's slow | extracted | CI 32d8704, flow |
+| flow_setup_fast | worst setup slack, fast corner | ≥ 0 ns | 18.06 ns | flow's fast | extracted | CI 32d8704, flow |
+| flow_hold_fast | worst hold slack, fast corner | ≥ 0 ns | 0.10 ns | flow's fast | extracted | CI 32d8704, flow |
+| flow_route | detailed-route violations | 0 | 0 | flow's | extracted | CI 32d8704, flow |
+| ip_dac array_gain | charge gain of the array alone | 7.6 to 8.4 | 7.967 to 7.972 | all | extracted | CI 32d8704, array |
+| lock_no_false | conversions locked on wrong data, EN and reset together | 0 | 0 in every run | all | extracted | CI 32d8704, lock |
+| res_gain_cm | as res_gain, VCM ± 0.1 V | 7.6 to 8.4 | 7.86 to 7.89 | ss_cold | extracted | CI 32d8704, residue |
+| res_settle_cm_fast | as res_settle_fast, VCM ± 0.1 V | ≤ 400 ns | 361 to 377 ns | ss_cold | extracted | CI 32d8704, residue |
+| res_settle_cm_lp | as res_settle_lp, VCM ± 0.1 V | ≤ 1600 ns | 1173 to 1292 ns | ss_cold | extracted | CI 32d8704, residue |
+| lock_cm | as lock, VCM ± 0.1 V, stim −1, 0, 1 | ≤ 32 | 24 to 25 | ss_cold | extracted | CI 32d8704, lock |
+| lock_no_false_cm | as lock_no_false, on the lock_cm runs | 0 | 0 | ss_cold | extracted | CI 32d8704, lock |
+| ip_dac array_ls | L-to-S coupling beyond the bridge | ≤ 0.35 fF | 0.118 fF | all | extracted | CI 32d8704, array |
+| ip_dac array_lgnd | LSB node to ground | ≤ 10.5 fF | 9.62 fF | all | extracted | CI 32d8704, array |
 
 "Extracted" means the DAC array extracted from its drawn layout, the rest schematic; the ip_dac rows
 are the extracted array alone. On the flow rows it means the routed logic with its extracted wiring,
@@ -272,7 +269,7 @@ Records outside CI, each with the run that made it:
 | record | what it shows | run |
 |---|---|---|
 | doc/records/startup.txt | the amplifier's start-up with EN and reset rising together at mid-scale, three corners, both modes: 9 to 12 conversions; sets the hold-off | `make startup-record` on 667ca49, 2026-12-23 |
-| doc/records/ci_cost.csv | core-minutes a bench of the CI run's spec part: 463 in all, 80 minutes on 8 cores | tools/ci_cost.py on the CI run of feb6931 |
+| doc/records/ci_cost.csv | core-minutes a bench of the CI run's spec part: 424 in all, 71 minutes on 8 cores | tools/ci_cost.py on the CI run of 32d8704 |
 | doc/records/crossings.csv | the block benches once at each crossing of the corners' ranges (ss_cold, ff_hot_lv, ff_hot_wcs, ss_cold_bcs), DAC array extracted as tools/crossings.toml sets it | `make crossings` on 350a93c with the comparator and core changed in the work tree (its header lists them), 2026-12-23 |
 | doc/records/flash_tt.csv, flash_ss_cold.csv, flash_ff_hot.csv | the nine flash thresholds, all comparators strobed together on the real amplifier output: within 0.53 LSB of nominal | `make flash` (benches/flash.py record at each corner), 2026-12-23 18:16 UTC |
 | doc/records/flash_mc_tt.csv | the same with mismatch at tt, six seeds (one stopped with 'timestep too small'): sigma 0.78 to 1.71 LSB, worst −3.08 LSB | `make flash-mc`, 2026-12-23 18:16 UTC |

@@ -103,6 +103,11 @@ On 2026-12-23, on scratch decks that stop at the same event every time:
   it; the first two stopped at other strobes on longer decks (3.2, 6.2 and 9.2 us). In the CI run of
   51cd4df (76 minutes) 13 of the 21 converter and lock runs stopped: 4 finished on the second grid,
   9 with reltol 1e-4, none needed the tight set-up.
+- In the CI run of 32d8704 five of the six converter runs stopped, nine stops in all, each within
+  1 ns after the end of a falling CLK ramp (fast: 35.8 to 36.0 ns into the tick; low power: 129 to
+  130 ns). On that run's tt fast deck (stops at 58.2233 us on both grids), rshunt
+  1e12 stopped at the same time, trap at 45.2234 us, trap with rshunt at 31.2234 us (scratch runs
+  to the end of the deck, 2026-12-24): trap and rshunt do not help the converter.
 The cause inside ngspice was not found. d_cosim cannot take a step back: it replays the logic's
 inputs once a step is accepted.
 
@@ -208,5 +213,5 @@ comparator's inputs crossed (the planted fault), the loop drops out of lock now 
 CI run of aa45831 six of the fault's twelve model runs printed no sndr_db, so the fault was not
 caught. A converter that loses lock still has an output: the model now takes the SNDR of DOUT as
 captured, which holds its last value while DVALID is low, and prints invalid_conversions. The fault
-then gave 31.3 to 39.4 dB in all twelve runs, 0 to 65 conversions not valid (scratch signoff sim at
-tt, ss_cold and ff_hot, fast, 4 samples each, 2026-12-24).
+then gave 31.3 to 39.4 dB in all twelve runs, 0 to 65 conversions not valid, and was caught (CI
+run of 32d8704; scratch `signoff sim` runs before it gave the same range).
