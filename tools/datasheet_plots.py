@@ -63,7 +63,9 @@ def spectrum(params_path, head):
     speed = p["speed"]
     nrec = adc.record_len(p["fs_hz"])
     f0, dout, invalid = adc.tone_run(p, adc.KHZ_CYCLES[speed], nrec)
-    sndr = adc.record_sndr(p, f0, dout, invalid)
+    if invalid:
+        sys.exit(f"datasheet_plots.py: {params_path}: {invalid} conversions not valid (lost lock)")
+    sndr = adc.record_sndr(p, f0, dout)
     band = adc.BAND_HZ[speed]
     db = spectrum_dbfs(dout)
     f = np.arange(db.size) * p["fs_hz"] / nrec
