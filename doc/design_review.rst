@@ -217,9 +217,12 @@ unless the line says otherwise.
        caught.
      - serious
      - The SNDR is of DOUT as captured, which holds its last value while DVALID is low, and
-       invalid_conversions gives their count.
+       invalid_conversions gives their count. The project's row model_lock (at most 0) reads that
+       count on the sndr rows' runs, so a converter that drops out of lock now and then fails even
+       where its SNDR would pass.
      - tests/test_model.py (a loop that drops out of lock gives a low figure); the fault at tt,
-       ss_cold and ff_hot gave 12 values, 31.3 to 39.4 dB, and was caught (CI run of 32d8704).
+       ss_cold and ff_hot gave 12 values, 31.3 to 39.4 dB, and was caught (CI run of 32d8704); row
+       model_lock.
    * - F1
      - Hold slack at the flow's fast corner is 0.097 ns, what its 0.1 ns hold margin leaves.
      - minor

@@ -67,6 +67,7 @@ The datasheet (doc/datasheet.md) has every row with its limit and notes.
 | sndr_fast | 51.8 to 53.9 dB, 4 samples a corner | ≥ 48 | all | model |
 | sndr_lp | 52.2 to 54.3 dB, 4 samples a corner | ≥ 48 | all | model |
 | sndr_fast_stretch | 51.8 to 53.9 dB | ≥ 50, gates nothing | all | model |
+| model_lock (the project's own row) | 0 conversions not valid, 24 runs | 0 | all | model; `signoff sim` 2026-12-24, added after the CI run |
 | logic_bench, logic_reset | 0 mismatches, 0 unknown outputs | 0 | | logic, rtl |
 | flow_setup_slow / _fast | 17.43 / 18.06 ns | ≥ 0 | slow, fast | logic, flow |
 | flow_hold_slow / _fast | 0.32 / 0.10 ns | ≥ 0 | slow, fast | logic, flow |
@@ -77,7 +78,7 @@ The datasheet (doc/datasheet.md) has every row with its limit and notes.
 | ip_dac array_gain | 7.967 to 7.972 | 7.6 to 8.4 | all | extracted, array |
 | ip_dac array_ls, array_lgnd (the project's own rows) | 0.118 fF, 9.62 fF | ≤ 0.35, ≤ 10.5 fF | all | extracted, array |
 
-ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched. In that run every row above passed,
+ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched. In that run every row above passed (model_lock was not yet a row),
 the four planted faults were caught, and both configurations ended SIGNOFF PASS. The converter runs
 took up to 71 minutes, five of the six after one or two stops ('timestep too small') and a rerun, so
 the spec part alone took 71 minutes and 424 core-minutes, and the whole CI 91 minutes, against the

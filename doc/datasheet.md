@@ -169,10 +169,12 @@ model on such steps, and the co-simulation smoke deck reads OVR at both rails.
 
 Every figure is from one run of .ci/run on a clean clone of commit 32d8704 (2026-12-24), `signoff
 run` on signoff/initpredict.toml and signoff/ip_dac.toml, both SIGNOFF PASS; the run column names the
-bench.
+bench. The one exception is model_lock, a row added after that run: its figure is from `signoff sim` of
+the model bench at the three corners, both modes, 4 samples each (2026-12-24), the same 24 runs as
+the sndr rows, which gave the same SNDR figures as the CI run.
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C); "all" is the three.
-The flow rows are timed at the flow's own slow and fast corners. The last eight rows are the project's
-own, from its design review (S2, S3, R5); the others are the specification's.
+The flow rows are timed at the flow's own slow and fast corners. The last nine rows are the project's
+own, from its design review (S2, M6, S3, R5); the others are the specification's.
 
 | row | figure | limit | value | corners | source | run |
 |---|---|---|---|---|---|---|
@@ -202,6 +204,7 @@ own, from its design review (S2, S3, R5); the others are the specification's.
 | flow_route | detailed-route violations | 0 | 0 | flow's | extracted | CI 32d8704, flow |
 | ip_dac array_gain | charge gain of the array alone | 7.6 to 8.4 | 7.967 to 7.972 | all | extracted | CI 32d8704, array |
 | lock_no_false | conversions locked on wrong data, EN and reset together | 0 | 0 in every run | all | extracted | CI 32d8704, lock |
+| model_lock | conversions not valid in the sndr rows' records | 0 | 0 in all 24 runs | all | model | signoff sim 2026-12-24, model |
 | res_gain_cm | as res_gain, VCM ± 0.1 V | 7.6 to 8.4 | 7.86 to 7.89 | ss_cold | extracted | CI 32d8704, residue |
 | res_settle_cm_fast | as res_settle_fast, VCM ± 0.1 V | ≤ 400 ns | 361 to 377 ns | ss_cold | extracted | CI 32d8704, residue |
 | res_settle_cm_lp | as res_settle_lp, VCM ± 0.1 V | ≤ 1600 ns | 1173 to 1292 ns | ss_cold | extracted | CI 32d8704, residue |
@@ -232,7 +235,7 @@ figure. The model leaves out the reference's settling, clock jitter, the amplifi
 and the comparators' metastability. `python3 -m model.sndr PARAMS.json` prints the SNDR of a −1 dBFS
 tone: the worse of a 10 Hz and an in-band kHz tone, coherent over one 10 Hz cycle. Where the loop
 loses lock in a record, the SNDR is of DOUT as captured (it holds its last value while DVALID is low)
-and invalid_conversions gives their count.
+and invalid_conversions gives their count, which row model_lock holds at 0.
 
 Its parameters come from block runs on transistors at the same corner and mismatch sample, made by
 the model bench itself (benches/model_bench.py, benches/blocks.py):

@@ -214,4 +214,6 @@ CI run of aa45831 six of the fault's twelve model runs printed no sndr_db, so th
 caught. A converter that loses lock still has an output: the model now takes the SNDR of DOUT as
 captured, which holds its last value while DVALID is low, and prints invalid_conversions. The fault
 then gave 31.3 to 39.4 dB in all twelve runs, 0 to 65 conversions not valid, and was caught (CI
-run of 32d8704; scratch `signoff sim` runs before it gave the same range).
+run of 32d8704; scratch `signoff sim` runs before it gave the same range). As the SNDR alone no
+longer fails a loss of lock (a residue gain of 10 in the low-power model gave 387 conversions not
+valid and still 51.3 dB), the row model_lock holds invalid_conversions at 0 on the same runs.
