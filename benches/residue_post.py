@@ -6,11 +6,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from meas import settle  # noqa: E402
 from meas import wave  # noqa: E402
+from model.scale import LSB_V, VCM  # noqa: E402
 
 # x - p of conversions 1..4 as benches/residue.sp drives D (code 976 against 929, 1023, 929, 1023)
 RESIDUES_LSB = (47, -47, 47, -47)
-LSB_V = 0.8 / 1023
-VCM = 0.6
 
 
 def main():

@@ -5,11 +5,7 @@ these figures alike. The ideal sample is not quantized.
 """
 import numpy as np
 
-VR = 0.4                     # V, VREFP - VREFN
-CODES = 1023                 # steps of the full scale 2 VR
-GAIN = 8.0                   # residue gain
-DELTA = 12                   # quantizer step at the input, LSB
-VTH_OUT = 0.075              # V, flash threshold step at the output (ladder: 6 units of 12.5 mV)
+from model.scale import CODES, DELTA, GAIN, VR, VTH_OUT  # noqa: F401
 
 
 class MeasureError(Exception):

@@ -2,12 +2,10 @@
 import numpy as np
 
 from meas import wave
+from model.scale import DELTA, TICKS, VTH_OUT  # noqa: F401
 
 N = 9                        # Q j fires above 12 (j - 4) LSB at the input, 75 (j - 4) mV at the output
-DELTA = 12                   # LSB at the input between thresholds
-VTH_OUT = 0.075              # V at the output between thresholds
 Q_NAMES = tuple(f"v(q{j})" for j in range(N))
-TICKS = 16                   # ticks a conversion, one strobe a conversion
 READ_TICKS = 1.25            # decision read this long after STB rises (tick 14.5): before P1E (16.5)
 
 

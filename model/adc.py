@@ -6,9 +6,9 @@ import math
 import numpy as np
 
 from model import logic_ref
+from model.scale import CODES
 
 BITS = 10
-CODES = 1023                     # steps of the full scale 2 VR
 MID = 511.5                      # code of 0 V
 FULL_SCALE = 511.5               # LSB, amplitude of 0 dBFS
 BAND_HZ = {1: 20e3, 0: 5e3}      # by speed

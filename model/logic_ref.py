@@ -10,7 +10,10 @@ import os
 import re
 import sys
 
-RTL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "ip_logic.sv")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RTL = os.path.join(ROOT, "rtl", "ip_logic.sv")
+sys.path.insert(0, ROOT)
+from model.scale import TICKS  # noqa: E402
 
 
 def rtl_holdoff(path=RTL):
@@ -26,11 +29,9 @@ SEED = 0xACE1
 MID = 512
 STEP0 = 256
 STEPMIN = 64
-TICKS = 16
 HOLDOFF = rtl_holdoff()
 RESET_OUTPUTS = {"p1": 1, "p1e": 1, "p2": 0, "stb": 0, "dp": 0, "dn": 0, "dout": 0, "dvalid": 0,
                  "locked": 0, "ovr": 0}
-VR = 0.4               # V, differential reference: code D stands for -VR + D * 2 VR / 1023
 
 
 def lfsr_step(s):
