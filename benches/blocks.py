@@ -2,9 +2,7 @@
 import json
 import math
 import os
-import re
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -14,10 +12,10 @@ sys.path.insert(0, ROOT)
 from meas import flash  # noqa: E402
 from meas import settle  # noqa: E402
 from meas import wave  # noqa: E402
+from model.scale import LSB_V, TICKS, VR  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import benchrun  # noqa: E402
 
-VR = 0.4
-LSB_V = 2 * VR / 1023
-TICKS = 16
 T_AMP_TICKS = 7                 # P2 rises at tick 7.5, STB at 14.5
 NOISE_NOTE = ("estimate from .noise: the sampled input's noise (each bit's plate to its summing node, "
               "as the array weighs it) in the sampling phase, integrated from 1 Hz to 100 GHz; the "
@@ -28,42 +26,25 @@ NOISE_NOTE = ("estimate from .noise: the sampled input's noise (each bit's plate
 # decision by step0, step0/2, ... Thresholds lie within 0.5 LSB of nominal at every corner with a
 # sigma of about 1 LSB, so the first pass spans 5.25 LSB; a comparator found outside it gets a
 # second pass over the whole range.
-RERUNS = 0                      # searches run again after a stop
 NARROW = (3.0, 3)               # step0 (LSB), probes: 0.75 LSB last step
 WIDE = (24.0, 6)                # 47.25 LSB either side, both senses
 EDGE = 2e-9                     # phase and strobe edges
-# (integration, reltol, largest step in ticks, residue offset in LSB, references last). Under gear
-# the flash decks stop now and then ('timestep too small') at a phase buffer's input edge, with a
-# state that runs through when only the deck's line order changes (scratch runs, 2026-12-23): a
-# numerical accident, not the circuit. Trap ran those decks through with the same decisions and
-# residues within 15 uV. A stopped search runs again from the start with the next set-up: another
-# integration or tolerance, every probe moved by a third of an LSB, the nodes in another order.
-# rshunt (1 pS from every node to ground) lets the operating point converge at ss_cold where it
-# failed with reltol 1e-4 (one mismatch sample, low power); a floating gate loses under 0.1 mV to
-# it in a phase.
-SETUPS = (("trap", 1e-3, 1 / 10, 0.0, False), ("gear", 1e-3, 1 / 10, 0.33, True),
-          ("trap", 1e-4, 1 / 10, 0.33, False), ("gear", 1e-4, 1 / 11, 0.67, True),
-          ("trap", 1e-3, 1 / 11, 0.67, True), ("gear", 1e-3, 1 / 12, 0.0, False),
-          ("trap", 1e-4, 1 / 12, 0.5, True), ("gear", 1e-4, 1 / 10, 0.5, False))
+RERUNS = 0                      # searches run again after a stop
+# (integration, reltol, largest step in ticks, probe offset in LSB). The first set-up gave the
+# tight set-up's figures (gear, reltol 1e-4): thresholds within 0.01 mV, gain within 2e-5,
+# settling within 1.1 ns (scratch runs, tt, 2026-12-24). A search that still stops runs again with
+# the next set-up, and a stop on the last one fails the run (Design failures, 'Timestep too small
+# at a PULSE edge').
+SEARCH_SETUPS = (("trap", 1e-3, 1 / 10, 0.0), ("gear", 1e-3, 1 / 10, 0.33),
+                 ("trap", 1e-4, 1 / 10, 0.33), ("gear", 1e-4, 1 / 10, 0.67))
 
 
-class BlockError(Exception):
-    """A block run failed or printed no figure."""
-
-
-class Stopped(BlockError):
-    """ngspice stopped with 'timestep too small'."""
-
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise BlockError(f"{name} is not set (run through signoff)")
-    return v
-
-
-def tick_s(speed):
-    return 1 / ((1e6 if speed else 250e3) * TICKS)
+# a failed block run, and a stop, as every bench raises them
+BlockError = benchrun.BenchError
+Stopped = benchrun.Stopped
+env = benchrun.env
+tick_s = benchrun.tick_s
+printed = benchrun.printed
 
 
 def body_of(path):
@@ -75,32 +56,7 @@ def body_of(path):
 
 def ngspice(run, name, title, body):
     """Runs one deck in the run folder: the log's text. A failed run raises BlockError."""
-    text = "\n".join([f"{title}", f".include {env('SIGNOFF_HEADER')}",
-                      f".include {env('SIGNOFF_NETLIST')}", body])
-    with open(os.path.join(run, f"{name}.sp"), "w") as f:
-        f.write(text if text.endswith("\n") else text + "\n")
-    log = os.path.join(run, f"{name}.log")
-    with open(log, "w") as out:
-        rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=out,
-                            stderr=subprocess.STDOUT).returncode
-    with open(log) as f:
-        logtext = f.read()
-    if "timestep too small" in logtext.lower():
-        raise Stopped(f"{name}: ngspice stopped ('timestep too small'), see {log}")
-    if rc != 0:
-        raise BlockError(f"{name}: ngspice failed (exit {rc}), see {log}")
-    return logtext
-
-
-def printed(logtext, names, what):
-    """name = value lines of an ngspice print, all of names required."""
-    out = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", logtext, re.M):
-        out[m.group(1)] = float(m.group(2))
-    missing = [n for n in names if n not in out or not math.isfinite(out[n])]
-    if missing:
-        raise BlockError(f"{what}: {', '.join(missing)} not printed")
-    return [out[n] for n in names]
+    return benchrun.ngspice(run, name, "\n".join(benchrun.head(title) + [body]))
 
 
 # ---- DAC: bit weights of the extracted array, both sides' mean
@@ -115,29 +71,37 @@ def dac_weights(run):
 # ---- flash: thresholds on the OTA's own output, all nine strobed together; and from the same
 # conversions the residue amplifier's gain (final output against residue) and settling (the
 # largest residues)
-def search_deck(searches, step0, nprobe, setup=SETUPS[0]):
+def search_deck(searches, step0, nprobe, method, reltol, tmax_ticks, offset=0.0):
     """flash.sp's searches, (comparator, inverted) each, one a conversion in turn. An inverted
     search moves with the decision, for a comparator whose inputs are crossed."""
     n = len(searches)
+    if n < 1 or nprobe < 1 or not step0 > 0:
+        raise BlockError(f"flash: no search ({n} searches, {nprobe} probes, step {step0})")
     p = [".param tick = {speed > 0.5 ? 62.5n : 250n}", ".param tconv = {16*tick}",
          f".param tr = {EDGE:.3g}",
-         ".param vr = 0.4", ".param lsb = {2*vr/1023}",
+         f".param vr = {VR:g}", f".param lsb = {LSB_V:.12g}",
          "VDD vdda 0 {vdd}",
-         # bench-side search state: probe m of search i is conversion 1 + n m + i; the residue
-         # moves in ticks 15..16 of that conversion, after STB and before P1E clears Q
-         ".subckt search st sel w q i=0 n=9 step0=3 sense=1",
-         "VSEL sel 0 PULSE(0 1 {(1 + i)*tconv - 0.3*tick} 1n 1n {tconv - 1n} {n*tconv})",
-         "VW w 0 PULSE(0 1 {(2 + i)*tconv - tick} 1n 1n {tick - 1n} {n*tconv})",
-         "CS st 0 1",
-         "BU 0 st I = v(w)*step0*pow(0.5, floor((time - (2 + i)*tconv + 2*tick)/(n*tconv)))"
-         "*sense*(v(q) > vdd/2 ? -1 : 1)/tick",
-         ".ends search",
-         ]
-    p += [f"XS{i} st{i} sel{i} w{i} q{j} search i={i} n={n} step0={step0:g} sense={-1 if inv else 1}"
-          for i, (j, inv) in enumerate(searches)]
+         "VRPS vrps 0 0.8", "RRP vrps vrefp 10", "CRP vrefp 0 1n",
+         "VRNS vrns 0 0.4", "RRN vrns vrefn 10", "CRN vrefn 0 1n",
+         "VCMS vcms 0 0.6", "RCM vcms vcm 10", "CCM vcm 0 1n"]
+    # bench-side search states, one a comparator: probe m of search i is conversion 1 + n m + i.
+    # SEL puts the state on the input from tick 15.5 of the conversion before; W moves the state by
+    # step0/2^m against the decision over ticks 15..15.5 of the probe's own conversion, after STB
+    # and before P1E clears Q. Their edges fall on the edges of STB and P2, so they add no time
+    # points of their own. Q is latched through W: tanh over 30 mV gives the same state as a sign,
+    # and no source jumps with v(q).
+    for i, (j, inv) in enumerate(searches):
+        w = " ".join(f"{{{2 + i + n * m}*tconv - tick}} 0 {{{2 + i + n * m}*tconv - tick + tr}} "
+                     f"{step0 / 2 ** m:g} {{{2 + i + n * m}*tconv - 0.5*tick}} {step0 / 2 ** m:g} "
+                     f"{{{2 + i + n * m}*tconv - 0.5*tick + tr}} 0" for m in range(nprobe))
+        p += [f"VSEL{i} sel{i} 0 PULSE(0 1 {{{1 + i}*tconv - 0.5*tick}} {{tr}} {{tr}} {{tconv - tr}} "
+              f"{{{n}*tconv}})",
+              f"VW{i} w{i} 0 PWL(0 0 {w})",
+              f"CS{i} st{i} 0 1", f"RS{i} st{i} 0 1e12",
+              f"BU{i} 0 st{i} I = v(w{i})*{-1 if inv else 1}*tanh((vdd/2 - v(q{j}))/0.03)/(0.5*tick)"]
     # each search's state st starts at 0 and r adds its start: an .ic on st was scaled with the
     # supplies where ngspice fell back to a transient operating point (ss_cold, CI run of feb6931)
-    start = [flash.nominal_lsb(j) + setup[3] for j, _ in searches]
+    start = [flash.nominal_lsb(j) + offset for j, _ in searches]
     p += ["BR r 0 V = " + " + ".join(f"v(sel{i})*({start[i]:g} + v(st{i}))" for i in range(n)),
           "BINP inps 0 V = 0.6 + 0.5*(-vr + (512 + v(r))*lsb)",
           "BINN inns 0 V = 0.6 - 0.5*(-vr + (512 + v(r))*lsb)",
@@ -148,6 +112,13 @@ def search_deck(searches, step0, nprobe, setup=SETUPS[0]):
           "VP1E p1end 0 PULSE(0 {vddd} {tconv + 6.5*tick} {tr} {tr} {10*tick - tr} {tconv})",
           "VP2  p2d   0 PULSE(0 {vddd} {tconv + 7.5*tick} {tr} {tr} {8*tick - tr} {tconv})",
           "VSTB stbd  0 PULSE(0 {vddd} {tconv + 14.5*tick} {tr} {tr} {0.5*tick - tr} {tconv})",
+          # Each edge's end is also a breakpoint of a source of its own, as ngspice loses a PULSE's
+          # next corner when a step lands an ulp before the edge (Design failures, 'Timestep too
+          # small at a PULSE edge').
+          "VP1K  p1k  0 PULSE(0 1 {tconv + 7*tick + tr} {tr} {tr} {9*tick - tr} {tconv})",
+          "VP1EK p1ek 0 PULSE(0 1 {tconv + 6.5*tick + tr} {tr} {tr} {10*tick - tr} {tconv})",
+          "VP2K  p2k  0 PULSE(0 1 {tconv + 7.5*tick + tr} {tr} {tr} {8*tick - tr} {tconv})",
+          "VSTBK stbk 0 PULSE(0 1 {tconv + 14.5*tick + tr} {tr} {tr} {0.5*tick - tr} {tconv})",
           "VZERO zero 0 0",
           # D = 512
           "XCORE vdda 0 vrefp vrefn vcm inp inn en speed rstn p1nd p1end p2d stbd",
@@ -155,16 +126,12 @@ def search_deck(searches, step0, nprobe, setup=SETUPS[0]):
           "+ p2d p2d p2d p2d p2d p2d p2d p2d p2d zero",
           "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 adc_core",
           f".include {os.path.join(ROOT, 'spice', 'adc_core.spice')}"]
-    refs = ["VRPS vrps 0 0.8", "RRP vrps vrefp 10", "CRP vrefp 0 1n",
-            "VRNS vrns 0 0.4", "RRN vrns vrefn 10", "CRN vrefn 0 1n",
-            "VCMS vcms 0 0.6", "RCM vcms vcm 10", "CCM vcm 0 1n"]
-    p = p + refs if setup[4] else p[:6] + refs + p[6:]
     save = ("v(p2d) v(r) v(xcore.vop) v(xcore.von) v(stbd) "
             + " ".join(f"v(q{j})" for j in range(flash.N)))
-    p += [f".save {save}", f".options method={setup[0]} reltol={setup[1]:g} rshunt=1e12",
-          f".tran 1n {{{1 + n * nprobe}*tconv}} 0 {{tick*{setup[2]:.6g}}}",
+    p += [f".save {save}", f".options method={method} reltol={reltol:g}",
+          f".tran 1n {{{1 + n * nprobe}*tconv}} 0 {{tick*{tmax_ticks:.6g}}}",
           ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
-          "rusage tranpoints trantime", f"wrdata {{name}}.txt {save}", ".endc", ".end"]
+          "rusage all", f"wrdata {{name}}.txt {save}", ".endc", ".end"]
     return "\n".join(p)
 
 
@@ -172,17 +139,17 @@ def search(run, name, searches, step0, nprobe):
     """{(comparator, inverted): row of meas.flash.thresholds}, and the probes. An inverted search's
     row is found with its decisions negated."""
     global RERUNS
-    for k, setup in enumerate(SETUPS):
+    for k, setup in enumerate(SEARCH_SETUPS):
         try:
             ngspice(run, name, "flash: threshold searches, whole analog core",
-                    search_deck(searches, step0, nprobe, setup).replace("{name}", name))
+                    search_deck(searches, step0, nprobe, *setup).replace("{name}", name))
             break
         except Stopped as e:
             shutil.copy(os.path.join(run, f"{name}.log"), os.path.join(run, f"{name}_stopped{k}.log"))
-            if k == len(SETUPS) - 1:
+            if k == len(SEARCH_SETUPS) - 1:
                 raise
             RERUNS += 1
-            print(f"blocks.py: {e}; runs again with set-up {SETUPS[k + 1]}", file=sys.stderr)
+            print(f"blocks.py: {e}; runs again with set-up {SEARCH_SETUPS[k + 1]}", file=sys.stderr)
     path = os.path.join(run, f"{name}.txt")
     order = [j for j, _ in searches]
     try:

@@ -6,7 +6,6 @@ Options: --conversions N (a shorter run), --tight (step control of the first run
 """
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -17,29 +16,21 @@ from meas import converter as cv  # noqa: E402
 from meas import wave  # noqa: E402
 from model import adc  # noqa: E402
 from model import logic_ref  # noqa: E402
+from model.scale import CODES, TICKS, VCM, VR, VREFN, VREFP  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import benchrun  # noqa: E402
 import blocks  # noqa: E402
 
 SO = os.path.join(ROOT, "build", "cosim", "ip_logic_cosim.so")
-VR, VCM, VREFP, VREFN = 0.4, 0.6, 0.8, 0.4
-TICKS = 16
 R_SRC = 500.0          # ohm, the sensor's source impedance on INP and INN
 R_REF = 10.0           # ohm, board reference output impedance, with 1 nF at the pin
 T_RST = 2              # reset (and, in the lock run, EN) released after this many clock periods
-# Run cost (Design review, L8). Each corner of an analog source is a breakpoint, after which
-# ngspice restarts at a tenth of the gap to the next one: 0.5 ns clock edges cost about 16 time
-# points each, 4 ns edges about 7. The clock reaches the logic only, through a threshold. XSPICE
-# devices make ngspice tighten trtol from 7 to 1 for the whole circuit; xtrtol restores the default.
-# reltol 1e-3 is ngspice's default (the project's header sets 1e-4). The largest step stays at a
-# twelfth of a tick: a quarter tick made runs stop at the logic's events and cost more iterations.
-# d_cosim's output delay is 0.5 ns: with its default (1 ns), 9 of the 15 converter and lock runs of
-# the CI run of 667ca49 stopped at least once ('timestep too small', Design failures).
-# A run that stops cannot go on: ngspice's `resume` after the stop starts the analysis again from
-# t = 0. It is run again from the start with the next set-up: the same tolerances on another time
-# grid (a largest step of an eleventh of a tick), then the project's reltol (1e-4, about 1.6 times
-# the cost), then TIGHT, the tolerances of the first whole runs (about three times the cost).
-# make tolerance compares STEP with TIGHT on the converter and lock stimuli.
-STEP = {"edge": 4e-9, "max_ticks": 1 / 12, "reltol": 1e-3, "xtrtol": 7, "delay": 0.5e-9}
+# Step control. trtol stays at ngspice's 1 for XSPICE decks: with 7 (xtrtol) a step grew across
+# the comparators' regeneration, Newton ran off, PSP returned NaN and the NaN stopped the run
+# (Design failures, "'Timestep too small' was a NaN"). reltol 1e-3 is ngspice's default; the
+# header sets 1e-4. A run that stops is run again from t = 0 on the next set-up (another time
+# grid, then reltol 1e-4, then TIGHT), since ngspice's resume restarts the analysis anyway.
+STEP = {"edge": 4e-9, "max_ticks": 1 / 12, "reltol": 1e-3, "xtrtol": None, "delay": 0.5e-9}
 STEP_B = dict(STEP, max_ticks=1 / 11)
 STEP_R4 = dict(STEP, reltol=None)
 TIGHT = {"edge": 0.5e-9, "max_ticks": 1 / 12, "reltol": None, "xtrtol": None, "delay": 0.5e-9}
@@ -47,10 +38,10 @@ SETUPS = (("step", STEP), ("step_b", STEP_B), ("step_r4", STEP_R4), ("tight", TI
 
 
 def env(name):
-    v = os.environ.get(name)
-    if v is None or v == "":
-        sys.exit(f"converter.py: {name} is not set (run through signoff)")
-    return v
+    try:
+        return benchrun.env(name)
+    except benchrun.BenchError as e:
+        sys.exit(f"converter.py: {e}")
 
 
 def stimulus(kind, fs, nconv, dbfs=-1.0):
@@ -64,7 +55,7 @@ def stimulus(kind, fs, nconv, dbfs=-1.0):
     stim = int(round(float(env("SIGNOFF_STIM"))))
     if stim in (-1, 1):
         code = 1 if stim < 0 else 1022                      # one LSB inside either end
-        v = -VR + code * 2 * VR / 1023
+        v = -VR + code * 2 * VR / CODES
         return f"DC {v:.9f}", f"DC at code {code}"
     if stim == 0:
         f = 20e3
@@ -118,6 +109,10 @@ def deck(kind, speed, nconv, vdd, vddd, step=STEP, dbfs=-1.0):
          f"* ---- pins: EN, SPEED, RST_N and CLK at logic levels, the clock with {step['edge']*1e9:g} ns edges through 100 ohm",
          "VCLK clk_s 0 PULSE(0 {{vddd}} 0 {e:.3g} {e:.3g} {{tck/2 - {e:.3g}}} {{tck}})".format(e=step["edge"]),
          "RCLK clk_s clk 100",
+         # Each clock edge's end is also a breakpoint of a source of its own, as ngspice loses a
+         # PULSE's next corner when a step lands an ulp before the edge (Design failures,
+         # 'Timestep too small at a PULSE edge'); the strobe rises 1.5 ns before the falling ramp ends.
+         "VCLKK clkk 0 PULSE(0 1 {e:.3g} {e:.3g} {e:.3g} {{tck/2 - {e:.3g}}} {{tck}})".format(e=step["edge"]),
          f"VEN en_s 0 {en}", "REN en_s en 1k",
          "VSPD speed 0 {speed*vdd}",
          "VRST rst_s 0 PWL(0 0 {trst} 0 {trst + 0.5n} {vddd})", "RRST rst_s rstn 100",
@@ -161,14 +156,9 @@ def last_time(path):
         return 0.0
 
 
-def ran_through(logtext, t_last, t_end):
-    """None if the run reached its end without a stop; else what went wrong."""
-    if "timestep too small" in logtext:
-        at = logtext.split("timestep too small", 1)[1].split("time =", 1)[-1].split(",", 1)[0].strip()
-        return f"stopped ('timestep too small') at {at} s"
-    if t_last < t_end:
-        return f"the run ended at {t_last:.6g} s, before {t_end:.6g} s"
-    return None
+def ended_short(t_last, t_end):
+    """None if the waves reach t_end; else what went wrong."""
+    return None if t_last >= t_end else f"the run ended at {t_last:.6g} s, before {t_end:.6g} s"
 
 
 def main():
@@ -187,7 +177,7 @@ def main():
     run = env("SIGNOFF_DIR")
     setups = [("tight", TIGHT)] if a.tight else SETUPS
     for reruns, (name, step) in enumerate(setups):
-        tck, waves, logtext, wrong = simulate(run, kind, name, step, speed, nconv, vdd, vddd, a.dbfs)
+        tck, waves, wrong = simulate(run, kind, name, step, speed, nconv, vdd, vddd, a.dbfs)
         if not wrong:
             break
         print(f"converter.py: {name} set-up: {wrong}", file=sys.stderr)
@@ -200,24 +190,23 @@ def main():
 
 
 def simulate(run, kind, name, step, speed, nconv, vdd, vddd, dbfs):
-    """One ngspice run of the deck: (tck, waves path, log text, None or what went wrong)."""
+    """One ngspice run of the deck: (tck, waves path, None or the stop). Any other failure exits."""
     text, tck = deck(kind, speed, nconv, vdd, vddd, step, dbfs)
-    sp, log = f"{kind}_{name}.sp", os.path.join(run, f"{kind}_{name}.log")
-    with open(os.path.join(run, sp), "w") as f:
-        f.write(text)
     waves = os.path.join(run, "waves.txt")
     if os.path.exists(waves):
         os.remove(waves)
-    with open(log, "w") as out:
-        rc = subprocess.run(["ngspice", "-b", sp], cwd=run, stdout=out,
-                            stderr=subprocess.STDOUT).returncode
-    logtext = open(log).read().lower()
-    if (rc != 0 or not os.path.exists(waves)) and "timestep too small" not in logtext:
-        return tck, waves, logtext, f"ngspice failed (exit {rc})"
+    try:
+        benchrun.ngspice(run, f"{kind}_{name}", text)
+    except benchrun.Stopped as e:
+        return tck, waves, str(e)
+    except benchrun.BenchError as e:
+        sys.exit(f"converter.py: {e}")
+    if not os.path.exists(waves):
+        sys.exit(f"converter.py: {kind}_{name} wrote no waves.txt")
     # ngspice may end its last step short of tstop (by up to its least breakpoint gap): half a
     # tick before tstop counts as the end, and nothing is read there
-    t_last = last_time(waves) if os.path.exists(waves) else 0.0
-    return tck, waves, logtext, ran_through(logtext, t_last, t_stop(nconv, tck) - tck / 2)
+    t_end = t_stop(nconv, tck) - tck / 2
+    return tck, waves, ended_short(last_time(waves), t_end)
 
 
 def figures(kind, path, tck, vddd, nconv):
@@ -295,6 +284,7 @@ def agree(x, d, dout, k_lock):
     print(f"agree_from_conversion = {first + 1}")
     print(f"model_d_same = {int(np.count_nonzero(m.d == d))}")
     print(f"agree_db = {a:.4f}")
+    print(f"flash_reruns = {blocks.RERUNS}")
 
 
 def settled_from(x, tol):

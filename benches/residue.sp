@@ -36,6 +36,13 @@ VP1  p1nd  0 PULSE(0 {vddd} {tconv + 7*tick} {tr} {tr} {9*tick - tr} {tconv})
 VP1E p1end 0 PULSE(0 {vddd} {tconv + 6.5*tick} {tr} {tr} {10*tick - tr} {tconv})
 VP2  p2d   0 PULSE(0 {vddd} {tconv + 7.5*tick} {tr} {tr} {8*tick - tr} {tconv})
 VSTB stbd  0 PULSE(0 {vddd} {tconv + 14.5*tick} {tr} {tr} {0.5*tick - tr} {tconv})
+* Each edge's end is also a breakpoint of a source of its own, as ngspice loses a PULSE's next
+* corner when a step lands an ulp before the edge; the next step, a tenth of the largest, then took
+* the whole STB edge in one step (Design failures, 'Timestep too small at a PULSE edge').
+VP1K  p1k  0 PULSE(0 1 {tconv + 7*tick + tr} {tr} {tr} {9*tick - tr} {tconv})
+VP1EK p1ek 0 PULSE(0 1 {tconv + 6.5*tick + tr} {tr} {tr} {10*tick - tr} {tconv})
+VP2K  p2k  0 PULSE(0 1 {tconv + 7.5*tick + tr} {tr} {tr} {8*tick - tr} {tconv})
+VSTBK stbk 0 PULSE(0 1 {tconv + 14.5*tick + tr} {tr} {tr} {0.5*tick - tr} {tconv})
 * D = 929, 1023, 929, 1023 in conversions 1..4: residues +47, -47, +47, -47 LSB, the largest in
 * range (RESIDUES_LSB in benches/residue_post.py). Bits 1-4 and 6 follow sel, the others are set.
 * The input sits at the top of the range because the step is then largest: the OTA runs open

@@ -29,6 +29,8 @@ class RunChecks(unittest.TestCase):
         self.assertNotIn("resume", text)
         self.assertIn('ip_logic_cosim.so" delay=5e-10\n', text)
         self.assertIn(f"0 {TCK / 12:.4g}\n", text)
+        # trtol 7 let the step cross the comparators' regeneration and the run stop on a NaN
+        self.assertNotIn("xtrtol", text)
         text_b, _ = self.deck(converter.STEP_B)
         self.assertIn(f"0 {TCK / 11:.4g}\n", text_b)
         text_t, _ = self.deck(converter.TIGHT)
@@ -46,16 +48,10 @@ class RunChecks(unittest.TestCase):
         self.assertEqual([n for n, _ in converter.SETUPS], ["step", "step_b", "step_r4", "tight"])
 
     def test_clean_run(self):
-        self.assertIsNone(converter.ran_through("all fine", 1.3e-6, 1.3e-6))
-
-    def test_a_stop_fails_the_run_even_at_the_end(self):
-        # after a stop, anything the deck went on to write comes from a new start at t = 0
-        log = "doanalyses: tran:  timestep too small; time = 2.03479e-05, timestep = 6.51e-21\n"
-        self.assertEqual(converter.ran_through(log, 1.3e-6, 1.3e-6),
-                         "stopped ('timestep too small') at 2.03479e-05 s")
+        self.assertIsNone(converter.ended_short(1.3e-6, 1.3e-6))
 
     def test_ended_short(self):
-        self.assertIn("before", converter.ran_through("all fine", 0.9e-6, 1.3e-6))
+        self.assertIn("before", converter.ended_short(0.9e-6, 1.3e-6))
 
     def test_last_time(self):
         with tempfile.TemporaryDirectory() as d:
