@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn (R1 to R6), a second time by reading alone (S1
 to S3), and once more on the first circuits (L1 to L9); L10 was found while closing the corners,
-M1 to M6 in the review of the model, F1 in the flow and O1 in the logic.
+M1 to M6 in the review of the model, F1 in the flow and O1 in the logic. The review of the
+signed-off design found N1 to N12; N11 and N12 stand here, N1 to N10 are still open
+(signoff/pending).
 Each finding below has its failing case,
 its severity, the fix (or the reason for none) and the test or run that covers it, with where it
 stands now. Figures name the run that made them; all are transistor schematic at the typical corner
@@ -236,3 +238,28 @@ unless the line says otherwise.
        range: DOUT reads the rail and LOCKED stays high.
      - Bench rtl (overrange steps, 0 mismatches); smoke deck (OVR at both rails); recovery after the
        input returns, worst 17 conversions (``make overrange-record``, doc/records/overrange_recovery.csv).
+   * - N11
+     - Most converter and lock runs stopped with 'timestep too small' and ran again from t = 0, so
+       CI took about 90 minutes and 420 to 560 core-minutes.
+     - serious (CI)
+     - The stops are a NaN. A step across the comparators' regeneration (trtol 7 through xtrtol, or
+       a PULSE ramp end that ngspice lost when a step landed an ulp before the edge) lets Newton
+       run off, PSP returns NaN, and every retry starts from it. trtol stays at 1, and every phase
+       and clock edge's end is a breakpoint of a source of its own. A clock inside the digital
+       domain was tried and not kept (Design failures, 'Timestep too small was a NaN', 'Timestep
+       too small at a PULSE edge', 'The logic's clock in the digital domain').
+     - CI run of 23f4232: reruns 0 on all 6 converter and 15 lock runs, track 6.11 to 6.27 LSB,
+       every spec row met. The spec part took 57 minutes and 432 core-minutes, as before, because
+       trtol 1 costs what the reruns did. The cost stays open, and so do the flash searches' own
+       stops, 13 in that run, each run again (signoff/pending, ci_cost).
+   * - N12
+     - The scales and timing (VR, the tick count, the code scale) were defined in four modules,
+       and the converter and block benches each had their own deck runner and stop check.
+     - minor
+     - model/scale.py holds the scales and timing. benches/benchrun.py holds the corner's
+       environment, deck runs, stop detection and printed figures for the converter, lock,
+       start-up and model benches. Each deck keeps its own rerun set-ups.
+     - tests/test_benchrun.py (stops, cost and figures read from known logs, a stopping run
+       raises). The documents' part (the RTL's header, ip_cmp's budget comment, the flash
+       mismatch figures here, OVR on the datasheet's block diagram, row length) is still open
+       (signoff/pending, review_n12_documents).

@@ -79,10 +79,15 @@ The datasheet (doc/datasheet.md) has every row with its limit and notes.
 | ip_dac array_ls, array_lgnd (the project's own rows) | 0.118 fF, 9.62 fF | ≤ 0.35, ≤ 10.5 fF | all | extracted, array |
 
 ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched. In that run every row above passed (model_lock was not yet a row),
-the four planted faults were caught, and both configurations ended SIGNOFF PASS. The converter runs
-took up to 71 minutes, five of the six after one or two stops ('timestep too small') and a rerun, so
-the spec part alone took 71 minutes and 424 core-minutes, and the whole CI 91 minutes, against the
-aim of 30 minutes and 200 core-minutes (signoff/pending, ci_cost).
+the four planted faults were caught, and both configurations ended SIGNOFF PASS.
+
+The stops that made converter runs start again ('timestep too small') are gone: in the CI run of
+23f4232 no converter or lock run stopped, and track read 6.11 to 6.27 LSB again with every spec
+row met. The cost is not yet down. The whole CI took 77 minutes and 430 core-minutes of CPU, faults
+included, and a converter run about 36 core-minutes, against the aim of 30 minutes and 200
+core-minutes
+(doc/records/ci_cost.csv; signoff/pending, ci_cost). The drawn OTA's configuration,
+signoff/ip_ota.toml, ends SIGNOFF OPEN until the OTA is drawn.
 
 Records outside CI, each naming its run, are listed in the datasheet: the flash thresholds with all
 nine comparators strobed together (within 0.53 LSB of nominal at the three corners; sigma 0.78 to
@@ -106,7 +111,8 @@ bias_startup, residue, ota_loop, comparator, model, flow, rtl). `make flow` take
 stock OpenROAD flow (flow/, output under build/flow) in about 3.5 minutes on two cores. `make gds`
 draws the DAC array and `make extract` extracts it for the benches. `signoff run
 signoff/initpredict.toml` runs every row at every corner, `signoff run signoff/ip_dac.toml` the
-drawn array's DRC, LVS, extraction and rows. Records outside CI: `make flash`, `make flash-mc`,
+drawn array's DRC, LVS, extraction and rows, and `signoff run signoff/ip_ota.toml` the OTA's own
+row (amp_pm), open until the OTA is drawn. Records outside CI: `make flash`, `make flash-mc`,
 `make startup-record`, `make crossings`, `make tolerance`, `make ci-cost`, `make overrange-record`, `make model-records`, `make datasheet-plots`.
 
 ## Layout of the repository

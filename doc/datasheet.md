@@ -272,7 +272,7 @@ Records outside CI, each with the run that made it:
 | record | what it shows | run |
 |---|---|---|
 | doc/records/startup.txt | the amplifier's start-up with EN and reset rising together at mid-scale, three corners, both modes: 9 to 12 conversions; sets the hold-off | `make startup-record` on 667ca49, 2026-12-23 |
-| doc/records/ci_cost.csv | core-minutes a bench of the CI run's spec part: 424 in all, 71 minutes on 8 cores | tools/ci_cost.py on the CI run of 32d8704 |
+| doc/records/ci_cost.csv | core-minutes and reruns a bench of the CI run's spec part: 432 in all, 57 minutes on 8 cores, no converter or lock rerun | tools/ci_cost.py on the CI run of 23f4232 |
 | doc/records/crossings.csv | the block benches once at each crossing of the corners' ranges (ss_cold, ff_hot_lv, ff_hot_wcs, ss_cold_bcs), DAC array extracted as tools/crossings.toml sets it | `make crossings` on 350a93c with the comparator and core changed in the work tree (its header lists them), 2026-12-23 |
 | doc/records/flash_tt.csv, flash_ss_cold.csv, flash_ff_hot.csv | the nine flash thresholds, all comparators strobed together on the real amplifier output: within 0.53 LSB of nominal | `make flash` (benches/flash.py record at each corner), 2026-12-23 18:16 UTC |
 | doc/records/flash_mc_tt.csv | the same with mismatch at tt, six seeds (one stopped with 'timestep too small'): sigma 0.78 to 1.71 LSB, worst −3.08 LSB | `make flash-mc`, 2026-12-23 18:16 UTC |

@@ -108,13 +108,52 @@ On 2026-12-23, on scratch decks that stop at the same event every time:
   130 ns). On that run's tt fast deck (stops at 58.2233 us on both grids), rshunt
   1e12 stopped at the same time, trap at 45.2234 us, trap with rshunt at 31.2234 us (scratch runs
   to the end of the deck, 2026-12-24): trap and rshunt do not help the converter.
-The cause inside ngspice was not found. d_cosim cannot take a step back: it replays the logic's
-inputs once a step is accepted.
+The cause is a NaN left in ngspice's solution (next section). d_cosim cannot take a step back: it
+replays the logic's inputs once a step is accepted.
 
 What the converter bench does (benches/converter.py): the largest step a twelfth of a tick, a d_cosim
 delay of 0.5 ns, one input threshold at half the logic's supply; a run that stops
 is run again from the start, first on another time grid (a largest step of an eleventh of a tick),
-then with reltol 1e-4, then with the tight tolerances, and prints reruns (0 to 3). Open: the stops themselves.
+then with reltol 1e-4, then with the tight tolerances, and prints reruns (0 to 3).
+
+## 'Timestep too small' was a NaN
+
+Symptom: the converter and lock decks stopped with the step at an eighth of delmin (6.5e-21 s),
+'cause unrecorded', 2 to 3 ns after the logic's outputs moved (previous section). The ss_cold fast
+converter deck of the STEP set-up stopped at 8.2235 us every time.
+
+Cause: at 8.2235044 us the nine StrongARMs regenerate together (STBB falling at 3.3 V/ns, DP at
+-0.1 V; every Q and CLK at 0, EN and RSTN at the rail: no bridge input on its threshold, no logic
+output due). With trtol 7 (xtrtol) the truncation-error control offered a 0.45 ns step
+across the regeneration, where the latches' negative conductance outweighs C/h and the Newton matrix
+passes through singular. PSP has no limiting ($limit), so in ngspice's 100 iterations a try (itl4
+is raised to 100) the iterates ran off: the ladder's r3_cmc instances warned of V(i,c) above
+vmax = 9.9e9 V. At such voltages PSP gives NaN (one NMOS alone: Vds = 1e5 V, -1.1e11 A;
+1e8 V, NaN). ngspice does not restore the solution when it rejects a step, and OSDI models and
+capacitors read it even on a step's first iteration, so the NaN came back on every try, each to the
+iteration limit, down to delmin. NIconvTest fails a NaN without naming a node: 'cause unrecorded'.
+
+Fix: STEP keeps ngspice's trtol for XSPICE decks (1, no xtrtol). The step across a regeneration
+stays short and Newton converges. At ss_cold it takes fewer iterations a microsecond (2,800 to
+3,000 against 4,100 to 4,400: trtol 7's large steps often failed Newton, 7 iterations a time point
+against 3.3) on twice the time points, and 1.0 to 1.4 times the core-seconds a microsecond of a
+trtol 7 run that does not stop. The rerun ladder stays: a NaN, once in, stops any run.
+
+| ss_cold fast deck (STEP set-up), 2026-12-24 | printed |
+|---|---|
+| as in CI, 10 conversions | stop at 8.2235 us; 33,812 iterations, 4,817 points, 65 s |
+| every node saved from 8.215 us | same stop; last step 0.24 ns, next try 0.45 ns |
+| XSPICE input limiting off (convstep, convabsstep 10) | same stop; 30,642 iterations |
+| cshunt 1e-18 | same stop |
+| itl4 1000 | same stop; 1,001 iterations on each of the 12 tries |
+| `set ngdebug` | 'non-convergence, node vddb is nan', ten times |
+| lock deck, stim 1, 40 conversions | stop at 9.2235 us, NaN; 40,616 iterations, 5,543 points |
+| trtol 3 (xtrtol 3), 10 conversions | ran through; 25,423 iterations, 7,696 points |
+| trtol 3, lock deck, stim 1, 40 conversions | ran through, lock in 25; 97,857 iterations, 29,158 points |
+| trtol 1 (fix), 10 conversions | ran through; 31,672 iterations, 9,697 points, 127 s |
+| trtol 1, lock deck, stim 1, 40 conversions | ran through, lock in 25; 122,601 iterations, 36,973 points, 530 s |
+| trtol 1, whole fast converter run (`converter.py converter`) | reruns = 0, err_max 6.2704 LSB (CI 6.11 to 6.27); 376,458 iterations, 114,864 points, 24 core-minutes |
+| trtol 1, tt fast deck past the stop at 58.2233 us, 60 conversions | ran through; 177,217 iterations, 54,749 points, 20 core-minutes |
 
 ## The CMFB starts from the wrong charge when EN and reset rise together
 
@@ -205,6 +244,115 @@ ngspice's transient fallback had scaled the searches' initial states (.ic) with 
 every probe sat at 0.62 of its nominal residue and seven comparators fell outside the first search.
 The searches' states now start at 0 and each search adds its start in the residue; the four fast
 samples at ss_cold then ran through, 52.74 to 53.10 dB (scratch signoff sim, 2026-12-23).
+
+## Timestep too small at a PULSE edge
+
+Symptom: the residue deck with phase 2 lengthened to 23 ticks (low power, ss_cold, VICM 0.5 V)
+stopped at 31.625 us, the first instant of a STB edge, step 1.6e-20 s (an eighth of the least step),
+'trouble with node vrefn'; the flash-search deck on set-up 2 (gear) at ss_cold, low power, stopped
+at 57.75 us, a P1ND edge, 'trouble with node q0'. Both stop on every run of the same deck.
+
+Cause, in three parts (scratch runs of 2026-12-24, ngspice 45):
+- The STB corner was reached as a breakpoint that ngspice had summed from the previous corner:
+  3.1624999999999996e-05, one ulp below 3.1625e-05. There the PULSE source works out its place in
+  the period with a floor and finds itself at the end of the previous period, 3.4e-21 s before its
+  next corner; that breakpoint is dropped as the current time, and the end of the 0.3 ns ramp is
+  set only after the next step. ngspice then takes a tenth of the largest step, 1.25 ns, in backward Euler, and that one
+  step holds the whole STB edge and the comparators' decision.
+- Newton diverged on that step, and the kit's PSP model returned NaN: the first invalid operation
+  of the run (floating-point traps enabled after the operating point) is a square root of
+  -7.8e-10 inside psp103.osdi, in xcore.xc3.xl1d (the NOR latch's series PMOS), at
+  3.1626249999999996e-05, the first try.
+- ngspice cuts the step by eight and tries again, but an OSDI device starts each try from the last
+  Newton iterate (the solution vector the failed try left), not from the last accepted point as the built-in
+  models do in their predictor mode. After a NaN every try fails: 13 tries of 101 iterations
+  (1313 for the last time point) down to the least step. The node named is only the first one
+  checked ('vrefp', 'vrefn', 'q0' as the deck orders them); no pair of breakpoints was within ulps of
+  each other, and neither PSP nor R3_CMC uses $limit.
+
+Fix: each phase source has a second PULSE source, on a node of its own, shifted by the edge time,
+so that every ramp end is a breakpoint whether or not the source itself loses it
+(benches/residue.sp). The NaN inside PSP and the restart from the failed iterate are the
+simulator's and the kit's, and are left as they are.
+
+| run (residue deck lengthened, ss_cold, low power) | printed: gain, settle_ns, vocm_mv |
+|---|---|
+| as built, largest step tick/20 | stop 31.625 us, 51 s |
+| STB edge 0.31 ns | stop 31.625 us |
+| largest step tick/21 | ran through: gain 7.89572, settle 1183.8 ns, vocm -5.54 mV |
+| KLU, tick/20; tick/21; edge 0.31 ns | ran through: 7.89487 / 7.90455 / 7.89949, 1196 / 1190 / 1234 ns |
+| STB edge 3 ns | ran through |
+| phase edges tick/100 (2.5 ns) | ran through, 7.89570, 1182.7 ns, but vocm -3.66 mV (moved) |
+| ramp ends as breakpoints of their own | ran through: 7.89573, 1183.2 ns, vocm -5.53 mV |
+
+| residue deck as in CI, ss_cold, low power / fast | printed: gain, settle_ns, vocm_mv |
+|---|---|
+| as built | 7.89091, 1229.21 ns, -1.58 mV / 7.86389, 368.93 ns, -13.74 mV |
+| KLU | 7.89672, 1240.44 ns, -1.59 mV / 7.86381, 368.96 ns, -13.74 mV |
+| ramp ends as breakpoints of their own | 7.89092, 1228.84 ns, -1.57 mV / 7.86390, 368.86 ns, -13.73 mV |
+
+The flash-search deck (set-up 2, gear, ss_cold, low power) stops the same way: at 57.75 us with
+Sparse and with KLU, the first NaN in xcore.xc3.xl2d at 57.7525 us, a tenth of its largest step
+after the P1ND corner, where the end of the 2 ns ramp would have given 0.2 ns; with 5 ns edges it
+stopped at 95.628 us, in a STB edge. With the four ramp-end sources added it ran through:
+
+| flash-search deck, set-up 2 (probe offset 0.33 LSB) | thresholds at the output (mV), gain, settle_ns |
+|---|---|
+| as built, gear, reltol 1e-3 (Sparse; KLU) | stop 57.75 us (both) |
+| ramp-end sources, gear, reltol 1e-3 | -302.19 -227.73 -153.27 -78.80 -4.33 70.14 153.91 228.38 302.84; 7.93522; 1155.2 |
+| ramp-end sources, gear, reltol 1e-4 | -302.18 -227.73 -153.26 -78.80 -4.33 70.14 153.92 228.38 302.84; 7.93525; 1155.0 |
+| as built, trap, reltol 1e-3 | -292.86 -218.40 -153.25 -69.48 -4.33 79.45 144.61 219.08 302.84; 7.93500; 1167.9 |
+
+Trap at reltol 1e-3, the searches' first set-up, decided six probes the other way from gear at
+reltol 1e-4, two search steps (9.3 mV at the output) on six comparators.
+
+## Flash search decks stopped with no jump in their sources
+
+Symptom: the model bench's flash searches stopped with 'timestep too small' in 5 of 8 runs at tt and
+2 of 8 at ss_cold (8 stopped set-ups in all; scratch signoff sim of 7e9942f, 2026-12-24).
+
+Cause: not the search current, a B-source that jumped with v(q). A deck that moves each search
+state through tanh((vdd/2 - v(q))/30 mV) inside a PWL window whose edges fall on STB's and P2's
+stopped at the very point where the old deck stopped (tt fast, sample 1, conversion 15, tick
+0.528). Every stop lies 0 to 2.5 ns after P1E or STB rises, where the nine latches clear or the
+nine StrongARMs fire: the lost ramp-end breakpoint of the previous note.
+
+Fix: the smooth deck (same figures as the tight set-up on trap, reltol 1e-3: thresholds within
+0.01 mV, gain within 2e-5, settling within 1.1 ns, 114 s against 307 s, tt sample 2), with each
+phase edge's end a breakpoint of a source of its own and the board references as in the other
+benches. A stopped search still runs again on the next of four set-ups and prints flash_reruns.
+
+| deck, set-up | tt fast sample 1 | sample 2 | sample 3 |
+|---|---|---|---|
+| old, trap 1e-3 | stop, conv 15 tick 0.528 | stop, conv 20 tick 14.538 | ran |
+| smooth, trap 1e-3 | stop, conv 15 tick 0.528 | ran, 114 s | stop, conv 19 tick 0.530 |
+| smooth, gear 1e-3 | ran | | |
+| old, gear 1e-3, ramp-end sources (ss_cold, low power, the deck that stopped at 57.75 us) | ran, 12,388 points | | |
+
+## The logic's clock in the digital domain
+
+Symptom: with CLK made by a d_source inside the digital domain (no analog clock, no bridge), a
+12-conversion fast deck at tt took 36% fewer time points and 18% fewer Newton iterations than
+with the analog clock (5,290 against 8,228 points), but whole runs stopped at nearly every set-up,
+the tight one too (scratch runs of 2026-12-24).
+
+Cause: the stops fall exactly on the logic's output events (a clock edge plus the d_cosim delay),
+at a strobe or at P1E's rise. The analog clock's ramps were keeping the step short around each of
+those events. Without them the step grows across the comparators' regeneration and the NaN of
+the note 'Timestep too small was a NaN' follows.
+
+Fix: none kept. The analog clock stays (4 ns edges, each ramp end a breakpoint of a source of its
+own). Guards at the two regenerating events alone did not hold the step short enough.
+
+| deck (fast, 128 conversions unless noted) | printed |
+|---|---|
+| analog clock, trtol 7, tt, 12 conversions | 27,073 iterations, 8,228 points, 196 s |
+| d_source clock, trtol 7, tt, 12 conversions | step set-up stopped at 1.21925 us; step_b ran: 22,284 iterations, 5,290 points, 165 s |
+| d_source clock, d_cosim delay 1 ns, tt, to 13 us | stop at 6.21975 us |
+| d_source clock, d_cosim delay 6 ns (above the largest step), tt, to 13 us | stop at 7.34975 us |
+| d_source clock, trtol 1, tt | all four set-ups stopped (1.21925, 18.2205, 4.21925, 13.2192 us) |
+| d_source clock, trtol 1, guard sources with corners 0, 0.5, 1.5 and 3 ns after STB and P1E rise, tt | stop at 9.22014 us, 0.76 ns after a strobe |
+| analog clock, trtol 1, ss_cold | ran through: reruns 0, err_max 6.2704 LSB, 24.9 minutes |
 
 ## The model gave no figure when its loop lost lock
 
