@@ -54,7 +54,7 @@ flash-mc:
 
 # the converter and lock benches' step control against the tight set-up, tt (about 100 core-minutes)
 tolerance: logic-so extract
-	$(PYTHON) tools/tolerance.py -j 5 -o doc/records/converter_tolerance.csv
+	$(PYTHON) tools/tolerance.py -o doc/records/converter_tolerance.csv
 
 # core-minutes a bench from the last whole `signoff run` of the configuration
 ci-cost:

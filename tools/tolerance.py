@@ -19,11 +19,12 @@ import crossings  # noqa: E402  (its reader of signoff sim's printout)
 
 CONFIG = "tools/tolerance.toml"
 CORNER = "tt"
-# (benches, at, figures compared): the first bench of each pair runs STEP, the second TIGHT
+# (benches, at, figures compared, cores): the first bench of each pair runs STEP, the second
+# TIGHT; the cases run side by side, one ngspice run a core
 CASES = [
-    (("converter", "converter_tight"), "speed=1", ("err_max_lsb", "lock_conversion", "p_analog_uw", "budget_res_gain", "reruns")),
-    (("converter_m20", None), "speed=1", ("err_max_lsb", "lock_conversion", "p_analog_uw", "reruns")),
-    (("lock", "lock_tight"), "stim=-1,0,1", ("conversions", "false_locked", "reruns")),
+    (("converter", "converter_tight"), "speed=0,1", ("err_max_lsb", "lock_conversion", "p_analog_uw", "budget_res_gain", "reruns"), 4),
+    (("converter_m20", None), "speed=1", ("err_max_lsb", "lock_conversion", "p_analog_uw", "reruns"), 1),
+    (("lock", "lock_tight"), "stim=-1,0,1", ("conversions", "false_locked", "reruns"), 1),
 ]
 COLUMNS = ("case", "figure", "step", "tight", "difference")
 LOG = re.compile(r"Transient (timepoints|analysis time) = (\S+)")
@@ -62,7 +63,7 @@ def value(runs, bench, at, figure):
 
 def lines_of(runs):
     out = []
-    for (step, tight), _, figures in CASES:
+    for (step, tight), _, figures, _ in CASES:
         ats = sorted({key[2] for key in runs if key[0] == step and key[1] == CORNER})
         if not ats:
             raise SystemExit(f"tolerance.py: no run of {step}")
@@ -83,19 +84,22 @@ def lines_of(runs):
 
 def main():
     a = argparse.ArgumentParser()
-    a.add_argument("-j", default="4", help="cores for signoff sim (one ngspice run each)")
     a.add_argument("-o", help="the record (csv); default: standard output only")
     args = a.parse_args()
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     where = crossings.provenance()
-    text, cmds = "", []
-    for benches, at, _ in CASES:
+    cmds, procs = [], []
+    for benches, at, _, cores in CASES:
         sim = ["signoff", "sim", CONFIG, *[b for b in benches if b], "--corner", CORNER, "--at", at,
-               "--samples", "0", "-j", args.j]
+               "--samples", "0", "-j", str(cores)]
         cmds.append(shlex.join(sim))
-        done = subprocess.run(sim, cwd=ROOT, capture_output=True, text=True)
-        text += done.stdout + done.stderr
-        sys.stderr.write(done.stdout + done.stderr)
+        procs.append(subprocess.Popen(sim, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                      text=True))
+    text = ""
+    for p in procs:
+        out, _ = p.communicate()
+        text += out
+        sys.stderr.write(out)
     os.makedirs(os.path.join(ROOT, "build", "tolerance"), exist_ok=True)
     with open(os.path.join(ROOT, "build", "tolerance", "sim.out"), "w") as f:
         f.write(text)
