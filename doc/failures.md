@@ -334,7 +334,9 @@ benches. A stopped search still runs again on the next of four set-ups and print
 Symptom: with CLK made by a d_source inside the digital domain (no analog clock, no bridge), a
 12-conversion fast deck at tt took 36% fewer time points and 18% fewer Newton iterations than
 with the analog clock (5,290 against 8,228 points), but whole runs stopped at nearly every set-up,
-the tight one too (scratch runs of 2026-12-24).
+the tight one too (scratch runs of 2026-12-24). A smooth clock with no breakpoints saved 21% of the
+iterations (the last two rows: signoff sim of a 12-conversion converter command, tt, fast, commit
+7c9e9f0, both runs side by side).
 
 Cause: the stops fall exactly on the logic's output events (a clock edge plus the d_cosim delay),
 at a strobe or at P1E's rise. The analog clock's ramps were keeping the step short around each of
@@ -353,6 +355,8 @@ own). Guards at the two regenerating events alone did not hold the step short en
 | d_source clock, trtol 1, tt | all four set-ups stopped (1.21925, 18.2205, 4.21925, 13.2192 us) |
 | d_source clock, trtol 1, guard sources with corners 0, 0.5, 1.5 and 3 ns after STB and P1E rise, tt | stop at 9.22014 us, 0.76 ns after a strobe |
 | analog clock, trtol 1, ss_cold | ran through: reruns 0, err_max 6.2704 LSB, 24.9 minutes |
+| analog clock, trtol 1, tt, 12 conversions | 40,411 iterations, 12,935 points, 240 s |
+| smooth clock, no breakpoints (a tanh of a sine, read by the bridge at the solver's points), trtol 1, tt, 12 conversions | 32,089 iterations, 8,777 points, 189 s: 21% fewer iterations; not kept, as the logic's clock edge then lands up to one step (5.2 ns) late |
 
 ## The model gave no figure when its loop lost lock
 
