@@ -24,6 +24,11 @@ def main():
     print(f"settle_ns = {f['settle_ns']:.2f}")
     print(f"settle_pos_ns = {f['settle_each_ns'][0]:.2f}")
     print(f"settle_neg_ns = {f['settle_each_ns'][1]:.2f}")
+    # the settled output against the output at the nominal strobe, and the tail's time constant
+    print(f"gain_strobe = {f['gain_strobe']:.5f}")
+    print(f"short_pct = {max(f['short_pct']):.4f}")
+    print(f"tail_tau_ns = {max(f['tail_tau_ns']):.2f}")
+    print(f"drift_mv_us = {max(f['drift_mv_us'], key=abs):.4f}")
     # CMFB: output common mode at the last strobe, and its change since the last equal residue
     print(f"vocm_mv = {1e3 * (cm[-1] - VCM):.2f}")
     print(f"vocm_step_mv = {1e3 * (cm[-1] - cm[-3]):.2f}")

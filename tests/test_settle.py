@@ -57,21 +57,27 @@ class SettleTime(unittest.TestCase):
             settle.settle_time(self.t, self.t, 1.5e-6, 2.5e-6, 1.0)
 
 
-def residue_run(path, taus, gain=8.0, residues=(47, -47, 47, -47), swap=False, vddd=1.2):
-    """A wrdata file as benches/residue.sp writes it: P2 over ticks [7.5, 15.5), STB from 14.5,
-    one conversion a residue after a reset conversion, VOP - VON stepping to gain x residue."""
+def residue_run(path, taus, gain=8.0, residues=(47, -47, 47, -47), swap=False, vddd=1.2, ext=8,
+                drift=0.0):
+    """A wrdata file as benches/residue.sp writes it: a reset conversion, then one conversion a
+    residue with P2 from tick 7.5 and STB 1.5 ticks before the conversion's end; the last two are
+    ext ticks longer. VOP - VON steps to gain x residue, plus drift (V/s) from P2's rise."""
     tconv = 16 * TICK
-    n = len(residues) + 1
-    t = np.arange(0, n * tconv, 0.25e-9)
+    n = len(residues)
+    lengths = [tconv] * (n + 1)
+    for k in (n - 1, n):
+        lengths[k] += ext * TICK
+    starts = np.concatenate(([0.0], np.cumsum(lengths)))
+    t = np.arange(0, starts[-1], 0.25e-9)
     vod = np.zeros(t.size)
     p2 = np.zeros(t.size)
     stb = np.zeros(t.size)
     for k, (r, tau) in enumerate(zip(residues, taus), start=1):
-        t0, t1 = k * tconv + 7.5 * TICK, k * tconv + 15.5 * TICK
+        t0, t1 = starts[k] + 7.5 * TICK, starts[k + 1] - 0.5 * TICK
         inside = (t >= t0) & (t < t1)
-        vod[inside] = step(t[inside], t0, 0.0, gain * r * LSB, tau)
+        vod[inside] = step(t[inside], t0, 0.0, gain * r * LSB, tau) + drift * (t[inside] - t0)
         p2[inside] = vddd
-        stb[(t >= k * tconv + 14.5 * TICK) & (t < k * tconv + 15 * TICK)] = vddd
+        stb[(t >= t1 - TICK) & (t < t1 - 0.5 * TICK)] = vddd
     if swap:
         vod = -vod
     cm = 0.6 + 0.01 * np.arange(t.size) / t.size
@@ -98,6 +104,51 @@ class ResidueFigures(unittest.TestCase):
         self.assertAlmostEqual(f["gain"], 8.0, delta=1e-4)
         self.assertAlmostEqual(f["settle_ns"], 30 * math.log(200), delta=0.3)
         self.assertAlmostEqual(f["vocm_v"][-1], 0.61, delta=1e-3)
+
+    def test_short_at_the_strobe(self):
+        # tau 90 ns: at the nominal strobe, 7 ticks after P2, the output is still 0.77 % short of
+        # its final value, and the true time to 0.5 % is 90 ln 200 = 476.8 ns. Phase 2 is 16 ticks
+        # longer, so that the tail is flat in the window's last quarter.
+        tau = 90e-9
+        residue_run(self.path, (tau,) * 4, ext=16)
+        f = self.figures()
+        self.assertAlmostEqual(f["settle_ns"], 1e9 * tau * math.log(200), delta=0.3)
+        self.assertAlmostEqual(f["t_amp_ns"], 7 * TICK * 1e9, delta=0.5)
+        self.assertAlmostEqual(max(f["short_pct"]), 100 * math.exp(-7 * TICK / tau), delta=0.01)
+        self.assertAlmostEqual(max(f["tail_tau_ns"]), 90, delta=0.5)
+        self.assertAlmostEqual(f["gain"], 8.0, delta=2e-4)
+        # measured against the output at the nominal strobe the same run reads short
+        w = wave.read_wrdata(self.path)
+        vod = w["v(xcore.vop)"] - w["v(xcore.von)"]
+        t0 = 4 * 16 * TICK + 16 * TICK + 7.5 * TICK
+        strobe_ref, _ = settle.settle_time(w["time"], vod, t0, t0 + 7 * TICK, -47)
+        self.assertLess(1e9 * strobe_ref, 0.95 * f["settle_ns"])
+
+    def test_phase2_too_short_fails(self):
+        residue_run(self.path, (90e-9,) * 4, ext=0)
+        with self.assertRaises(settle.SettleError):
+            self.figures()
+
+    def test_leakage_drift_removed(self):
+        # 1 V/ms (0.94 mV over the lengthened phase 2) is taken out as a straight line
+        residue_run(self.path, (30e-9,) * 4, drift=1e3)
+        f = self.figures()
+        self.assertAlmostEqual(f["settle_ns"], 30 * math.log(200), delta=0.5)
+        self.assertAlmostEqual(f["drift_mv_us"][0], 1.0, delta=1e-3)
+
+    def test_slow_second_pole_fails(self):
+        # a 1 % part with tau 400 ns still moves in the last quarter of the window
+        residue_run(self.path, (30e-9,) * 4)
+        w = wave.read_wrdata(self.path)
+        t0 = 3 * 16 * TICK + 7.5 * TICK
+        slow = np.where(w["time"] > t0, 0.01 * 0.29 * np.exp(-np.clip(w["time"] - t0, 0, None) / 400e-9), 0)
+        with open(self.path, "w") as f:
+            f.write(" time v(xcore.vop) v(xcore.von) v(p2d) v(stbd)\n")
+            for row in zip(w["time"], w["v(xcore.vop)"] - slow / 2, w["v(xcore.von)"] + slow / 2,
+                           w["v(p2d)"], w["v(stbd)"]):
+                f.write(" ".join(f"{x:.10e}" for x in row) + "\n")
+        with self.assertRaises(settle.SettleError):
+            self.figures()
 
     def test_gain_error_seen(self):
         residue_run(self.path, (30e-9,) * 4, gain=4.0)
