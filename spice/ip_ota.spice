@@ -10,9 +10,11 @@ XWBN IBN VSSA cparasitic c=5f
 * VBP: 4 units, 8u for 1 uA at 0.16 uA/um (gmid_pmos, tt, |VGS| 0.4 V)
 XDBP IBP IBP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=4 as=1.36p ad=1.2p ps=9.36u pd=8.6u
 XWBP IBP VSSA cparasitic c=5f
-* VCN: 0.3u/12u, strong inversion in little area (gm/ID 6.6). 0.53 V at 0.49 uA puts the sinks at
-* VDS 0.26 V, 0.13 V above VDSsat, and lets VOP go down to 0.39 V.
-XDCN ICN ICN VSSA VSSA sg13_lv_nmos w=0.3u l=12u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* VCN: 0.6u/12u, moderate inversion, so that it falls with temperature and corner as the cascodes'
+* VGS does and the sinks sit near VDS 0.2 V at every corner. At +-380 mV out the cascodes stay 38 mV
+* and the sinks 62 mV above VDSsat at ff_hot (39 and 116 mV at ss_cold and tt for the sinks and
+* cascodes). The first cut's 0.3u/12u in strong inversion rose to 0.57 V at ff_hot.
+XDCN ICN ICN VSSA VSSA sg13_lv_nmos w=0.6u l=12u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XWCN ICN VSSA cparasitic c=5f
 * VCP: 0.3u for 0.47 uA at 1.55 uA/um (gmid_pmos, tt, |VGS| 0.6 V). At ICP's 0.61 uA it sits at
 * VDDA - 0.62 V, which leaves the folding sources VSD 0.21 V at tt and 0.18 V at ss_cold.
@@ -21,43 +23,44 @@ XWCP ICP VSSA cparasitic c=5f
 
 * ---- input pair
 * VIN drives VOP's folding node, so VIN up pulls VOP down.
-* 6u for 2.2 uA at 0.37 uA/um (gmid_nmos, tt, VGS 0.25 V), gm 56 uS. L = 1u keeps its 18 fF of gate
-* small on the 0.4 pF summing node.
-XM1 FA VIN TAIL VSSA sg13_lv_nmos w=6u l=1u ng=2 as=1.02p ad=0.51p ps=8.68u pd=3.17u
-XM2 FB VIP TAIL VSSA sg13_lv_nmos w=6u l=1u ng=2 as=1.02p ad=0.51p ps=8.68u pd=3.17u
-* tail: 20 units, 5 uA
-XMT TAIL IBN VSSA VSSA sg13_lv_nmos w=15u l=3u ng=20 as=2.55p ad=2.55p ps=21.8u pd=21.8u
+* 12u for 5 uA at 0.42 uA/um (gmid_nmos, tt, VGS 0.26 V), gm 0.1 mS. The branches are twice the
+* first cut's for a loop time constant of about 40 ns at ss_cold: the nine comparators' 150 fF sit
+* on each output. L = 1u keeps its 36 fF of gate small on the 0.4 pF summing node.
+XM1 FA VIN TAIL VSSA sg13_lv_nmos w=12u l=1u ng=4 as=2.04p ad=1.02p ps=17.4u pd=6.3u
+XM2 FB VIP TAIL VSSA sg13_lv_nmos w=12u l=1u ng=4 as=2.04p ad=1.02p ps=17.4u pd=6.3u
+* tail: 40 units, 10 uA
+XMT TAIL IBN VSSA VSSA sg13_lv_nmos w=30u l=3u ng=40 as=5.1p ad=5.1p ps=43.6u pd=43.6u
 
 * ---- folding sources
-* 18 units, 4.5 uA each. 0.9 times the tail leaves a 2 uA cascode branch for gain, and one branch
+* 36 units, 9 uA each. 0.9 times the tail leaves a 4 uA cascode branch for gain, and one branch
 * cuts off in a full slew.
-XM3 FA IBP VDDA VDDA sg13_lv_pmos w=36u l=2u ng=18 as=6.1p ad=6.1p ps=42.7u pd=42.7u
-XM4 FB IBP VDDA VDDA sg13_lv_pmos w=36u l=2u ng=18 as=6.1p ad=6.1p ps=42.7u pd=42.7u
+XM3 FA IBP VDDA VDDA sg13_lv_pmos w=72u l=2u ng=36 as=12.2p ad=12.2p ps=85.4u pd=85.4u
+XM4 FB IBP VDDA VDDA sg13_lv_pmos w=72u l=2u ng=36 as=12.2p ad=12.2p ps=85.4u pd=85.4u
 
 * ---- PMOS cascodes
-* 12u for 2 uA at 0.17 uA/um (gmid_pmos, tt, |VGS| 0.375 V), deep weak inversion for a VDSsat of
+* 24u for 4 uA at 0.17 uA/um (gmid_pmos, tt, |VGS| 0.375 V), deep weak inversion for a VDSsat of
 * 0.12 V, so that VOP reaches 0.80 V at ss_cold
-XM5 VOP ICP FA VDDA sg13_lv_pmos w=12u l=1u ng=2 as=2.04p ad=1.02p ps=14.7u pd=6.34u
-XM6 VON ICP FB VDDA sg13_lv_pmos w=12u l=1u ng=2 as=2.04p ad=1.02p ps=14.7u pd=6.34u
+XM5 VOP ICP FA VDDA sg13_lv_pmos w=24u l=1u ng=4 as=4.08p ad=2.04p ps=29.4u pd=12.7u
+XM6 VON ICP FB VDDA sg13_lv_pmos w=24u l=1u ng=4 as=4.08p ad=2.04p ps=29.4u pd=12.7u
 
 * ---- NMOS cascodes
-* 9u/3u for 1.7 to 2 uA at 0.19 uA/um, gm/ID 21. SA and SB carry only the common mode, so their pole
-* is in the CMFB loop, not in the differential one.
-XM7 VOP ICN SA VSSA sg13_lv_nmos w=9u l=3u ng=2 as=1.53p ad=0.77p ps=11.7u pd=4.67u
-XM8 VON ICN SB VSSA sg13_lv_nmos w=9u l=3u ng=2 as=1.53p ad=0.77p ps=11.7u pd=4.67u
+* 18u/3u for 3.4 to 4 uA at 0.19 uA/um, gm/ID 21. SA and SB carry only the common mode, so their
+* pole is in the CMFB loop, not in the differential one.
+XM7 VOP ICN SA VSSA sg13_lv_nmos w=18u l=3u ng=4 as=3.06p ad=1.53p ps=23.4u pd=9.3u
+XM8 VON ICN SB VSSA sg13_lv_nmos w=18u l=3u ng=4 as=3.06p ad=1.53p ps=23.4u pd=9.3u
 
 * ---- sinks
-* 8 units, 2 uA a side, all on CMC and none on VBN. That doubles the CMFB's gm and halves the output
-* common-mode offset for a given current error, -6 mV at ss_cold to +9 mV at ff_hot.
-XM9 SA CMC VSSA VSSA sg13_lv_nmos w=6u l=3u ng=8 as=1.02p ad=1.02p ps=8.7u pd=8.7u
-XM10 SB CMC VSSA VSSA sg13_lv_nmos w=6u l=3u ng=8 as=1.02p ad=1.02p ps=8.7u pd=8.7u
+* 16 units, 4 uA a side, all on CMC and none on VBN. That doubles the CMFB's gm and halves the
+* output common-mode offset for a given current error.
+XM9 SA CMC VSSA VSSA sg13_lv_nmos w=12u l=3u ng=16 as=2.04p ad=2.04p ps=17.4u pd=17.4u
+XM10 SB CMC VSSA VSSA sg13_lv_nmos w=12u l=3u ng=16 as=2.04p ad=2.04p ps=17.4u pd=17.4u
 .ends ip_ota_core
 
 .subckt ip_ota_cmfb VDDA VSSA VOP VON VCM CMC VBN P1 P1B P2 P2B RSTN
 * C1 ties each output to CMC. C2 takes VCM - VBN in P1 and sits across C1 in P2, so that the output
 * common mode settles at VCM when CMC = VBN.
-* C1 20 fF and C2 10.5 fF against the sinks' 0.19 pF of gate pass a quarter of the output common mode
-* to CMC, a loop crossover of 5.1 MHz at tt in fast mode
+* C1 20 fF and C2 10.5 fF against the sinks' 0.38 pF of gate pass a seventh of the output common
+* mode to CMC, a loop crossover of 4.2 MHz at tt in fast mode
 XC1P CMC VOP cap_cmim w=3.65u l=3.65u
 XC1N CMC VON cap_cmim w=3.65u l=3.65u
 XC2P BP TP cap_cmim w=2.6u l=2.6u
