@@ -196,28 +196,49 @@ def flash_search(run):
             [found[j][1] for j in range(flash.N)], gain, settle_ns)
 
 
-# ---- sampled noise: .noise of the sampling network, reset holds the sampling phase
+# ---- sampled noise: .noise of the sampling network in phase 1, and of the amplifier's output in
+# phase 2, referred to the input through the residue gain
 def noise_deck(weights):
+    from model.scale import GAIN
     wsum = sum(weights)
     probe = " + ".join(f"{w / wsum:.6f}*(v(xcore.bp{k}) - v(xcore.sp) - v(xcore.bn{k}) + v(xcore.sn))"
                        for k, w in enumerate(weights))
+    # nodes with no DC path in phase 2 (summing and LSB nodes, comparator gates), as in ota_loop
+    floating = ["xcore.sp", "xcore.sn", "xcore.lp", "xcore.ln"] + [
+        f"xcore.xc{j}.g{s}" for j in range(flash.N) for s in "pn"]
     p = ["VDD vdda 0 {vdd}",
          "VRP vrefp 0 0.8", "VRN vrefn 0 0.4", "VCM vcm 0 0.6",
          "VINP inps 0 dc 0.6 ac 1", "VINN inns 0 0.6", "RINP inps inp 500", "RINN inns inn 500",
-         "VEN en 0 {vddd}", "VSPD speed 0 {speed*vddd}", "VRST rstn 0 0", "VZERO zero 0 0",
-         "XCORE vdda 0 vrefp vrefn vcm inp inn en speed rstn zero zero zero zero",
-         "+ zero zero zero zero zero zero zero zero zero zero",
-         "+ zero zero zero zero zero zero zero zero zero zero",
+         "VEN en 0 {vddd}", "VSPD speed 0 {speed*vddd}", "VRST rstn 0 {vddd}", "VZERO zero 0 0",
+         # phase: 0 holds phase 1 (P1ND and P1END low), 1 phase 2 with D = 512
+         "VPH ph 0 0", "BPH p2d 0 V = {vddd}*v(ph)",
+         "XCORE vdda 0 vrefp vrefn vcm inp inn en speed rstn p2d p2d p2d zero",
+         "+ zero zero zero zero zero zero zero zero zero p2d",
+         "+ p2d p2d p2d p2d p2d p2d p2d p2d p2d zero",
          "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 adc_core",
          f".include {os.path.join(ROOT, 'spice', 'adc_core.spice')}",
          # the probe is the sampled differential input: each bit's plate voltage to its summing
          # node, weighted as the array weighs it
          f"BPROBE probe 0 V = {probe}",
-         ".control", "option numdgt=8",
-         "noise v(probe) vinp dec 20 1 100g",
-         # onoise_total is already the rms voltage
-         "setplot noise2", "let noise_v = onoise_total", "print noise_v",
-         ".endc", ".end"]
+         "BOUT out 0 V = v(xcore.vop) - v(xcore.von)",
+         # With RSTN high CMC has no DC path: the CMFB's stored charge as in ota_loop, CMC = VBN +
+         # VOCM - VCM behind a 1 F filter, noiseless, as are the 1 GOhm DC paths
+         "BSV sv 0 V = v(xcore.ibn) + 0.5*(v(xcore.vop) + v(xcore.von)) - v(vcm)",
+         "RSV sv sf 1k noisy=0", "CSV sf 0 1", "RSC sf xcore.xota.cmc 100Meg noisy=0"]
+    p += [f"RDC{k} {n} vcm 1G noisy=0" for k, n in enumerate(floating)]
+    p += [".control", "option numdgt=8",
+          "noise v(probe) vinp dec 20 1 100g",
+          # The amplification's output noise from 10 kHz, well above the DC paths' corner (0.4 kHz
+          # on the summing nodes), below which the loop opens. A TOhm path let leakage pull the
+          # summing nodes to 43 mV at ss_cold.
+          "alter @vph[dc] = 1",
+          "noise v(out) vinp dec 20 10k 100g",
+          # onoise_total is already the rms voltage
+          "let noise_sampled_v = noise2.onoise_total",
+          "let noise_amp_out_v = noise4.onoise_total",
+          f"let noise_v = sqrt(noise_sampled_v^2 + (noise_amp_out_v/{GAIN:g})^2)",
+          "print noise_sampled_v", "print noise_amp_out_v", "print noise_v",
+          ".endc", ".end"]
     return "\n".join(p)
 
 
