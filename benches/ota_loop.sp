@@ -100,6 +100,17 @@ RSV2 sv2 sf2 1k
 CSV2 sf2 0 1
 RSC2 sf2 cmca2 100Meg
 
+* ---- copy 3: the output held at +-380 mV, the overrange comparators' range, by a DC loop on the
+* inputs, CMC as the CMFB holds it; for the NMOS cascodes' and sinks' VDS against VDSsat
+VDD3 vdda3 0 {vdd}
+XB3 vdda3 0 en spd ibn3 icn3 ibp3 icp3 ip_bias
+XOC3 vdda3 0 oip3 oin3 vop3 von3 cmc3 ibn3 icn3 ibp3 icp3 ip_ota_core
+BCM3 cmc3 0 V = v(ibn3) + 0.5*(v(vop3) + v(von3)) - v(vcm)
+VOD3 vod3 0 0.38
+BVD3 vd3 0 V = 0.02*tanh(10*(v(vod3) - v(vop3) + v(von3))/0.02)
+BIP3 oip3 0 V = 0.6 + 0.5*v(vd3)
+BIN3 oin3 0 V = 0.6 - 0.5*v(vd3)
+
 .control
 op
 let p_uw = -1e6*i(vdd1)*v(vdda1)
@@ -171,5 +182,30 @@ echo "gain_db = $&gain_db"
 echo "ota_ugf_mhz = $&ota_ugf_mhz"
 echo "loop_peak_db = $&loop_peak_db"
 echo "cm_loop_peak_db = $&cm_loop_peak_db"
+
+* VDS less VDSsat of the worse NMOS cascode and the worse sink, at +380 and -380 mV out
+setplot op1
+let od3 = v(vop3) - v(von3)
+let m7 = @n.xoc3.xm7.nsg13_lv_nmos[vds] - @n.xoc3.xm7.nsg13_lv_nmos[vdss]
+let m8 = @n.xoc3.xm8.nsg13_lv_nmos[vds] - @n.xoc3.xm8.nsg13_lv_nmos[vdss]
+let m9 = @n.xoc3.xm9.nsg13_lv_nmos[vds] - @n.xoc3.xm9.nsg13_lv_nmos[vdss]
+let m10 = @n.xoc3.xm10.nsg13_lv_nmos[vds] - @n.xoc3.xm10.nsg13_lv_nmos[vdss]
+let cas_mv = 1e3*((m7 lt m8)*m7 + (m7 ge m8)*m8)
+let sink_mv = 1e3*((m9 lt m10)*m9 + (m9 ge m10)*m10)
+echo "vod_pos = $&od3"
+echo "cas_margin_pos_mv = $&cas_mv"
+echo "sink_margin_pos_mv = $&sink_mv"
+alter @vod3[dc] = -0.38
+op
+let od3 = v(vop3) - v(von3)
+let m7 = @n.xoc3.xm7.nsg13_lv_nmos[vds] - @n.xoc3.xm7.nsg13_lv_nmos[vdss]
+let m8 = @n.xoc3.xm8.nsg13_lv_nmos[vds] - @n.xoc3.xm8.nsg13_lv_nmos[vdss]
+let m9 = @n.xoc3.xm9.nsg13_lv_nmos[vds] - @n.xoc3.xm9.nsg13_lv_nmos[vdss]
+let m10 = @n.xoc3.xm10.nsg13_lv_nmos[vds] - @n.xoc3.xm10.nsg13_lv_nmos[vdss]
+let cas_mv = 1e3*((m7 lt m8)*m7 + (m7 ge m8)*m8)
+let sink_mv = 1e3*((m9 lt m10)*m9 + (m9 ge m10)*m10)
+echo "vod_neg = $&od3"
+echo "cas_margin_neg_mv = $&cas_mv"
+echo "sink_margin_neg_mv = $&sink_mv"
 .endc
 .end

@@ -365,3 +365,98 @@ then gave 31.3 to 39.4 dB in all twelve runs, 0 to 65 conversions not valid, and
 run of 32d8704; scratch `signoff sim` runs before it gave the same range). As the SNDR alone no
 longer fails a loss of lock (a residue gain of 10 in the low-power model gave 387 conversions not
 valid and still 51.3 dB), the row model_lock holds invalid_conversions at 0 on the same runs.
+
+## Residue settling read against the output at the strobe
+
+Symptom: the residue bench read 368.9 ns at ss_cold in fast mode, while the output was still 0.23 to
+0.37% short of where it went at the strobe.
+
+Cause: the settling time was taken against the output at the strobe, so a tail still inside the
+band at the strobe shortened the reading.
+
+Fix: the two measured conversions of the residue bench have phase 2 eight ticks longer, with the
+strobe at its end, and the settling is read against that output, less a straight drift from the
+window's last quarter. The exponential fitted to the tail must end within 0.05% of it, and the last
+quarter must be a straight line, else the run fails. A unit test reads the true time of an
+exponential that is 0.77% short at the nominal strobe. Ramp ends are piecewise-linear corners,
+and the phases and D lines are driven through 1 kOhm.
+
+| residue bench, ss_cold fast, first-cut OTA (VICM 0.6 / 0.5 / 0.7 V) | settle_ns |
+|---|---|
+| against the output at the strobe (CI run of 32d8704) | 368.9 / 360.9 / 377.3 |
+| against the settled output (`signoff sim ... residue --corner ss_cold --at speed=1`, 7c9e9f0 and this change) | 400.08 / 386.35 / 416.28 |
+
+## Residue amplifier short of its settling aim against the settled output
+
+Symptom: against the settled output the first cut took 400 to 416 ns at ss_cold in fast mode, over
+the 320 ns aim, with a loop time constant of 67 to 71 ns.
+
+Cause: each output carries about 290 fF, 150 fF of it the nine comparators, and the OTA ran 5 uA
+of tail current for a loop crossover of 2.3 MHz at ss_cold.
+
+Fix: every main branch of the OTA twice as wide at the same current density (tail 10 uA, folding
+sources 9 uA, cascode branches 4 uA), so gm/ID and the phase margin stay where they were. The bias
+diodes and ip_bias are unchanged.
+
+| OTA (`signoff sim` residue and ota_loop) | ss_cold fast settle_ns, VICM 0.6 / 0.5 / 0.7 V | tail tau | ota_pm, tt fast | ota_loop p_uw, tt fast / low power |
+|---|---|---|---|---|
+| first cut, tail 5 uA | 400.08 / 386.35 / 416.28 | 68.7 ns | 85.9° | 16.24 / 5.92 uW |
+| branches doubled, tail 10 uA, first-cut VCN diode | 225.72 / 215.79 / 236.67 | 36.9 ns | 88.3° | 26.60 / 8.66 uW |
+
+## NMOS cascodes out of saturation at ff_hot
+
+Symptom: at ff_hot the VCN diode sat at 0.574 V, the sinks at VDS 0.33 V, and at an output of
++-380 mV the low-side NMOS cascode had VDS 91 mV against a VDSsat of 159 mV (op with the output held
+by a DC loop, CMC as the CMFB holds it, twice-size OTA).
+
+Cause: the 0.3u/12u diode ran in strong inversion, so its VGS rose with the hotter corner's current
+while the weakly inverted cascodes' VGS fell.
+
+Fix: a 0.6u/12u diode in moderate inversion, whose VGS falls with the cascodes'. Margins (VDS less
+VDSsat) at +-380 mV out, worst cascode and worst sink, from the same op (a scratch deck, the OTA
+core and ip_bias alone, fast mode); the ota_loop bench now prints them:
+
+| VCN diode | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.3u/12u (first cut) | 29 / 129 mV | 90 / 112 mV | -68 / 161 mV |
+| 0.5u/12u | 95 / 65 mV | 147 / 56 mV | 12 / 87 mV |
+| 0.6u/12u (kept) | 116 / 45 mV | 164 / 39 mV | 38 / 62 mV |
+| 0.7u/12u | 132 / 29 mV | 178 / 25 mV | 58 / 42 mV |
+| 0.8u/16u | 119 / 42 mV | 172 / 31 mV | 37 / 63 mV |
+| 1u/12u | 167 / -4 mV | 208 / -3 mV | 103 / -1 mV |
+
+Still open: in low power the diode's current is a quarter and its VGS falls more than the cascodes',
+so the sinks sit at their knee, VDS less VDSsat -3.3 mV at tt, -3.0 mV at ss_cold and +3.8 mV at
+ff_hot (ota_loop, speed 0), and the OTA's gain at 100 Hz in the loop fell from 65.6 to 63.7 dB at
+tt. The residue gain holds (7.86 to 7.89). No single diode serves both modes: a stacked bias, a
+cascode replica over a sink replica at the branches' own density, would track modes and corners.
+
+## Settled-output check failed in low power
+
+Symptom: with the tail check in place, two low-power residue runs failed it: ss_cold at VICM 0.6 V
+(end -0.291087 V, fitted tail -0.290778 V) and ff_hot at 0.7 V (end 0.294474 V, fitted tail
+0.293857 V).
+
+Cause: at ss_cold the step of the last conversion is small at P2's rise (within 11 mV of its end),
+so the fit from 3% of the output took in the faster poles' first 30 ns. At ff_hot the output ramps
+at 0.40 mV/us once settled, in the positive conversion at VICM 0.7 V only: leakage onto the summing
+nodes at 85 C, 0.1 LSB over a conversion at the input.
+
+Fix: the fit starts at 1% of the output, and a straight line fitted to the window's last quarter
+is taken out as drift (printed as drift_mv_us); a last quarter that is not a straight line fails.
+The same waveforms then read 690.35 and 421.21 ns (post script run again on the runs'
+residue.txt).
+
+## Sampled noise taken in reset
+
+Symptom: the noise deck held RSTN low, so the reset switches tied VOP and VON to VCM and CMC to VBN,
+and the amplification phase's noise was left out.
+
+Fix: RSTN high in phase 1, CMC held as ota_loop holds it, and a second .noise in phase 2 (D = 512)
+of VOP - VON, divided by the residue gain, added in quadrature (noise_v). The DC paths of the
+phase-2 nodes are noiseless.
+
+| noise deck, phase 2 DC paths, amplification integrated from | ss_cold fast: summing nodes in phase 2, noise_v |
+|---|---|
+| 1 TOhm, 100 Hz | 43 mV, 1.53 mV (leakage pulled the nodes down, the loop was open) |
+| 1 GOhm, 10 kHz (kept) | 0.600 V, 0.240 mV |
