@@ -384,7 +384,7 @@ and the phases and D lines are driven through 1 kOhm.
 | residue bench, ss_cold fast, first-cut OTA (VICM 0.6 / 0.5 / 0.7 V) | settle_ns |
 |---|---|
 | against the output at the strobe (CI run of 32d8704) | 368.9 / 360.9 / 377.3 |
-| against the settled output (`signoff sim ... residue --corner ss_cold --at speed=1`, 7c9e9f0 and this change) | 400.08 / 386.35 / 416.28 |
+| against the settled output (`signoff sim signoff/initpredict.toml residue --corner ss_cold --at speed=1`, bench of f037fc8 on the OTA of 7c9e9f0) | 400.08 / 386.35 / 416.28 |
 
 ## Residue amplifier short of its settling aim against the settled output
 
@@ -401,7 +401,7 @@ diodes and ip_bias are unchanged.
 | OTA (`signoff sim` residue and ota_loop) | ss_cold fast settle_ns, VICM 0.6 / 0.5 / 0.7 V | tail tau | ota_pm, tt fast | ota_loop p_uw, tt fast / low power |
 |---|---|---|---|---|
 | first cut, tail 5 uA | 400.08 / 386.35 / 416.28 | 68.7 ns | 85.9° | 16.24 / 5.92 uW |
-| branches doubled, tail 10 uA, first-cut VCN diode | 225.72 / 215.79 / 236.67 | 36.9 ns | 88.3° | 26.60 / 8.66 uW |
+| branches doubled, tail 10 uA (e11119b) | 225.75 / 215.82 / 236.70 | 36.8 ns | 88.3° | 26.60 / 8.66 uW |
 
 ## NMOS cascodes out of saturation at ff_hot
 
