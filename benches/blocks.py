@@ -12,15 +12,16 @@ sys.path.insert(0, ROOT)
 from meas import flash  # noqa: E402
 from meas import settle  # noqa: E402
 from meas import wave  # noqa: E402
-from model.scale import LSB_V, TICKS, VR  # noqa: E402
+from model.scale import GAIN, LSB_V, TICKS, VR  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import benchrun  # noqa: E402
 
 T_AMP_TICKS = 7                 # P2 rises at tick 7.5, STB at 14.5
 NOISE_NOTE = ("estimate from .noise: the sampled input's noise (each bit's plate to its summing node, "
-              "as the array weighs it) in the sampling phase, integrated from 1 Hz to 100 GHz; the "
-              "flicker below fs that autozero removes is counted too; ngspice's devices are silent "
-              "in transient")
+              "as the array weighs it) in phase 1 with RSTN high and CMC held as in ota_loop, from "
+              "1 Hz to 100 GHz, and in quadrature the amplification phase's (D = 512) output noise "
+              f"from 10 kHz to 100 GHz divided by the residue gain of {GAIN:g}; the flicker below fs "
+              "that autozero removes is counted too; ngspice's devices are silent in transient")
 
 # flash searches: each probes one comparator a conversion, moving its residue against each
 # decision by step0, step0/2, ... Thresholds lie within 0.5 LSB of nominal at every corner with a
@@ -199,7 +200,6 @@ def flash_search(run):
 # ---- sampled noise: .noise of the sampling network in phase 1, and of the amplifier's output in
 # phase 2, referred to the input through the residue gain
 def noise_deck(weights):
-    from model.scale import GAIN
     wsum = sum(weights)
     probe = " + ".join(f"{w / wsum:.6f}*(v(xcore.bp{k}) - v(xcore.sp) - v(xcore.bn{k}) + v(xcore.sn))"
                        for k, w in enumerate(weights))
