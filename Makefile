@@ -60,3 +60,9 @@ tolerance: logic-so extract
 ci-cost:
 	$(PYTHON) tools/ci_cost.py build/signoff/initpredict --label "signoff run $(CONFIG), $$(date -u +%F)" > doc/records/ci_cost.csv
 	cat doc/records/ci_cost.csv
+
+# one comparator's offset, 200 fixed-seed samples at tt on one core (about 10 core-minutes;
+# doc/records/cmp_offset_mc.csv)
+.PHONY: cmp-offset-record
+cmp-offset-record:
+	$(PYTHON) tools/cmp_offset_record.py --samples 200 -o doc/records/cmp_offset_mc.csv

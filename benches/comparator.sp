@@ -3,9 +3,10 @@ comparator: input-referred offset of one ip_cmp at threshold 0 (TP = TN = L16)
 * logic (P1 [0, 7), P1E [0.5, 6.5), P2 [7.5, 15.5), STB [14.5, 15) in ticks) with 0.3 ns edges
 * through 1 kOhm (a phase buffer's output); the cell's P2 and STB as adc_core's strobe gate makes
 * them at tt (P2C falls over 1 ns from STB's rise, STBC rises 0.5 ns later; P2C's closing again from
-* STB's fall to P2's is left out, the decision is latched by then), VOP/VON from an ideal differential source
-* through 3 kOhm (about the OTA's closed-loop output impedance) and loaded with 80 fF a side (the other
-* eight comparators and the feedback network), taps from the real ip_ladder.
+* STB's fall to P2's is left out, the decision is latched by then), VOP/VON from an ideal
+* differential source through 3 kOhm (about the OTA's closed-loop output impedance), taps from the
+* real ip_ladder. The eight other comparators' inputs load VOP, VON and the taps as in adc_core,
+* switched with the phases (NBIN below); 80 fF a side stands for the rest of the OTA's load.
 * VOP - VON (present in phase 2 only, zero in phase 1 as after the OTA's autozero) is searched by
 * successive approximation, one conversion a step: after each strobe the bench moves it by s0/2^n
 * against the decision (down after Q = 1), so after ns steps it sits within s0/2^ns of the trip
@@ -13,6 +14,10 @@ comparator: input-referred offset of one ip_cmp at threshold 0 (TP = TN = L16)
 * before P1E clears the latch. The search itself is bench-only behaviour (a capacitor on a
 * behavioural current), outside the cell.
 * offset_mv is the trip point in VOP - VON (mV): Q = 1 when VOP - VON > offset_mv.
+* cin_ff is the cell's load on VOP in phase 2: the charge into its VOP pin for a 10 mV step of
+* VOP - VON in the second warm-up conversion (ticks 10 to 13, gone before its strobe), over VOP's
+* step. It follows a strobe, as in the converter: before the first one the pair's tail sits low and
+* its channels are off, and the gates load less.
 
 .param tick = 62.5n
 .param tconv = {16*tick}
@@ -54,31 +59,66 @@ RSTB  stbi  stb  1k
 VW w 0 PULSE(0 1 {(nwarm-1)*tconv+15.55*tick} 1n 1n {0.9*tick-1n} {tconv})
 CVD vdx 0 1
 BUPD 0 vdx I = v(w) * {s0} * pow(0.5, floor((time+{tick})/{tconv}) - {nwarm}) * (v(q) > {vdd}/2 ? -1 : 1) / (0.9*{tick})
-Bvd vd 0 V = v(vdx) * v(p2i)/{vdd}
+VSTEP vstep 0 PULSE(0 10m {tconv + 10*tick} {tr} {tr} {3*tick} {100*tconv})
+Bvd vd 0 V = (v(vdx) + v(vstep)) * v(p2i)/{vdd}
 Bop opi 0 V = {vcm} + 0.5*v(vd)
 Bon oni 0 V = {vcm} - 0.5*v(vd)
 ROP opi vop 3k
 RON oni von 3k
+* the rest of the OTA's load: Cf's 40 fF through the feedback switch, the CMFB's C1 (20 fF) and
+* adc_core's 20 fF wire estimate
 CLP vop 0 80f
 CLN von 0 80f
 
 XLAD vrefp vrefn vssa l4 l7 l10 l13 l16 l19 l22 l25 l28 ip_ladder
-* the other comparators' caps on the taps (each tap carries two input caps, L16 carries j = 0 only)
-CT4 l4 0 32f
-CT7 l7 0 32f
-CT10 l10 0 32f
-CT13 l13 0 32f
-CT19 l19 0 32f
-CT22 l22 0 32f
-CT25 l25 0 32f
-CT28 l28 0 32f
+* One input of another comparator, as ip_cmp's: far plate F to its tap in P1 and to the OTA output
+* in P2, input cap (32.5 fF, the kit's cmim of 4.6u) to the floating gate G, anchor (8.3 fF, 2.3u) on
+* F, G reset to VGR on P1E. Switches are smooth conductances (10 kOhm on); the pair's gate is a linear
+* 3.5 fF (its channel is off while the tail is), set so that the input loads VOP with the cell's
+* cin_ff at tt (11.5 fF, mean of 30 samples). In phase 1 a tap carries Cc and the anchor, 40.8 fF an input.
+.subckt nbin OUT TAP VGR P1 P1E P2
+B1 F TAP I = (v(F) - v(TAP)) * 1e-4 / (1 + exp((0.6 - v(P1)) / 0.05))
+B2 F OUT I = (v(F) - v(OUT)) * 1e-4 / (1 + exp((0.6 - v(P2)) / 0.05))
+BR G VGR I = (v(G) - v(VGR)) * 1e-4 / (1 + exp((0.6 - v(P1E)) / 0.05))
+CC G F 32.5f
+CA F 0 8.3f
+CG G 0 3.5f
+.ends nbin
+* the eight other comparators of adc_core (c0 .. c8 but c4, TP and TN on L(4+3j) and L(28-3j))
+XN0P vop l4 vrefn p1 p1e p2 nbin
+XN0N von l28 vrefn p1 p1e p2 nbin
+XN1P vop l7 vrefn p1 p1e p2 nbin
+XN1N von l25 vrefn p1 p1e p2 nbin
+XN2P vop l10 vrefn p1 p1e p2 nbin
+XN2N von l22 vrefn p1 p1e p2 nbin
+XN3P vop l13 vrefn p1 p1e p2 nbin
+XN3N von l19 vrefn p1 p1e p2 nbin
+XN5P vop l19 vrefn p1 p1e p2 nbin
+XN5N von l13 vrefn p1 p1e p2 nbin
+XN6P vop l22 vrefn p1 p1e p2 nbin
+XN6N von l10 vrefn p1 p1e p2 nbin
+XN7P vop l25 vrefn p1 p1e p2 nbin
+XN7N von l7 vrefn p1 p1e p2 nbin
+XN8P vop l28 vrefn p1 p1e p2 nbin
+XN8N von l4 vrefn p1 p1e p2 nbin
 XCW q vssa cparasitic c=5f
-XDUT vdda vssa vrefn vop von l16 l16 p1 p1b p1e p1eb p2 p2b stb q ip_cmp
+VIM vop vopc 0
+XDUT vdda vssa vrefn vopc von l16 l16 p1 p1b p1e p1eb p2 p2b stb q ip_cmp
 * the logic's input on Q
 CQ q 0 3f
 
 .ic v(vdx)=0
 .tran 1n {(nwarm+ns+0.5)*tconv} 0 10n
-.meas tran offset_v FIND v(vdx) AT={(nwarm+ns)*tconv+2*tick}
+* The search covers +-s0 (2 - 2^-ns). One that ends within its last step of either end (every
+* decision the same: a dead or stuck comparator, or an offset beyond the range) brackets no trip
+* point: READ then never rises, offset_v fails and the run with it.
+.param vend = {s0*(2 - pow(0.5, ns))}
+VRD rd 0 PULSE(0 1 {(nwarm+ns)*tconv+tick} 1n 1n {tick} {10*tconv})
+BRD read 0 V = v(rd) * (abs(v(vdx)) < {vend - s0*pow(0.5, ns)} ? 1 : 0)
+.meas tran offset_v FIND v(vdx) WHEN v(read)=0.5 RISE=1
 .meas tran offset_mv PARAM='1000*offset_v'
+.meas tran qin INTEG i(VIM) FROM={tconv + 9.9*tick} TO={tconv + 12.9*tick}
+.meas tran vop0 FIND v(vop) AT={tconv + 9.9*tick}
+.meas tran vop1 FIND v(vop) AT={tconv + 12.9*tick}
+.meas tran cin_ff PARAM='1e15*qin/(vop1 - vop0)'
 .end

@@ -26,15 +26,16 @@ XS4N FN P2 VON VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u 
 XS4P FN P2B VON VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
 
 * ---- input caps, top plate on the floating gate
-* 32.5 fF, three times the pair's 10.7 fF of gate, for alpha 0.72 and 8 fF of load on VOP, VON
+* 32.5 fF, three times the pair's 10.7 fF of gate, for alpha 0.72. In phase 2 an input loads VOP or
+* VON with about 12 fF: the anchor's 8.3 fF and Cc in series with the gate, whose channel is off
+* while the tail is (the comparator bench's cin_ff).
 XCP GP FP cap_cmim w=4.6u l=4.6u
 XCN GN FN cap_cmim w=4.6u l=4.6u
 * far-plate anchors, 8 fF to VSSA
 * With the far plates open at the strobe, the tail's rise lifts the floating gates through Cgs.
 * Without anchors the pair's Vsg at ss_cold stayed near 0.42 V and decisions 150 mV from the
 * threshold took 20 ns, with them decisions 75 mV away take 12 ns. 20 fF was faster still but
-* slowed the residue's settling at tt by 120 ns. With 8 fF it settles in 319 ns at tt and 369 ns at
-* ss_cold.
+* loads the residue amplifier more, whose settling has little margin.
 XCFP FP VSSA cap_cmim w=2.3u l=2.3u
 XCFN FN VSSA cap_cmim w=2.3u l=2.3u
 
@@ -51,20 +52,24 @@ XIN STBB STB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.2
 XIP STBB STB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 
 * ---- StrongARM, outputs reset low
-* A PMOS pair, as the kit's PMOS mismatch is 2.2 mV um against 3.9 mV um for NMOS. Each sigma below
-* is A_vt / sqrt(W L) times sqrt 2 for the pair.
+* A PMOS pair, as the kit's PMOS mismatch is 2.2 mV um against 3.9 mV um for NMOS. Each share below
+* is the offset sigma at the OTA output with mismatch on that pair alone (30 samples at tt; Design
+* failures, 'Comparator offset over its budget').
 * tail: on hard, about 60 uA peak at tt
 XMT TAIL STBB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* input pair: 2.8 mV at the gates, 3.9 mV at the OTA output after alpha, the main share of the 5 mV
-* budget. Moderate inversion (gm/ID 12 at Vgs -0.6 V) gives the integration its gain over the latch.
+* input pair: 4.4 mV, the largest share (A_vt gives 2.8 mV at the gates, 3.9 mV after alpha). Kept:
+* a larger pair loads the OTA. Moderate inversion (gm/ID 12 at Vgs -0.6 V) gives the integration its
+* gain over the latch.
 XM1 DP GP TAIL VDDA sg13_lv_pmos w=2.4u l=0.5u ng=2 as=0.41p ad=0.21p ps=4.08u pd=1.54u
 XM2 DN GN TAIL VDDA sg13_lv_pmos w=2.4u l=0.5u ng=2 as=0.41p ad=0.21p ps=4.08u pd=1.54u
-* cross-coupled PMOS: on second, 5.7 mV divided by the integration gain of about 4
-XM3 XP XN DP VDDA sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 XN XP DN VDDA sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* cross-coupled NMOS: on last, after the most gain, 13 mV
-XM5 XP XN VSSA VSSA sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XM6 XN XP VSSA VSSA sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* cross-coupled PMOS: on second; 2.3 mV at 1u/0.3u, 1.3 mV at 3u, as 1/sqrt(area)
+XM3 XP XN DP VDDA sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM4 XN XP DN VDDA sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* cross-coupled NMOS: on last, yet 5.7 mV at 0.6u/0.3u. Width alone hardly helped (4u/0.3u: 5.3 mV),
+* as a wider pair conducts earlier, at less gain; long L turns it on later: 2.4 mV at 2u/1u, and
+* decisions at ss_cold take 3.8 to 6.5 ns (75 to 1 mV) of the 31 ns strobe, against 1.5 to 2.2 ns.
+XM5 XP XN VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6 XN XP VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * reset while STB is low: minimum, a tick is 62.5 ns
 XMR1 XP STBB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMR2 XN STBB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
