@@ -74,8 +74,8 @@ XLAD vrefp vrefn vssa l4 l7 l10 l13 l16 l19 l22 l25 l28 ip_ladder
 * One input of another comparator, as ip_cmp's: far plate F to its tap in P1 and to the OTA output
 * in P2, input cap (32.5 fF, the kit's cmim of 4.6u) to the floating gate G, anchor (8.3 fF, 2.3u) on
 * F, G reset to VGR on P1E. Switches are smooth conductances (10 kOhm on); the pair's gate is a linear
-* 3.5 fF (its channel is off while the tail is), set so that the input loads VOP with the cell's
-* cin_ff at tt (11.5 fF, mean of 30 samples). In phase 1 a tap carries Cc and the anchor, 40.8 fF an input.
+* 3.5 fF (its channel is off while the tail is), set so that the input loads VOP about as the cell
+* does (cin_ff, 11.2 fF mean of 30 samples at tt). In phase 1 a tap carries Cc and the anchor, 40.8 fF an input.
 .subckt nbin OUT TAP VGR P1 P1E P2
 B1 F TAP I = (v(F) - v(TAP)) * 1e-4 / (1 + exp((0.6 - v(P1)) / 0.05))
 B2 F OUT I = (v(F) - v(OUT)) * 1e-4 / (1 + exp((0.6 - v(P2)) / 0.05))

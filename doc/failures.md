@@ -365,3 +365,68 @@ then gave 31.3 to 39.4 dB in all twelve runs, 0 to 65 conversions not valid, and
 run of 32d8704; scratch `signoff sim` runs before it gave the same range). As the SNDR alone no
 longer fails a loss of lock (a residue gain of 10 in the low-power model gave 387 conversions not
 valid and still 51.3 dB), the row model_lock holds invalid_conversions at 0 on the same runs.
+
+## The comparator bench passed a dead comparator
+
+Symptom: the offset search printed its end point whether or not the decisions ever changed; a
+comparator stuck at one output read -31.97 mV in every sample, sigma 0, and row cmp_offset passed.
+
+Cause: offset_mv was read at a fixed time, with nothing to tell a trip point inside the range from
+a search that ran to its end.
+
+Fix: the search covers +-31.97 mV (s0 (2 - 2^-ns)); a read signal rises only where the end point lies
+more than one last step (0.03 mV) inside either end, and offset_v is found on its rise, so a search
+that ran to an end leaves offset_v and offset_mv without a value and fails the run. The comparator
+bench's test runs the deck in plain ngspice on stand-in comparators with known trip points.
+
+| stand-in (tests/test_comparator_bench.py) | offset_mv |
+|---|---|
+| trip point -5.4 mV | -5.4039 |
+| trip point +31.0 mV | +31.0308 |
+| Q stuck low, Q stuck high, trip point +40 or -40 mV | no value (offset_v failed) |
+| planted fault cmp_gate_reset_phase, patched copy of 5037ec5, tt, 30 samples | no value in 15 of 30 runs: row not measured |
+
+## Comparator offset over its budget
+
+Symptom: the offset sigma was 7.34 mV over 30 samples at tt (limit 8), whose one-sided 95% upper
+bound is 9.4 mV, against the cell's budget of 5 mV.
+
+Cause: the latch NMOS pair (0.6u/0.3u), not the input pair. With mismatch on one device group at a
+time (record 'Comparator offset by device group'), the latch NMOS gave 5.68 mV, the input pair 4.41,
+the latch PMOS 2.28, the rest under 1 mV each. Width alone did not help the NMOS: at 4u/0.3u (area
+times 6.7) it still gave 5.34 mV, as a wider pair conducts sooner, while the integration has less
+gain. A long channel turns it on later.
+
+Fix: latch NMOS 2u/1u and latch PMOS 3u/0.3u; input pair and input network unchanged, so the load
+on the OTA stays as it was (cin_ff 14.62 fF before and after in one scratch deck at tt, the hard
+step of the next note). In scratch decks made from the bench's at ss_cold, without mismatch and with
+a fixed input, decisions from the cell's strobe to 0.6 V between XP and XN take 3.8 ns at 75 mV and
+6.5 ns at 1 mV, against 1.5 and 2.2 ns before, of a 31 ns strobe; the cell's supply charge a
+conversion rose from 50 to 89 fC (75 mV), about 0.4 uW for the nine at 1 MS/s.
+
+| latch NMOS, PMOS | latch NMOS share | row cmp_offset (30 samples, tt) |
+|---|---|---|
+| 0.6u/0.3u, 1u/0.3u (as signed off) | 5.68 mV | 7.34 mV |
+| 4u/0.3u, 3u/0.3u | 5.34 mV | 6.83 mV |
+| 1u/1u, 3u/0.3u | 2.82 mV | not run |
+| 2u/1u, 3u/0.3u (kept) | 2.43 mV | 4.65 mV (b669f29; the same deck at ss_cold 3.84, ff_hot 5.99) |
+
+Record of 200 samples at tt (make cmp-offset-record, b669f29): sigma 4.42 mV, one-sided 95% upper
+bound 4.82 mV, mean +0.04 mV.
+
+## The comparator's load on the OTA outputs
+
+Symptom: ip_cmp's comment gave 8 fF of load on VOP and VON; with the far-plate anchors it was
+taken as about 17 fF a side, the pair's full 10.7 fF of gate behind Cc plus the 8.3 fF anchor.
+
+Cause: in phase 2 the pair's tail is off and its channels are off, so the gate behind Cc is small.
+The comparator bench now measures the charge into the cell's VOP pin for a 10 mV step of VOP - VON
+before a strobe (cin_ff): 11.24 fF mean at tt (10.7 to 12.4), 13.73 at ss_cold, 11.85 at ff_hot,
+30 samples each (`signoff sim signoff/initpredict.toml comparator --corner C --samples 30 -j 1`,
+b669f29). A hard step in a scratch deck read 14.6 fF, as the time step does not resolve the
+charge of a discontinuous source; the bench's step has 0.3 ns edges (11.36 fF in the same scratch
+deck).
+
+Fix: the comment gives about 12 fF; the eight other comparators in the bench are switched input
+networks sized to that figure, about 90 fF a side in phase 2, besides 80 fF for Cf, the CMFB's C1
+and the wire.
