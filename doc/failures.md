@@ -399,10 +399,18 @@ gain. A long channel turns it on later.
 
 Fix: latch NMOS 2u/1u and latch PMOS 3u/0.3u; input pair and input network unchanged, so the load
 on the OTA stays as it was (cin_ff 14.62 fF before and after in one scratch deck at tt, the hard
-step of the next note). In scratch decks made from the bench's at ss_cold, without mismatch and with
-a fixed input, decisions from the cell's strobe to 0.6 V between XP and XN take 3.8 ns at 75 mV and
-6.5 ns at 1 mV, against 1.5 and 2.2 ns before, of a 31 ns strobe; the cell's supply charge a
-conversion rose from 50 to 89 fC (75 mV), about 0.4 uW for the nine at 1 MS/s.
+step of the next note). Scratch decks made from the bench's at b669f29, without mismatch and with a
+fixed input held through phase 2, gave the table below (decision: the cell's strobe to 0.6 V between
+XP and XN, of a 31 ns strobe; charge: the cell's supply charge a conversion). The worst rise, 104 fC
+at ff_hot, is 1.1 uW for the nine at 1 MS/s and 0.3 uW at 250 kS/s. VOP - VON moved by the same
+amount at the strobe with either sizing (under 0.17 mV at 300 mV, the source settling), as the far
+plates leave the OTA outputs before the tail turns on.
+
+| corner | decision, 75 mV / 1 mV, as signed off | kept sizes | charge at 1 mV, as signed off | kept |
+|---|---|---|---|---|
+| tt | 0.78 / 1.06 ns | 2.02 / 3.53 ns | 61 fC | 126 fC |
+| ss_cold | 1.48 / 2.14 ns | 3.79 / 6.55 ns | 52 fC | 93 fC |
+| ff_hot | 0.56 / 0.77 ns | 1.53 / 2.71 ns | 90 fC | 194 fC |
 
 | latch NMOS, PMOS | latch NMOS share | row cmp_offset (30 samples, tt) |
 |---|---|---|
