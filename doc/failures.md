@@ -431,8 +431,8 @@ Cause: in phase 2 the pair's tail is off and its channels are off, so the gate b
 The comparator bench now measures the charge into the cell's VOP pin for a 10 mV step of VOP - VON
 before a strobe (cin_ff): 11.24 fF mean at tt (10.7 to 12.4), 13.73 at ss_cold, 11.85 at ff_hot,
 30 samples each (`signoff sim signoff/initpredict.toml comparator --corner C --samples 30 -j 1`,
-b669f29). A hard step in a scratch deck read 14.6 fF, as the time step does not resolve the
-charge of a discontinuous source; the bench's step has 0.3 ns edges (11.36 fF in the same scratch
+b669f29). A hard step in a scratch deck read 14.6 fF, most likely from the integration across the
+source's discontinuity; the bench's step has 0.3 ns edges (11.36 fF in the same scratch
 deck).
 
 Fix: the comment gives about 12 fF; the eight other comparators in the bench are switched input
