@@ -42,9 +42,13 @@ XMXR X ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u
 XPB1 IBN PG VDDA VDDA sg13_lv_pmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u
 XPB3 DPB PG VDDA VDDA sg13_lv_pmos w=1.2u l=2u ng=3 as=0.20p ad=0.20p ps=2.06u pd=2.06u
 XSPB IBN SPB DPB VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-* ICN: L = 4u for half the unit current, into the OTA's NMOS cascode diode at 0.53 V
-XPC1 ICN PG VDDA VDDA sg13_lv_pmos w=0.4u l=4u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u
-XPC3 DPC PG VDDA VDDA sg13_lv_pmos w=1.2u l=4u ng=3 as=0.20p ad=0.20p ps=2.06u pd=2.06u
+* ICN: L = 4u for half the unit current, into the OTA's NMOS cascode diode at 0.44 V
+* Two units always on, so ICN falls to one half in low power where the branches fall to a quarter.
+* The diode is in moderate inversion and its VGS falls more than the weakly inverted cascodes': at a
+* quarter VCN fell 131 mV at tt and the sinks sat 3 mV under VDSsat; at one half it falls 75 mV and
+* the sinks keep 35 mV or more at every corner (0.15 uW at tt).
+XPC1 ICN PG VDDA VDDA sg13_lv_pmos w=0.8u l=4u ng=2 as=0.14p ad=0.14p ps=1.48u pd=1.48u
+XPC3 DPC PG VDDA VDDA sg13_lv_pmos w=0.8u l=4u ng=2 as=0.14p ad=0.14p ps=1.48u pd=1.48u
 XSPC ICN SPB DPC VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 * IBP: from the OTA's PMOS diode at VDDA - 0.39 V
 * The units are 0.43u, not MN1's 0.5u, because DIBL at 0.8 V against MN1's 0.28 V adds about 20 %.

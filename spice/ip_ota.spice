@@ -11,9 +11,10 @@ XWBN IBN VSSA cparasitic c=5f
 XDBP IBP IBP VDDA VDDA sg13_lv_pmos w=8u l=2u ng=4 as=1.36p ad=1.2p ps=9.36u pd=8.6u
 XWBP IBP VSSA cparasitic c=5f
 * VCN: 0.6u/12u, moderate inversion, so that it falls with temperature and corner as the cascodes'
-* VGS does and the sinks sit near VDS 0.2 V at every corner. At +-380 mV out the cascodes stay 38 mV
-* and the sinks 62 mV above VDSsat at ff_hot (39 and 116 mV at ss_cold and tt for the sinks and
-* cascodes). The first cut's 0.3u/12u in strong inversion rose to 0.57 V at ff_hot.
+* VGS does and the sinks sit near VDS 0.2 V at every corner. ICN is half in low power, not a quarter
+* (ip_bias). At +-380 mV out the cascodes and the sinks stay at least 37 and 35 mV above VDSsat in
+* both modes (least: cascodes at ff_hot fast, sinks at ss_cold low power). The first cut's 0.3u/12u
+* in strong inversion rose to 0.57 V at ff_hot.
 XDCN ICN ICN VSSA VSSA sg13_lv_nmos w=0.6u l=12u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XWCN ICN VSSA cparasitic c=5f
 * VCP: 0.3u for 0.47 uA at 1.55 uA/um (gmid_pmos, tt, |VGS| 0.6 V). At ICP's 0.61 uA it sits at

@@ -425,11 +425,18 @@ core and ip_bias alone, fast mode); the ota_loop bench now prints them:
 | 0.8u/16u | 119 / 42 mV | 172 / 31 mV | 37 / 63 mV |
 | 1u/12u | 167 / -4 mV | 208 / -3 mV | 103 / -1 mV |
 
-Still open: in low power the diode's current is a quarter and its VGS falls more than the cascodes',
-so the sinks sit at their knee, VDS less VDSsat -3.3 mV at tt, -3.0 mV at ss_cold and +3.8 mV at
-ff_hot (ota_loop, speed 0), and the OTA's gain at 100 Hz in the loop fell from 65.6 to 63.7 dB at
-tt. The residue gain holds (7.86 to 7.89). No single diode serves both modes: a stacked bias, a
-cascode replica over a sink replica at the branches' own density, would track modes and corners.
+Low power: with the diode's current at a quarter, as the branches', its VGS fell more than the
+cascodes' and the sinks sat at their knee: VDS less VDSsat -3.3 mV at tt, -3.0 mV at ss_cold and
++3.8 mV at ff_hot (ota_loop, speed 0), and the OTA's gain at 100 Hz in the loop fell from 65.6 to
+63.7 dB at tt. Fix: two of ip_bias's ICN units always on, so that ICN falls to one half in low power
+(0.15 uW at tt). ota_loop, speed 0 / 1, worst cascode / sink (signoff sim ota_loop, each corner, the
+commit that adds this paragraph):
+
+| low-power ICN | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| a quarter | -3.3 mV sinks | -3.0 mV sinks | +3.8 mV sinks |
+| one half (kept), low power | 141 / 46 mV | 187 / 35 mV | 69 / 70 mV |
+| one half (kept), fast | 116 / 45 mV | 164 / 39 mV | 38 / 62 mV |
 
 ## Settled-output check failed in low power
 
