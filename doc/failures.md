@@ -369,3 +369,178 @@ then gave 31.3 to 39.4 dB in all twelve runs, 0 to 65 conversions not valid, and
 run of 32d8704; scratch `signoff sim` runs before it gave the same range). As the SNDR alone no
 longer fails a loss of lock (a residue gain of 10 in the low-power model gave 387 conversions not
 valid and still 51.3 dB), the row model_lock holds invalid_conversions at 0 on the same runs.
+
+## Residue settling read against the output at the strobe
+
+Symptom: the residue bench read 368.9 ns at ss_cold in fast mode, while the output was still 0.23 to
+0.37% short of where it went at the strobe.
+
+Cause: the settling time was taken against the output at the strobe, so a tail still inside the
+band at the strobe shortened the reading.
+
+Fix: the two measured conversions of the residue bench have phase 2 eight ticks longer, with the
+strobe at its end, and the settling is read against that output, less a straight drift from the
+window's last quarter. The exponential fitted to the tail must end within 0.05% of it, and the last
+quarter must be a straight line, else the run fails. A unit test reads the true time of an
+exponential that is 0.77% short at the nominal strobe. Ramp ends are piecewise-linear corners,
+and the phases and D lines are driven through 1 kOhm.
+
+| residue bench, ss_cold fast, first-cut OTA (VICM 0.6 / 0.5 / 0.7 V) | settle_ns |
+|---|---|
+| against the output at the strobe (CI run of 32d8704) | 368.9 / 360.9 / 377.3 |
+| against the settled output (`signoff sim signoff/initpredict.toml residue --corner ss_cold --at speed=1`, bench of f037fc8 on the OTA of 7c9e9f0) | 400.08 / 386.35 / 416.28 |
+
+## Residue amplifier short of its settling aim against the settled output
+
+Symptom: against the settled output the first cut took 400 to 416 ns at ss_cold in fast mode, over
+the 320 ns aim, with a loop time constant of 67 to 71 ns.
+
+Cause: each output carries about 290 fF, 150 fF of it the nine comparators, and the OTA ran 5 uA
+of tail current for a loop crossover of 2.3 MHz at ss_cold.
+
+Fix: every main branch of the OTA twice as wide at the same current density (tail 10 uA, folding
+sources 9 uA, cascode branches 4 uA), so gm/ID and the phase margin stay where they were. The bias
+diodes and ip_bias are unchanged.
+
+| OTA (`signoff sim` residue and ota_loop) | ss_cold fast settle_ns, VICM 0.6 / 0.5 / 0.7 V | tail tau | ota_pm, tt fast | ota_loop p_uw, tt fast / low power |
+|---|---|---|---|---|
+| first cut, tail 5 uA | 400.08 / 386.35 / 416.28 | 68.7 ns | 85.9° | 16.24 / 5.92 uW |
+| branches doubled, tail 10 uA (e11119b) | 225.75 / 215.82 / 236.70 | 36.8 ns | 88.3° | 26.60 / 8.66 uW |
+
+## NMOS cascodes out of saturation at ff_hot
+
+Symptom: at ff_hot the VCN diode sat at 0.574 V, the sinks at VDS 0.33 V, and at an output of
++-380 mV the low-side NMOS cascode had VDS 91 mV against a VDSsat of 159 mV (op with the output held
+by a DC loop, CMC as the CMFB holds it, twice-size OTA).
+
+Cause: the 0.3u/12u diode ran in strong inversion, so its VGS rose with the hotter corner's current
+while the weakly inverted cascodes' VGS fell.
+
+Fix: a 0.6u/12u diode in moderate inversion, whose VGS falls with the cascodes'. Margins (VDS less
+VDSsat) at +-380 mV out, worst cascode and worst sink, from the same op (a scratch deck, the OTA
+core and ip_bias alone, fast mode); the ota_loop bench now prints them:
+
+| VCN diode | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.3u/12u (first cut) | 29 / 129 mV | 90 / 112 mV | -68 / 161 mV |
+| 0.5u/12u | 95 / 65 mV | 147 / 56 mV | 12 / 87 mV |
+| 0.6u/12u (kept) | 116 / 45 mV | 164 / 39 mV | 38 / 62 mV |
+| 0.7u/12u | 132 / 29 mV | 178 / 25 mV | 58 / 42 mV |
+| 0.8u/16u | 119 / 42 mV | 172 / 31 mV | 37 / 63 mV |
+| 1u/12u | 167 / -4 mV | 208 / -3 mV | 103 / -1 mV |
+
+Low power: with the diode's current at a quarter, as the branches', its VGS fell more than the
+cascodes' and the sinks sat at their knee: VDS less VDSsat -3.3 mV at tt, -3.0 mV at ss_cold and
++3.8 mV at ff_hot (ota_loop, speed 0), and the OTA's gain at 100 Hz in the loop fell from 65.6 to
+63.7 dB at tt. Fix: two of ip_bias's ICN units always on, so that ICN falls to one half in low power
+(0.15 uW at tt). ota_loop, speed 0 / 1, worst cascode / sink (signoff sim ota_loop, each corner, the
+commit that adds this paragraph):
+
+| low-power ICN | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| a quarter | -3.3 mV sinks | -3.0 mV sinks | +3.8 mV sinks |
+| one half (kept), low power | 141 / 46 mV | 187 / 35 mV | 69 / 70 mV |
+| one half (kept), fast | 116 / 45 mV | 164 / 39 mV | 38 / 62 mV |
+
+## Settled-output check failed in low power
+
+Symptom: with the tail check in place, two low-power residue runs failed it: ss_cold at VICM 0.6 V
+(end -0.291087 V, fitted tail -0.290778 V) and ff_hot at 0.7 V (end 0.294474 V, fitted tail
+0.293857 V).
+
+Cause: at ss_cold the step of the last conversion is small at P2's rise (within 11 mV of its end),
+so the fit from 3% of the output took in the faster poles' first 30 ns. At ff_hot the output ramps
+at 0.40 mV/us once settled, in the positive conversion at VICM 0.7 V only: leakage onto the summing
+nodes at 85 C, 0.1 LSB over a conversion at the input.
+
+Fix: the fit starts at 1% of the output, and a straight line fitted to the window's last quarter
+is taken out as drift (printed as drift_mv_us); a last quarter that is not a straight line fails.
+The same waveforms then read 690.35 and 421.21 ns (post script run again on the runs'
+residue.txt).
+
+## Sampled noise taken in reset
+
+Symptom: the noise deck held RSTN low, so the reset switches tied VOP and VON to VCM and CMC to VBN,
+and the amplification phase's noise was left out.
+
+Fix: RSTN high in phase 1, CMC held as ota_loop holds it, and a second .noise in phase 2 (D = 512)
+of VOP - VON, divided by the residue gain, added in quadrature (noise_v). The DC paths of the
+phase-2 nodes are noiseless.
+
+| noise deck, phase 2 DC paths, amplification integrated from | ss_cold fast: summing nodes in phase 2, noise_v |
+|---|---|
+| 1 TOhm, 100 Hz | 43 mV, 1.53 mV (leakage pulled the nodes down, the loop was open) |
+| 1 GOhm, 10 kHz (kept) | 0.600 V, 0.240 mV |
+
+## The comparator bench passed a dead comparator
+
+Symptom: the offset search printed its end point whether or not the decisions ever changed; a
+comparator stuck at one output read -31.97 mV in every sample, sigma 0, and row cmp_offset passed.
+
+Cause: offset_mv was read at a fixed time, with nothing to tell a trip point inside the range from
+a search that ran to its end.
+
+Fix: the search covers +-31.97 mV (s0 (2 - 2^-ns)); a read signal rises only where the end point lies
+more than one last step (0.03 mV) inside either end, and offset_v is found on its rise, so a search
+that ran to an end leaves offset_v and offset_mv without a value and fails the run. The comparator
+bench's test runs the deck in plain ngspice on stand-in comparators with known trip points.
+
+| stand-in (tests/test_comparator_bench.py) | offset_mv |
+|---|---|
+| trip point -5.4 mV | -5.4039 |
+| trip point +31.0 mV | +31.0308 |
+| Q stuck low, Q stuck high, trip point +40 or -40 mV | no value (offset_v failed) |
+| planted fault cmp_gate_reset_phase, patched copy of 5037ec5, tt, 30 samples | no value in 15 of 30 runs: row not measured |
+
+## Comparator offset over its budget
+
+Symptom: the offset sigma was 7.34 mV over 30 samples at tt (limit 8), whose one-sided 95% upper
+bound is 9.4 mV, against the cell's budget of 5 mV.
+
+Cause: the latch NMOS pair (0.6u/0.3u), not the input pair. With mismatch on one device group at a
+time (record 'Comparator offset by device group'), the latch NMOS gave 5.68 mV, the input pair 4.41,
+the latch PMOS 2.28, the rest under 1 mV each. Width alone did not help the NMOS: at 4u/0.3u (area
+times 6.7) it still gave 5.34 mV, as a wider pair conducts sooner, while the integration has less
+gain. A long channel turns it on later.
+
+Fix: latch NMOS 2u/1u and latch PMOS 3u/0.3u; input pair and input network unchanged, so the load
+on the OTA stays as it was (cin_ff 14.62 fF before and after in one scratch deck at tt, the hard
+step of the next note). Scratch decks made from the bench's at b669f29, without mismatch and with a
+fixed input held through phase 2, gave the table below (decision: the cell's strobe to 0.6 V between
+XP and XN, of a 31 ns strobe; charge: the cell's supply charge a conversion). The worst rise, 104 fC
+at ff_hot, is 1.1 uW for the nine at 1 MS/s and 0.3 uW at 250 kS/s. VOP - VON moved by the same
+amount at the strobe with either sizing (under 0.17 mV at 300 mV, the source settling), as the far
+plates leave the OTA outputs before the tail turns on.
+
+| corner | decision, 75 mV / 1 mV, as signed off | kept sizes | charge at 1 mV, as signed off | kept |
+|---|---|---|---|---|
+| tt | 0.78 / 1.06 ns | 2.02 / 3.53 ns | 61 fC | 126 fC |
+| ss_cold | 1.48 / 2.14 ns | 3.79 / 6.55 ns | 52 fC | 93 fC |
+| ff_hot | 0.56 / 0.77 ns | 1.53 / 2.71 ns | 90 fC | 194 fC |
+
+| latch NMOS, PMOS | latch NMOS share | row cmp_offset (30 samples, tt) |
+|---|---|---|
+| 0.6u/0.3u, 1u/0.3u (as signed off) | 5.68 mV | 7.34 mV |
+| 4u/0.3u, 3u/0.3u | 5.34 mV | 6.83 mV |
+| 1u/1u, 3u/0.3u | 2.82 mV | not run |
+| 2u/1u, 3u/0.3u (kept) | 2.43 mV | 4.65 mV (b669f29; the same deck at ss_cold 3.84, ff_hot 5.99) |
+
+Record of 200 samples at tt (make cmp-offset-record, b669f29): sigma 4.42 mV, one-sided 95% upper
+bound 4.82 mV, mean +0.04 mV.
+
+## The comparator's load on the OTA outputs
+
+Symptom: ip_cmp's comment gave 8 fF of load on VOP and VON; with the far-plate anchors it was
+taken as about 17 fF a side, the pair's full 10.7 fF of gate behind Cc plus the 8.3 fF anchor.
+
+Cause: in phase 2 the pair's tail is off and its channels are off, so the gate behind Cc is small.
+The comparator bench now measures the charge into the cell's VOP pin for a 10 mV step of VOP - VON
+before a strobe (cin_ff): 11.24 fF mean at tt (10.7 to 12.4), 13.73 at ss_cold, 11.85 at ff_hot,
+30 samples each (`signoff sim signoff/initpredict.toml comparator --corner C --samples 30 -j 1`,
+b669f29). A hard step in a scratch deck read 14.6 fF, most likely from the integration across the
+source's discontinuity; the bench's step has 0.3 ns edges (11.36 fF in the same scratch
+deck).
+
+Fix: the comment gives about 12 fF; the eight other comparators in the bench are switched input
+networks sized to that figure, about 90 fF a side in phase 2, besides 80 fF for Cf, the CMFB's C1
+and the wire.
