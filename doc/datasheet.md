@@ -273,6 +273,7 @@ Records outside CI, each with the run that made it:
 |---|---|---|
 | doc/records/startup.txt | the amplifier's start-up with EN and reset rising together at mid-scale, three corners, both modes: 9 to 12 conversions; sets the hold-off | `make startup-record` on 667ca49, 2026-12-23 |
 | doc/records/ci_cost.csv | core-minutes and reruns a bench of the CI run's spec part: 432 in all, 57 minutes on 8 cores, no converter or lock rerun | tools/ci_cost.py on the CI run of 23f4232 |
+| doc/records/converter_tolerance.csv | the converter (both modes) and lock (three stimuli) benches' step control against the tight set-up, tt: integer figures equal (lock conversions, false locks, reruns 0 on every run); err_max within 0.0016 LSB, power within 0.05%, residue gain within 0.013%; 36 to 41% fewer time points and 36 to 45% less analysis time. The -20 dBFS sine, which stopped an earlier set-up, ran with the step control only: no rerun, err_max 6.40 LSB | `make tolerance` on c2f2eb8, 2026-12-25 (the record made again from that run's printout and logs after a fix of the tool's log search, `tools/tolerance.py --reread`) |
 | doc/records/crossings.csv | the block benches once at each crossing of the corners' ranges (ss_cold, ff_hot_lv, ff_hot_wcs, ss_cold_bcs), DAC array extracted as tools/crossings.toml sets it | `make crossings` on 350a93c with the comparator and core changed in the work tree (its header lists them), 2026-12-23 |
 | doc/records/flash_tt.csv, flash_ss_cold.csv, flash_ff_hot.csv | the nine flash thresholds, all comparators strobed together on the real amplifier output: within 0.53 LSB of nominal | `make flash` (benches/flash.py record at each corner), 2026-12-23 18:16 UTC |
 | doc/records/flash_mc_tt.csv | the same with mismatch at tt, six seeds (one stopped with 'timestep too small'): sigma 0.78 to 1.71 LSB, worst −3.08 LSB | `make flash-mc`, 2026-12-23 18:16 UTC |
