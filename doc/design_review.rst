@@ -4,9 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn (R1 to R6), a second time by reading alone (S1
 to S3), and once more on the first circuits (L1 to L9); L10 was found while closing the corners,
 M1 to M6 in the review of the model, F1 in the flow and O1 in the logic. The review of the
-signed-off design found N1 to N12; N11 and N12 stand here, N1 to N10 are still open
-(signoff/pending).
-Each finding below has its failing case,
+signed-off design found N1 to N12; N1, N2, N6 to N9, N11 and N12 stand here, N3 to N5 and N10 are
+still open (signoff/pending). Each finding below has its failing case,
 its severity, the fix (or the reason for none) and the test or run that covers it, with where it
 stands now. Figures name the run that made them; all are transistor schematic at the typical corner
 unless the line says otherwise.
@@ -238,6 +237,44 @@ unless the line says otherwise.
        range: DOUT reads the rail and LOCKED stays high.
      - Bench rtl (overrange steps, 0 mismatches); smoke deck (OVR at both rails); recovery after the
        input returns, worst 17 conversions (``make overrange-record``, doc/records/overrange_recovery.csv).
+   * - N1
+     - The residue's settling was read against the output at the strobe, still 0.3% short of where
+       it goes: 369 ns at ss_cold read as 400 against the settled output.
+     - serious
+     - Measured conversions with phase 2 eight ticks longer, read against the settled output (tail
+       fit and drift checks). OTA main branches twice as wide at the same density (tail 10 uA).
+     - tests/test_settle.py (an exponential 0.77% short at the strobe); rows res_settle_*: fast
+       SETTLE_FAST ns, low power SETTLE_LP ns over corners and common-mode ends (CIRUN).
+   * - N2
+     - The comparator's offset sigma, 7.34 mV from 30 samples, could not show 8 mV.
+     - serious
+     - Per-group breakdown named the latch NMOS pair: 2u/1u, latch PMOS 3u/0.3u.
+     - Row cmp_offset: OFFSET_TT mV at tt (CIRUN); ``make cmp-offset-record``, 200 samples at tt:
+       sigma 4.42 mV, 95% upper bound 4.82 mV (b669f29).
+   * - N6
+     - The offset search read a dead comparator as -31.97 mV, sigma 0, and passed.
+     - serious
+     - A search that ends within its last step of either end gives no offset and fails the run.
+     - tests/test_comparator_bench.py (stuck outputs and trip points outside the range fail);
+       planted fault cmp_gate_reset_phase caught (CIRUN).
+   * - N7
+     - The noise deck held RSTN low and left out the amplification phase.
+     - minor
+     - RSTN high, CMC held as in ota_loop, amplification noise over the residue gain added.
+     - Model bench noise_v: NOISE_V (CIRUN).
+   * - N8
+     - At ff_hot the NMOS cascodes left saturation at +-300 mV out (VCN diode at 0.574 V).
+     - serious
+     - VCN diode 0.6u/12u in moderate inversion; its current at one half in low power.
+     - ota_loop prints cascode and sink VDS less VDSsat at +-380 mV: at least 37 and 35 mV at every
+       corner, both modes (signoff sim ota_loop, 72ac3dc).
+   * - N9
+     - Block benches loaded the OTA with 80 fF for eight comparators and drove phases from ideal
+       sources.
+     - minor
+     - comparator.sp loads with the eight other comparators' switched inputs; residue.sp drives
+       phases and D lines through 1 kOhm with 0.3 ns edges.
+     - Bench comparator prints cin_ff (11.2 fF a side at tt, b669f29); rows res_*, cmp_offset.
    * - N11
      - Most converter and lock runs stopped with 'timestep too small' and ran again from t = 0, so
        CI took about 90 minutes and 420 to 560 core-minutes.
