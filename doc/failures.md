@@ -358,6 +358,34 @@ own). Guards at the two regenerating events alone did not hold the step short en
 | analog clock, trtol 1, tt, 12 conversions | 40,411 iterations, 12,935 points, 240 s |
 | smooth clock, no breakpoints (a tanh of a sine, read by the bridge at the solver's points), trtol 1, tt, 12 conversions | 32,089 iterations, 8,777 points, 189 s: 21% fewer iterations; not kept, as the logic's clock edge then lands up to one step (5.2 ns) late |
 
+## Flash thresholds off under trap
+
+Symptom: row model_agree read 3.87 dB at ff_hot in low power (limit 1.5; CI rehearsal of cc14e6f):
+the model's thresholds, from the flash search, were 25 mV high for q0 to q7, while the converter's
+own decisions at the same corner put them where they belong (q4 between -1.1 and 3.3 mV, q5 between
+68.5 and 74.2 mV).
+
+Cause: trap integration of the search deck with the enlarged comparator latch. The same deck read
+the nominal thresholds with gear, and with trap on the latch as signed off; a tenfold smaller step
+under trap did not help.
+
+Fix: the searches run on gear only. Scratch runs of that CI run's search deck, ff_hot, low power,
+plain ngspice (threshold brackets of q0, q4 and q8, mV):
+
+| deck | q0 | q4 | q8 | analysis |
+|---|---|---|---|---|
+| trap 1e-3 (CI set-up 1) | -280..-271 | 17..26 | 295..304 | 121 s |
+| trap 1e-3, largest step a tenth | -280..-271 | 17..26 | 295..304 | 310 s |
+| trap 1e-3, latch as signed off | -299..-290 | -2..7 | 295..304 | 117 s |
+| gear 1e-4 | -299..-290 | -2..7 | 295..304 | 240 s |
+| gear 1e-3 (kept) | -299..-290 | -2..7 | 295..304 | 152 s |
+
+The planted fault adc_core_cmp4_inputs_crossed went uncaught in that run, as one of its twelve
+model runs (ss_cold, fast, sample 3) stopped on all four set-ups: trap 1e-3 at 9.91 us, gear 1e-3
+(offset 0.33 LSB) at 17.03 us, and both reltol 1e-4 set-ups at their first time point. Its deck on
+gear 1e-3 with the offset at 0.67 LSB ran through, so the set-ups are now gear 1e-3 at offsets 0,
+0.33 and 0.67 LSB, then gear 1e-4.
+
 ## The model gave no figure when its loop lost lock
 
 The model stopped with an error when a record held conversions not valid. With the middle
