@@ -31,14 +31,16 @@ NARROW = (3.0, 3)               # step0 (LSB), probes: 0.75 LSB last step
 WIDE = (24.0, 6)                # 47.25 LSB either side, both senses
 EDGE = 2e-9                     # phase and strobe edges
 RERUNS = 0                      # searches run again after a stop
-# (integration, reltol, largest step in ticks, probe offset in LSB). Gear only: with the enlarged
+# (integration, reltol, largest step in ticks, probe offset in LSB). Gear first: with the enlarged
 # comparator latch, trap read every threshold but one 25 mV high at ff_hot in low power, where gear
-# at reltol 1e-3 and 1e-4 read them as the converter's own decisions do (Design failures, 'Flash
-# thresholds off under trap'). A search that stops runs again with the next set-up, each probing
-# other points, and a stop on the last one fails the run (Design failures, 'Timestep too small at a
-# PULSE edge').
-SEARCH_SETUPS = (("gear", 1e-3, 1 / 10, 0.0), ("gear", 1e-3, 1 / 10, 0.33),
-                 ("gear", 1e-3, 1 / 10, 0.67), ("gear", 1e-4, 1 / 10, 0.5))
+# read them as the converter's own decisions do (Design failures, 'Flash thresholds off under
+# trap'). Gear alone stopped on every set-up in two mismatch samples at tt that ran on trap, so the
+# earlier trap and gear set-ups follow, then gear at a third probe offset. A search that stops runs
+# again with the next set-up, and a stop on the last one fails the run (Design failures,
+# 'Timestep too small at a PULSE edge').
+SEARCH_SETUPS = (("gear", 1e-3, 1 / 10, 0.0), ("trap", 1e-3, 1 / 10, 0.0),
+                 ("gear", 1e-3, 1 / 10, 0.33), ("trap", 1e-4, 1 / 10, 0.33),
+                 ("gear", 1e-4, 1 / 10, 0.67), ("gear", 1e-3, 1 / 10, 0.67))
 
 
 # a failed block run, and a stop, as every bench raises them

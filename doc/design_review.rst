@@ -243,25 +243,26 @@ unless the line says otherwise.
      - serious
      - Measured conversions with phase 2 eight ticks longer, read against the settled output (tail
        fit and drift checks). OTA main branches twice as wide at the same density (tail 10 uA).
-     - tests/test_settle.py (an exponential 0.77% short at the strobe); rows res_settle_*: fast
-       SETTLE_FAST ns, low power SETTLE_LP ns over corners and common-mode ends (CIRUN).
+     - tests/test_settle.py (an exponential 0.77% short at the strobe); rows res_settle_*: 158 to 226
+       ns fast, 417 to 694 ns low power; 216 to 237 and 653 to 740 ns at the common-mode ends,
+       ss_cold (CI rehearsal of ab6b64b).
    * - N2
      - The comparator's offset sigma, 7.34 mV from 30 samples, could not show 8 mV.
      - serious
      - Per-group breakdown named the latch NMOS pair: 2u/1u, latch PMOS 3u/0.3u.
-     - Row cmp_offset: OFFSET_TT mV at tt (CIRUN); ``make cmp-offset-record``, 200 samples at tt:
+     - Row cmp_offset: 4.65 mV at tt (CI rehearsal of ab6b64b); ``make cmp-offset-record``, 200 samples at tt:
        sigma 4.42 mV, 95% upper bound 4.82 mV (b669f29).
    * - N6
      - The offset search read a dead comparator as -31.97 mV, sigma 0, and passed.
      - serious
      - A search that ends within its last step of either end gives no offset and fails the run.
      - tests/test_comparator_bench.py (stuck outputs and trip points outside the range fail);
-       planted fault cmp_gate_reset_phase caught (CIRUN).
+       planted fault cmp_gate_reset_phase caught: 15 of 30 runs give no offset (CI rehearsal of ab6b64b).
    * - N7
      - The noise deck held RSTN low and left out the amplification phase.
      - minor
      - RSTN high, CMC held as in ota_loop, amplification noise over the residue gain added.
-     - Model bench noise_v: NOISE_V (CIRUN).
+     - The model's sampled noise, 0.30 to 0.39 LSB rms over corners and modes (converter runs, CI rehearsal of ab6b64b).
    * - N8
      - At ff_hot the NMOS cascodes left saturation at +-300 mV out (VCN diode at 0.574 V).
      - serious
@@ -285,10 +286,12 @@ unless the line says otherwise.
        and clock edge's end is a breakpoint of a source of its own. A clock inside the digital
        domain was tried and not kept (Design failures, 'Timestep too small was a NaN', 'Timestep
        too small at a PULSE edge', 'The logic's clock in the digital domain').
-     - CI run of 23f4232: reruns 0 on all 6 converter and 15 lock runs, track 6.11 to 6.27 LSB,
-       every spec row met. The spec part took 57 minutes and 432 core-minutes, as before, because
-       trtol 1 costs what the reruns did. The cost stays open, and so do the flash searches' own
-       stops, 13 in that run, each run again (signoff/pending, ci_cost).
+     - CI rehearsal of ab6b64b: lock runs reruns 0 in all 15; one converter run (ss_cold, low
+       power) stopped once at 288.885 us, in a comparator's NOR latch during a slow decision, and
+       ran through on its second set-up (signoff/pending, converter_stop); track 6.19 to 6.51 LSB.
+       The spec part took 61 minutes and 462 core-minutes: the cost stays open after three
+       recorded attempts (signoff/pending, ci_cost). make tolerance: the step control's figures
+       equal or within 0.05% of the tight set-up's (doc/records/converter_tolerance.csv).
    * - N12
      - The scales and timing (VR, the tick count, the code scale) were defined in four modules,
        and the converter and block benches each had their own deck runner and stop check.

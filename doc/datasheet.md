@@ -187,8 +187,8 @@ own, from its design review (S2, M6, S3, R5); the others are the specification's
 | bias_settle | bias within 2% after EN | ≤ 20 us | 0.14 to 0.71 us | all | schematic | CI 32d8704, bias_enable |
 | bias_startup | bias within 2% after a supply ramp | ≤ 20 us | 0.11 to 0.44 us | all | schematic | CI 32d8704, bias_startup |
 | res_gain | residue gain | 7.6 to 8.4 | 7.84 to 7.89 | all | extracted | CI 32d8704, residue |
-| res_settle_fast | residue within 0.5%, fast | ≤ 400 ns | 280 to 369 ns | all | extracted | CI 32d8704, residue |
-| res_settle_lp | residue within 0.5%, low power | ≤ 1600 ns | 756 to 1229 ns | all | extracted | CI 32d8704, residue |
+| res_settle_fast | residue within 0.5% of its settled value, fast | ≤ 400 ns | 280 to 369 ns | all | extracted | CI 32d8704, residue |
+| res_settle_lp | residue within 0.5% of its settled value, low power | ≤ 1600 ns | 756 to 1229 ns | all | extracted | CI 32d8704, residue |
 | ota_pm | phase margin, differential loop | ≥ 55° | 89.1 to 92.0° | all | extracted | CI 32d8704, ota_loop |
 | cmfb_pm | phase margin, common-mode loop | ≥ 55° | 85.7 to 90.4° | all | extracted | CI 32d8704, ota_loop |
 | cmp_offset | comparator offset, sigma of 30 samples | ≤ 8 mV | 7.34 mV | tt | schematic | CI 32d8704, comparator |
@@ -246,7 +246,7 @@ the model bench itself (benches/model_bench.py, benches/blocks.py):
 | thresholds, senses | the whole analog core, one decision a conversion, nine interleaved searches of 3, 1.5 and 0.75 LSB with all nine comparators strobed together on the amplifier's output (28 conversions); a comparator outside the first search gets a second one over the whole range in both senses |
 | gain | the same conversions: the output at the strobe against the residue, divided by the settling factor |
 | settling | the same conversions: the largest residues' settling to 0.5% |
-| sampled noise | .noise of the sampled input in the sampling phase, integrated from 1 Hz to 100 GHz (flicker that autozero removes included) |
+| sampled noise | .noise of the sampled input in the sampling phase with RSTN high and CMC held, from 1 Hz to 100 GHz (flicker that autozero removes included), and in quadrature the amplification phase's output noise from 10 kHz over the residue gain |
 
 The converter bench writes the same parameter file at its corner and runs the model on its own
 input from reset; model_agree compares the two RMS reconstruction errors over the conversions after
@@ -274,6 +274,8 @@ Records outside CI, each with the run that made it:
 | doc/records/startup.txt | the amplifier's start-up with EN and reset rising together at mid-scale, three corners, both modes: 9 to 12 conversions; sets the hold-off | `make startup-record` on 667ca49, 2026-12-23 |
 | doc/records/ci_cost.csv | core-minutes and reruns a bench of the CI run's spec part: 432 in all, 57 minutes on 8 cores, no converter or lock rerun | tools/ci_cost.py on the CI run of 23f4232 |
 | doc/records/converter_tolerance.csv | the converter (both modes) and lock (three stimuli) benches' step control against the tight set-up, tt: integer figures equal (lock conversions, false locks, reruns 0 on every run); err_max within 0.0016 LSB, power within 0.05%, residue gain within 0.013%; 36 to 41% fewer time points and 36 to 45% less analysis time. The -20 dBFS sine, which stopped an earlier set-up, ran with the step control only: no rerun, err_max 6.40 LSB | `make tolerance` on c2f2eb8, 2026-12-25 (the record made again from that run's printout and logs after a fix of the tool's log search, `tools/tolerance.py --reread`) |
+| doc/records/cmp_offset_mc.csv | one comparator's offset, 200 fixed-seed mismatch samples at tt: sigma 4.42 mV, one-sided 95% upper bound 4.82 mV | `make cmp-offset-record` on b669f29, 2026-12-24 |
+| doc/records/cmp_offset_breakdown.md | the offset sigma with mismatch on one device group at a time (30 samples, tt), as signed off and for the latch sizes tried | scratch decks from the comparator bench's (`signoff sim`, 30 samples, tt), as signed off on 7c9e9f0 and with the latch sizes tried |
 | doc/records/crossings.csv | the block benches once at each crossing of the corners' ranges (ss_cold, ff_hot_lv, ff_hot_wcs, ss_cold_bcs), DAC array extracted as tools/crossings.toml sets it | `make crossings` on 350a93c with the comparator and core changed in the work tree (its header lists them), 2026-12-23 |
 | doc/records/flash_tt.csv, flash_ss_cold.csv, flash_ff_hot.csv | the nine flash thresholds, all comparators strobed together on the real amplifier output: within 0.53 LSB of nominal | `make flash` (benches/flash.py record at each corner), 2026-12-23 18:16 UTC |
 | doc/records/flash_mc_tt.csv | the same with mismatch at tt, six seeds (one stopped with 'timestep too small'): sigma 0.78 to 1.71 LSB, worst −3.08 LSB | `make flash-mc`, 2026-12-23 18:16 UTC |

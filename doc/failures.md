@@ -369,7 +369,7 @@ Cause: trap integration of the search deck with the enlarged comparator latch. T
 the nominal thresholds with gear, and with trap on the latch as signed off; a tenfold smaller step
 under trap did not help.
 
-Fix: the searches run on gear only. Scratch runs of that CI run's search deck, ff_hot, low power,
+Fix: the searches run on gear first. Scratch runs of that CI run's search deck, ff_hot, low power,
 plain ngspice (threshold brackets of q0, q4 and q8, mV):
 
 | deck | q0 | q4 | q8 | analysis |
@@ -383,8 +383,14 @@ plain ngspice (threshold brackets of q0, q4 and q8, mV):
 The planted fault adc_core_cmp4_inputs_crossed went uncaught in that run, as one of its twelve
 model runs (ss_cold, fast, sample 3) stopped on all four set-ups: trap 1e-3 at 9.91 us, gear 1e-3
 (offset 0.33 LSB) at 17.03 us, and both reltol 1e-4 set-ups at their first time point. Its deck on
-gear 1e-3 with the offset at 0.67 LSB ran through, so the set-ups are now gear 1e-3 at offsets 0,
-0.33 and 0.67 LSB, then gear 1e-4.
+gear 1e-3 with the offset at 0.67 LSB ran through.
+
+With gear alone (CI rehearsal of ab6b64b: gear 1e-3 at offsets 0, 0.33 and 0.67 LSB, then gear
+1e-4), ff_hot low power read 0.04 dB, but the model runs at tt, sample 3, stopped on every set-up
+in both modes (rows sndr_fast, sndr_lp and model_lock without a value); on trap 1e-3 they had run
+through. The set-ups are now gear 1e-3, then the four earlier ones (trap 1e-3; gear 1e-3 at 0.33
+LSB; trap 1e-4 at 0.33; gear 1e-4 at 0.67), then gear 1e-3 at 0.67 LSB. The set-up on which each
+run of either rehearsal ran is in the list, and a run that gear 1e-3 serves keeps its thresholds.
 
 ## The model gave no figure when its loop lost lock
 
