@@ -52,7 +52,8 @@ flash:
 flash-mc:
 	$(PYTHON) benches/flash.py mc --corner tt --samples 6
 
-# the converter and lock benches' step control against the tight set-up, tt (about 100 core-minutes)
+# the converter and lock benches' step control against the tight set-up, tt (about 260 core-minutes,
+# 70 minutes on six cores: doc/records/converter_tolerance.csv)
 tolerance: logic-so extract
 	$(PYTHON) tools/tolerance.py -o doc/records/converter_tolerance.csv
 

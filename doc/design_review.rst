@@ -251,7 +251,9 @@ unless the line says otherwise.
      - serious
      - Per-group breakdown named the latch NMOS pair: 2u/1u, latch PMOS 3u/0.3u.
      - Row cmp_offset: 4.65 mV at tt (CI rehearsal of ab6b64b); ``make cmp-offset-record``, 200 samples at tt:
-       sigma 4.42 mV, 95% upper bound 4.82 mV (b669f29).
+       sigma 4.42 mV, 95% upper bound 4.82 mV (b669f29). Costs: the flash search read its thresholds
+       25 mV high under trap (searches on gear first; Design failures, 'Flash thresholds off under
+       trap'); one converter stop at ss_cold, low power (signoff/pending, converter_stop).
    * - N6
      - The offset search read a dead comparator as -31.97 mV, sigma 0, and passed.
      - serious

@@ -392,6 +392,20 @@ through. The set-ups are now gear 1e-3, then the four earlier ones (trap 1e-3; g
 LSB; trap 1e-4 at 0.33; gear 1e-4 at 0.67), then gear 1e-3 at 0.67 LSB. The set-up on which each
 run of either rehearsal ran is in the list, and a run that gear 1e-3 serves keeps its thresholds.
 
+## A converter stop in the enlarged comparator's latch
+
+Symptom: the converter run at ss_cold in low power stopped once with 'timestep too small' at
+288.885 us (step 2.6e-20 s, cause unrecorded) in both CI rehearsals (cc14e6f, ab6b64b) and ran
+through on its second set-up with every figure met. Its deck, run again in plain ngspice with all
+nodes saved from 288.7 us, stopped at the same instant.
+
+Cause, as far as read: comparator 3's NOR latch flipping Q 1.5 ns into a slow StrongARM decision
+(XN rising from 0.55 to 0.69 V over 1.5 ns, steps of 0.1 to 0.18 ns), the place of the earlier
+NaN stops ('Timestep too small' was a NaN). The latch NMOS at 2u/1u decides more slowly, so the
+NOR latch sees a slower edge.
+
+Fix: none yet; signoff/pending, converter_stop.
+
 ## The model gave no figure when its loop lost lock
 
 The model stopped with an error when a record held conversions not valid. With the middle
