@@ -242,10 +242,12 @@ def figures(kind, path, tck, vddd, nconv):
             sys.exit("converter.py: the last conversion is not in range and within 12 LSB: no lock")
         print(f"conversions = {k + 1}")
         return
-    k_lock = cv.lock_index(locked, dvalid)
+    # tracking from the first lock to the end: a later loss of lock counts
+    k_lock = cv.first_lock(locked, dvalid)
     e, k_worst = cv.err_max(dout, x, k_lock)
     print(f"lock_conversion = {k_lock + 1}")
     print(f"err_max_lsb = {e:.4f}")
+    print(f"lost_after_lock = {cv.lost_after_lock(locked, dvalid, dout, x, k_lock)}")
     print(f"err_worst_conversion = {k_worst + 1}")
     b = cv.budget(x, p, c, vres, k_lock)
     for name, val in b.items():
@@ -258,31 +260,37 @@ def figures(kind, path, tck, vddd, nconv):
     print(f"p_analog_uw = {p_w * 1e6:.4f}")
     for name, (v, i) in zip(("vdda", "vrefp", "vrefn", "vcm"), pins):
         print(f"p_{name}_uw = {cv.mean_power(t, [(v, i)], ts[k_lock] - 6.5 * tck, ts[-1] - 6.5 * tck) * 1e6:.4f}")
-    agree(x, p, dout, k_lock)
+    agree(x, p, dout, vres, locked & dvalid)
 
 
-def agree(x, d, dout, k_lock):
-    """The model on the same input from reset, its parameters from the block runs at this corner:
-    agree_db compares the RMS reconstruction errors after the lock. A block run that fails leaves
-    agree_db unprinted, so its row fails while the transistor figures stand."""
+def agree(x, d, dout, vres, ok_tr):
+    """The model on the same input from reset, its parameters from the block runs at this corner,
+    over the window from the later of the two first locks (at least cv.AGREE_MIN conversions, both
+    locked throughout): agree_db compares the RMS reconstruction errors, agree_d_share counts the
+    conversions whose prediction D the model repeats (it sees the thresholds through the loop), and
+    agree_residue_lsb compares the residue at the strobe on the transistors' own input and D (it sees
+    the DAC, the gain and the settling). A block run or window that fails leaves all three
+    unprinted, so their rows fail while the transistor figures stand."""
     run, speed = env("SIGNOFF_DIR"), int(round(float(env("SIGNOFF_SPEED"))))
     try:
         params, _ = blocks.parameters(run, speed, env("SIGNOFF_CORNER"), None)
         m = adc.run(params, x, noise=False)
-        # from the later of the two locks, over the same conversions
-        lost = np.nonzero(~m.dvalid)[0]
-        first = max(k_lock, int(lost[-1]) + 1 if lost.size else 0)
+        first = cv.agree_window(ok_tr, m.locked & m.dvalid)
         e_tr = adc.rms_error(dout, x, first, x.size)
         e_model = adc.rms_error(m.dout, x, first, x.size)
         a = adc.agree_db(params, x, dout, first, x.size)
-    except (blocks.BlockError, adc.ParamsError, adc.ModelError) as e:
+        share = cv.d_share(m.d, d, first)
+        res_err = adc.residue_error_lsb(params, x, d, vres, first)
+    except (blocks.BlockError, adc.ParamsError, adc.ModelError, cv.MeasureError) as e:
         print(f"converter.py: no agree_db: {e}", file=sys.stderr)
         return
     print(f"rms_err_lsb = {e_tr:.4f}")
     print(f"model_rms_err_lsb = {e_model:.4f}")
-    print(f"model_lock_conversion = {int(np.argmax(m.locked)) + 1}")
+    print(f"model_lock_conversion = {int(np.argmax(m.locked & m.dvalid)) + 1}")
     print(f"agree_from_conversion = {first + 1}")
-    print(f"model_d_same = {int(np.count_nonzero(m.d == d))}")
+    print(f"agree_conversions = {x.size - first}")
+    print(f"agree_d_share = {share:.4f}")
+    print(f"agree_residue_lsb = {res_err:.4f}")
     print(f"agree_db = {a:.4f}")
     print(f"flash_reruns = {blocks.RERUNS}")
 

@@ -36,19 +36,17 @@ def ideal_count(r):
     return sum((r > DELTA * j).astype(int) for j in range(-3, 4))
 
 
-def lock_index(locked, dvalid):
-    """First conversion from which LOCKED and DVALID stay high to the end; None if never."""
+def first_lock(locked, dvalid):
+    """First conversion with LOCKED and DVALID both high; None if never."""
     ok = np.asarray(locked, bool) & np.asarray(dvalid, bool)
     if ok.size == 0:
         raise MeasureError("no conversions")
-    if not ok[-1]:
-        return None
-    bad = np.nonzero(~ok)[0]
-    return 0 if bad.size == 0 else int(bad[-1]) + 1
+    return int(np.argmax(ok)) if ok.any() else None
 
 
 def err_max(dout, x, k_lock):
-    """Worst |DOUT - x| over conversions k >= k_lock, and the conversion where it falls."""
+    """Worst |DOUT - x| over every conversion k >= k_lock (the first lock; a later loss of lock
+    counts), and the conversion where it falls."""
     if k_lock is None:
         raise MeasureError("the converter never locked: no error after lock")
     e = np.abs(np.asarray(dout, float)[k_lock:] - np.asarray(x, float)[k_lock:])
@@ -56,6 +54,47 @@ def err_max(dout, x, k_lock):
         raise MeasureError("lock came after the last conversion")
     k = int(np.argmax(e))
     return float(e[k]), k_lock + k
+
+
+def lost_after_lock(locked, dvalid, dout, x, k_lock, within=12.0):
+    """Conversions k >= k_lock out of lock (LOCKED or DVALID low) or more than `within` LSB off."""
+    if k_lock is None:
+        raise MeasureError("the converter never locked")
+    sl = slice(k_lock, None)
+    ok = np.asarray(locked, bool)[sl] & np.asarray(dvalid, bool)[sl] & \
+        (np.abs(np.asarray(dout, float)[sl] - np.asarray(x, float)[sl]) <= within)
+    return int(np.count_nonzero(~ok))
+
+
+AGREE_MIN = 64                 # conversions in the model's agreement window, at least
+
+
+def agree_window(ok_tr, ok_model, min_len=AGREE_MIN):
+    """Agreement window of the transistors and the model (ok: LOCKED and DVALID, a conversion each):
+    from the later of the two first locks to the end. Fails if it is shorter than min_len or either
+    side is out of lock inside it."""
+    ok_tr, ok_model = np.asarray(ok_tr, bool), np.asarray(ok_model, bool)
+    if ok_tr.size != ok_model.size:
+        raise MeasureError(f"{ok_tr.size} transistor conversions against {ok_model.size} of the model")
+    if not ok_tr.any() or not ok_model.any():
+        raise MeasureError("the transistors or the model never locked: no agreement window")
+    first = max(int(np.argmax(ok_tr)), int(np.argmax(ok_model)))
+    if ok_tr.size - first < min_len:
+        raise MeasureError(f"agreement window of {ok_tr.size - first} conversions, {min_len} needed")
+    for side, ok in (("transistors", ok_tr), ("model", ok_model)):
+        bad = np.nonzero(~ok[first:])[0]
+        if bad.size:
+            raise MeasureError(f"the {side} lost lock at conversion {first + int(bad[0]) + 1}, "
+                               "inside the agreement window")
+    return first
+
+
+def d_share(d_model, d_tr, first):
+    """Share of conversions k >= first where the model's prediction D equals the transistors'."""
+    a, b = np.asarray(d_model, int)[first:], np.asarray(d_tr, int)[first:]
+    if a.size == 0 or a.size != b.size:
+        raise MeasureError("no conversions to compare predictions over")
+    return float(np.count_nonzero(a == b)) / a.size
 
 
 def first_good(dout, x, over, under, within=12.0):

@@ -251,6 +251,20 @@ def agree_db(params, x_codes, dout_transistors, first, last, noise=False):
     return abs(20.0 * math.log10(e_model / e_tr))
 
 
+def residue_error_lsb(params, x_codes, d, vres, first):
+    """RMS of (v_transistors - v) / (G lsb_v settle) over conversions first.. : the residue that the
+    transistors' amplifier put out at the strobe against the model's residue_v on the same input and
+    prediction D, in LSB at the input. It sees the DAC weights, the gain and the settling."""
+    lsb = lsb_v(params["vr_v"])
+    settle = settle_factor(params["t_amp_ns"], params["res_settle_ns"])
+    p_eff = dac_levels(params["dac_weights_lsb"])[np.asarray(d, dtype=int)]
+    v = residue_v(np.asarray(x_codes, dtype=float), p_eff, params["res_gain"], lsb, settle)
+    e = (np.asarray(vres, dtype=float) - v)[first:] / (params["res_gain"] * lsb * settle)
+    if e.size == 0:
+        raise ModelError(f"no conversions from {first}")
+    return float(np.sqrt(np.mean(e ** 2)))
+
+
 # ---- SNDR
 
 def tone(n, cycles, nrec, dbfs=-1.0):

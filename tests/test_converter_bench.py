@@ -1,4 +1,6 @@
 """Tests of the converter bench's run checks and start-up figure (benches/converter.py)."""
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -9,7 +11,10 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
+import blocks  # noqa: E402
 import converter  # noqa: E402
+from model import adc  # noqa: E402
+from tests import synth_converter  # noqa: E402
 
 TCK = 62.5e-9
 
@@ -87,6 +92,75 @@ class InputCommonMode(unittest.TestCase):
             os.environ.pop("SIGNOFF_VICM", None)
             if old is not None:
                 os.environ["SIGNOFF_VICM"] = old
+
+
+class Figures(unittest.TestCase):
+    """Known answers: waves drawn from the model with ideal parameters at known sampling edges
+    (tests/synth_converter.py) read back by figures() and agree()."""
+    NCONV = 100
+
+    @classmethod
+    def setUpClass(cls):
+        cls.params = adc.load_params(os.path.join(ROOT, "tests", "cases", "model_ideal_fast.json"))
+
+    def run_figures(self, lose=(), params=None):
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "waves.txt")
+            truth = synth_converter.write(path, self.params, self.NCONV, TCK, lose=lose)
+            env = {"SIGNOFF_DIR": d, "SIGNOFF_SPEED": "1", "SIGNOFF_CORNER": "tt"}
+            old = {k: os.environ.get(k) for k in env}
+            os.environ.update(env)
+            real = blocks.parameters
+            blocks.parameters = lambda *a: (params or self.params, None)
+            out, err = io.StringIO(), io.StringIO()
+            try:
+                with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+                    converter.figures("converter", path, TCK, 1.2, self.NCONV)
+            finally:
+                blocks.parameters = real
+                for k, v in old.items():
+                    if v is None:
+                        os.environ.pop(k, None)
+                    else:
+                        os.environ[k] = v
+        fig = dict(ln.split(" = ") for ln in out.getvalue().splitlines() if " = " in ln)
+        return fig, truth, err.getvalue()
+
+    def test_known_answers(self):
+        fig, t, _ = self.run_figures()
+        x, m = t["x"], t["model"]
+        k0 = int(np.argmax(m.locked & m.dvalid))
+        self.assertEqual(int(fig["conversions_seen"]), self.NCONV)
+        self.assertEqual(int(fig["lock_conversion"]), k0 + 1)
+        self.assertAlmostEqual(float(fig["err_max_lsb"]), float(np.max(np.abs(m.dout - x)[k0:])), places=3)
+        self.assertEqual(int(fig["lost_after_lock"]), 0)
+        self.assertEqual(int(fig["false_locked"]), 0)
+        # the residue was drawn with the ideal gain: the budget's fit reads it back
+        self.assertAlmostEqual(float(fig["budget_res_gain"]), self.params["res_gain"], places=3)
+        self.assertEqual(int(fig["budget_miscodes"]), 0)
+        self.assertAlmostEqual(float(fig["p_analog_uw"]), t["p_uw"], places=3)
+        # the model on its own waves: the same D everywhere, the same residue, 0 dB
+        self.assertEqual(int(fig["agree_from_conversion"]), k0 + 1)
+        self.assertEqual(int(fig["agree_conversions"]), self.NCONV - k0)
+        self.assertEqual(float(fig["agree_d_share"]), 1.0)
+        self.assertLess(float(fig["agree_residue_lsb"]), 1e-3)
+        self.assertEqual(float(fig["agree_db"]), 0.0)
+
+    def test_loss_of_lock_mid_run(self):
+        fig, t, err = self.run_figures(lose=(60, 61, 62))
+        self.assertEqual(int(fig["lost_after_lock"]), 3)
+        self.assertGreater(float(fig["err_max_lsb"]), 90.0)
+        # the transistors out of lock inside the window: no agreement figures
+        self.assertNotIn("agree_db", fig)
+        self.assertNotIn("agree_d_share", fig)
+        self.assertIn("inside the agreement window", err)
+
+    def test_model_gain_off(self):
+        # the model's gain 12.5 % off reads in the residue figure and the prediction share
+        p = dict(self.params, res_gain=self.params["res_gain"] * 9 / 8)
+        fig, _, _ = self.run_figures(params=p)
+        self.assertGreater(float(fig["agree_residue_lsb"]), 0.75)
+        self.assertLess(float(fig["agree_d_share"]), 1.0)
 
 
 if __name__ == "__main__":

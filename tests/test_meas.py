@@ -50,11 +50,59 @@ class ErrMax(unittest.TestCase):
 
 
 class Lock(unittest.TestCase):
-    def test_lock_index(self):
-        self.assertEqual(cv.lock_index([0, 1, 0, 1, 1], [1, 1, 1, 1, 1]), 3)
-        self.assertEqual(cv.lock_index([1, 1, 1], [1, 1, 1]), 0)
-        self.assertIsNone(cv.lock_index([1, 1, 0], [1, 1, 1]))
-        self.assertEqual(cv.lock_index([1, 1, 1, 1], [0, 1, 1, 1]), 1)
+    def test_first_lock(self):
+        self.assertEqual(cv.first_lock([0, 1, 0, 1, 1], [1, 1, 1, 1, 1]), 1)
+        self.assertEqual(cv.first_lock([1, 1, 1], [1, 1, 1]), 0)
+        self.assertEqual(cv.first_lock([1, 1, 1, 1], [0, 1, 1, 1]), 1)
+        self.assertIsNone(cv.first_lock([0, 0, 0], [1, 1, 1]))
+
+    def test_loss_of_lock_mid_run_counts(self):
+        # review case N3: locked at 2, lost lock for 3 conversions 95 LSB off (LOCKED high on one of
+        # them), locked again: err_max and the lost count see it
+        n = 12
+        x = np.full(n, 500.0)
+        dout = x + 2.0
+        dout[6:9] = 595.0
+        locked = np.array([0, 0, 1, 1, 1, 1, 1, 0, 0, 1, 1, 1], bool)
+        dvalid = np.array([0, 0, 1, 1, 1, 1, 0, 0, 0, 1, 1, 1], bool)
+        k = cv.first_lock(locked, dvalid)
+        self.assertEqual(k, 2)
+        self.assertEqual(cv.err_max(dout, x, k), (95.0, 6))
+        self.assertEqual(cv.lost_after_lock(locked, dvalid, dout, x, k), 3)
+        # clean run: none lost; a conversion 12.5 LSB off counts although locked
+        self.assertEqual(cv.lost_after_lock(np.ones(n, bool), np.ones(n, bool), x + 12, x, 0), 0)
+        off = x.copy()
+        off[5] += 12.5
+        self.assertEqual(cv.lost_after_lock(np.ones(n, bool), np.ones(n, bool), off, x, 0), 1)
+        with self.assertRaises(cv.MeasureError):
+            cv.lost_after_lock(locked, dvalid, dout, x, None)
+
+    def test_agree_window(self):
+        ok = np.ones(100, bool)
+        tr, m = ok.copy(), ok.copy()
+        tr[:23], m[:30] = False, False
+        self.assertEqual(cv.agree_window(tr, m, 64), 30)         # the later of the two first locks
+        self.assertEqual(cv.agree_window(m, tr, 64), 30)
+        with self.assertRaises(cv.MeasureError):                  # 70 conversions, 71 needed
+            cv.agree_window(tr, m, 71)
+        for side in (0, 1):                                       # a loss of lock inside the window
+            a, b = tr.copy(), m.copy()
+            (a, b)[side][80] = False
+            with self.assertRaises(cv.MeasureError):
+                cv.agree_window(a, b, 64)
+        with self.assertRaises(cv.MeasureError):                  # never locked
+            cv.agree_window(np.zeros(100, bool), m, 64)
+        with self.assertRaises(cv.MeasureError):
+            cv.agree_window(tr[:99], m, 64)
+
+    def test_d_share(self):
+        d = np.arange(10)
+        e = d.copy()
+        e[[1, 7]] += 1
+        self.assertEqual(cv.d_share(e, d, 2), 7 / 8)                # conversion 1 lies before the window
+        self.assertEqual(cv.d_share(d, d, 0), 1.0)
+        with self.assertRaises(cv.MeasureError):
+            cv.d_share(d, d, 10)
 
     def test_first_good(self):
         x = np.array([0, 0, 0, 0, 0.0])
