@@ -4,7 +4,7 @@ flash: the nine thresholds, strobed together on the residue amplifier's output, 
 .param tr = 0.3n
 .param vr = 0.4
 .param lsb = {2*vr/1023}
-* search range +-9.45 LSB about nominal (ss_cold's ends lie 7 LSB out), last step 0.15 LSB
+* search range +-9.45 LSB about nominal, three times the mismatch record's worst, last step 0.15 LSB
 .param step0 = 4.8
 .param nprobe = 7
 

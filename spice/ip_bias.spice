@@ -27,8 +27,8 @@ XEN NG ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u
 
 * ---- start-up without static current
 * EN's rising edge kicks X through CK, MS pulls PG low, and MXS discharges X once NG is up. MXR
-* holds X low while EN is low. Without MS the core stayed off after EN at ss_cold in low power, and
-* took 39 us to start after a 0.1 us supply ramp.
+* holds X low while EN is low. MS is needed: without it the core stays off after EN at ss_cold in
+* low power and takes 39 us to start after a 0.1 us supply ramp.
 * CK: 19.4 fF against 3 fF on X lifts X to 0.58 V, and X is back under 0.1 V within 45 ns
 XCK X EN cap_cmim w=3.6u l=3.6u
 XMS PG X VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
@@ -45,7 +45,7 @@ XSPB IBN SPB DPB VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88
 * ICN: L = 4u for half the unit current, into the OTA's NMOS cascode diode at 0.44 V
 * Two units always on, so ICN falls to one half in low power where the branches fall to a quarter.
 * The diode is in moderate inversion and its VGS falls more than the weakly inverted cascodes': at a
-* quarter VCN fell 131 mV at tt and the sinks sat 3 mV under VDSsat; at one half it falls 75 mV and
+* quarter VCN would fall 131 mV at tt, the sinks 3 mV under VDSsat; at one half it falls 75 mV and
 * the sinks keep 35 mV or more at every corner (0.15 uW at tt).
 XPC1 ICN PG VDDA VDDA sg13_lv_pmos w=0.8u l=4u ng=2 as=0.14p ad=0.14p ps=1.48u pd=1.48u
 XPC3 DPC PG VDDA VDDA sg13_lv_pmos w=0.8u l=4u ng=2 as=0.14p ad=0.14p ps=1.48u pd=1.48u

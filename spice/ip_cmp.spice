@@ -3,8 +3,8 @@
 * The threshold is subtracted in charge ahead of a single input pair. In phase 1 each input cap
 * stores VGR minus its ladder tap, and in phase 2 its far plate moves to the OTA output, so that the
 * floating gates see alpha ((VOP - VON) - (TP - TN)), alpha about 0.72, and the threshold does not
-* move their common mode. The core ties VGR to VREFN, 0.4 V, because with VCM there the PMOS pair
-* could not decide 71 mV within the strobe at ss_cold at the top of the input common-mode range
+* move their common mode. The core ties VGR to VREFN, 0.4 V, for the PMOS pair's Vsg: from VCM it
+* cannot decide 71 mV within the strobe at ss_cold at the top of the input common-mode range
 * (Design failures, 'False lock at the top of the common-mode range'). In the core P2 opens as STB
 * rises and the tail turns on after it, so each comparator's kickback stays on its own caps.
 
@@ -17,8 +17,8 @@ XS3N FN P1 TN VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 XS3P FN P1B TN VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * P2: minimum 0.15u/0.13u, N and P of equal width so that their gate feedthrough cancels. They open
 * on a floating far plate just before the strobe, and a gate's net channel charge grows with its
-* level, so the difference between the two sides' injection follows VOP - VON. 0.5u/0.5u put 42 % of
-* VOP - VON on FP - FN, these put 1.4 % with P2C's slow fall and 0.2 % with the anchors below. About
+* level, so the difference between the two sides' injection follows VOP - VON. These put 1.4 % of
+* VOP - VON on FP - FN with P2C's slow fall, 0.2 % with the anchors below (0.5u/0.5u: 42 %). About
 * 0.5 MOhm at ss_cold gives tau 5 ns on 9 fF, against 7 ticks of P2.
 XS2N FP P2 VOP VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
 XS2P FP P2B VOP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
@@ -33,8 +33,8 @@ XCP GP FP cap_cmim w=4.6u l=4.6u
 XCN GN FN cap_cmim w=4.6u l=4.6u
 * far-plate anchors, 8 fF to VSSA
 * With the far plates open at the strobe, the tail's rise lifts the floating gates through Cgs.
-* Without anchors the pair's Vsg at ss_cold stayed near 0.42 V and decisions 150 mV from the
-* threshold took 20 ns, with them decisions 75 mV away take 12 ns. 20 fF was faster still but
+* Without anchors the pair's Vsg at ss_cold stays near 0.42 V and decisions 150 mV from the
+* threshold take 20 ns; with them decisions 75 mV away take 12 ns. Not 20 fF, though faster: it
 * loads the residue amplifier more, whose settling has little margin.
 XCFP FP VSSA cap_cmim w=2.3u l=2.3u
 XCFN FN VSSA cap_cmim w=2.3u l=2.3u
@@ -65,8 +65,8 @@ XM2 DN GN TAIL VDDA sg13_lv_pmos w=2.4u l=0.5u ng=2 as=0.41p ad=0.21p ps=4.08u p
 * cross-coupled PMOS: on second; 2.3 mV at 1u/0.3u, 1.3 mV at 3u, as 1/sqrt(area)
 XM3 XP XN DP VDDA sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM4 XN XP DN VDDA sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* cross-coupled NMOS: on last, yet 5.7 mV at 0.6u/0.3u. Width alone hardly helped (4u/0.3u: 5.3 mV),
-* as a wider pair conducts earlier, at less gain; long L turns it on later: 2.4 mV at 2u/1u, and
+* cross-coupled NMOS: on last, yet 5.7 mV at 0.6u/0.3u. Long L turns it on later: 2.4 mV at 2u/1u.
+* Width alone does not (4u/0.3u: 5.3 mV), as a wider pair conducts earlier, at less gain. Cost:
 * decisions at ss_cold take 3.8 to 6.5 ns (75 to 1 mV) of the 31 ns strobe, against 1.5 to 2.2 ns.
 XM5 XP XN VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 XN XP VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -90,8 +90,8 @@ XL2C L2 XP VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u
 XL2D Q QB L2 VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 * clear
 * Hold Q low while P1E is high, so that the latch has one operating point and a decision on the
-* threshold cannot linger past the next sampling. The NOR pair alone sat metastable at Q 0.61 V,
-* drawing 10 uA a side. The logic reads Q at tick 16, half a tick before P1E rises.
+* threshold cannot linger past the next sampling. Without it the NOR pair sits metastable at Q
+* 0.61 V, drawing 10 uA a side. The logic reads Q at tick 16, half a tick before P1E rises.
 * minimum: it overcomes Q's two series 0.6u PMOS only while QB is low, clears Q in 0.6 ns at ss_cold
 XQR Q P1E VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.06p ad=0.06p ps=1.1u pd=1.1u
 .ends ip_cmp

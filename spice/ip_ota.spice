@@ -13,8 +13,8 @@ XWBP IBP VSSA cparasitic c=5f
 * VCN: 0.6u/12u, moderate inversion, so that it falls with temperature and corner as the cascodes'
 * VGS does and the sinks sit near VDS 0.2 V at every corner. ICN is half in low power, not a quarter
 * (ip_bias). At +-380 mV out the cascodes and the sinks stay at least 37 and 35 mV above VDSsat in
-* both modes (least: cascodes at ff_hot fast, sinks at ss_cold low power). The first cut's 0.3u/12u
-* in strong inversion rose to 0.57 V at ff_hot.
+* both modes (least: cascodes at ff_hot fast, sinks at ss_cold low power; Design failures, 'NMOS
+* cascodes out of saturation at ff_hot').
 XDCN ICN ICN VSSA VSSA sg13_lv_nmos w=0.6u l=12u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XWCN ICN VSSA cparasitic c=5f
 * VCP: 0.3u for 0.47 uA at 1.55 uA/um (gmid_pmos, tt, |VGS| 0.6 V). At ICP's 0.61 uA it sits at
@@ -24,9 +24,9 @@ XWCP ICP VSSA cparasitic c=5f
 
 * ---- input pair
 * VIN drives VOP's folding node, so VIN up pulls VOP down.
-* 12u for 5 uA at 0.42 uA/um (gmid_nmos, tt, VGS 0.26 V), gm 0.1 mS. The branches are twice the
-* first cut's for a loop time constant of about 40 ns at ss_cold: the nine comparators' 150 fF sit
-* on each output. L = 1u keeps its 36 fF of gate small on the 0.4 pF summing node.
+* 12u for 5 uA at 0.42 uA/um (gmid_nmos, tt, VGS 0.26 V), gm 0.1 mS, for a loop time constant of
+* about 40 ns at ss_cold: the nine comparators' 150 fF sit on each output. L = 1u keeps its 36 fF
+* of gate small on the 0.4 pF summing node.
 XM1 FA VIN TAIL VSSA sg13_lv_nmos w=12u l=1u ng=4 as=2.04p ad=1.02p ps=17.4u pd=6.3u
 XM2 FB VIP TAIL VSSA sg13_lv_nmos w=12u l=1u ng=4 as=2.04p ad=1.02p ps=17.4u pd=6.3u
 * tail: 40 units, 10 uA

@@ -18,8 +18,8 @@ XY1P Y1 AN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XY2N Y2 Y1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XY2P Y2 Y1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * output: x3, an edge of 0.67 ns at tt and 0.98 ns at ss_cold on 300 fF, for the 1 ns asked
-* The NMOS is 1.8u, not 1.5u, because the pull-down is the slower edge. With 1.5u the falling output
-* lagged, and Y-YB skew was 70 ps at ss_cold against 33 ps now.
+* The NMOS is 1.8u, not 1.5u, because the pull-down is the slower edge: Y-YB skew 33 ps at ss_cold,
+* against 70 ps with 1.5u.
 XY3N Y Y2 VSSA VSSA sg13_lv_nmos w=1.8u l=0.13u ng=3 as=0.432p ad=0.432p ps=3.84u pd=3.84u
 XY3P Y Y2 VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
 

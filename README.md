@@ -8,16 +8,7 @@ SPEED = 1) or at 250 kS/s for a 5 kHz band with the bias at one quarter (low pow
 The datasheet, doc/datasheet.md, gives its use: pins, clock and references, start-up, timing and
 every row's figure; `make datasheet-plots` makes its plots.
 
-```
- INP/INN ──[TG φ1]──┐ bottom plates        top plates (summing nodes)
- VREFP ──[φ2·D]─────┼── split DAC array ────────┬────[Cf = 4 Cu]────┐
- VREFN ──[φ2·D̄]─────┘  10 bit, cap_cmim          └─(−) folded-cascode (+)┴── VOP/VON ──┐
-                                    autozero φ1e ──── OTA, SC CMFB to VCM              │ φ2
- VDDA EN SPEED ── constant-gm bias ──┘          ladder taps (φ1) ──┬── Cc ────────────┴── 9 StrongARM
-                                              VREFP─[32 R]─VREFN ──┘  per comparator       + SR latch
- CLK (16 fs) RST_N ── logic: sequencer, predictor, y = p + 12c − 42, acquisition ── D[9:0], phases
-                                       └── DOUT[9:0] DVALID LOCKED OVR ◄── 7 thermometer + 2 overrange
-```
+The block diagram is in the datasheet, section Block diagram.
 
 ## Pins
 
@@ -100,7 +91,7 @@ signoff/ip_ota.toml, ends SIGNOFF OPEN until the OTA is drawn.
 
 Records outside CI, each naming its run, are listed in the datasheet: the flash thresholds with all
 nine comparators strobed together (within 0.53 LSB of nominal at the three corners; sigma 0.78 to
-1.71 LSB over six mismatch seeds at tt), the start-up that sets the hold-off, the block benches at
+1.71 LSB over five of six mismatch seeds at tt), the start-up that sets the hold-off, the block benches at
 the crossings of the corners, the model's SNDR against sampling rate and residue gain, the recovery
 after an overrange and the CI's cost per bench. Rows not met and parts not yet done are listed in
 signoff/pending.

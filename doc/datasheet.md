@@ -14,6 +14,8 @@ It has two modes, chosen by the SPEED pin:
 | fast | 1 | 1 MS/s | 20 kHz | 16 MHz | full |
 | low power | 0 | 250 kS/s | 5 kHz | 4 MHz | one quarter |
 
+## Block diagram
+
 ```
  INP/INN ──[TG φ1]──┐ bottom plates        top plates (summing nodes)
  VREFP ──[φ2·D]─────┼── split DAC array ────────┬────[Cf = 4 Cu]────┐
@@ -22,7 +24,7 @@ It has two modes, chosen by the SPEED pin:
  VDDA EN SPEED ── constant-gm bias ──┘          ladder taps (φ1) ──┬── Cc ────────────┴── 9 StrongARM
                                               VREFP─[32 R]─VREFN ──┘  per comparator       + SR latch
  CLK (16 fs) RST_N ── logic: sequencer, predictor, y = p + 12c − 42, acquisition ── D[9:0], phases
-                                       └── DOUT[9:0] DVALID LOCKED    ◄── 7 thermometer + 2 overrange
+                                       └── DOUT[9:0] DVALID LOCKED OVR ◄── 7 thermometer + 2 overrange
 ```
 
 A conversion is 16 clock ticks. The input is sampled on the DAC's bottom plates in phase 1 (ticks 0
