@@ -27,7 +27,7 @@ R_REF = 10.0           # ohm, board reference output impedance, with 1 nF at the
 T_RST = 2              # reset (and, in the lock run, EN) released after this many clock periods
 # Step control. trtol stays at ngspice's 1 for XSPICE decks: with 7 (xtrtol) a step grew across
 # the comparators' regeneration, Newton ran off, PSP returned NaN and the NaN stopped the run
-# (Design failures, "'Timestep too small' was a NaN"). reltol 1e-3 is ngspice's default; the
+# (Design failures, 'Timestep too small was a NaN'). reltol 1e-3 is ngspice's default; the
 # header sets 1e-4. A run that stops is run again from t = 0 on the next set-up (another time
 # grid, then reltol 1e-4, then TIGHT), since ngspice's resume restarts the analysis anyway.
 STEP = {"edge": 4e-9, "max_ticks": 1 / 12, "reltol": 1e-3, "xtrtol": None, "delay": 0.5e-9}
