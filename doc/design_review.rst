@@ -4,7 +4,8 @@ Design review
 Reviews: the plan before any circuit (R1 to R6), by reading alone (S1 to S3), the first circuits (L1
 to L9), closing the corners (L10), the model (M1 to M6), the flow (F1), the logic (O1) and the
 signed-off design (N1 to N12; N3 to N5 and N10 open, signoff/pending). Figures name their run.
-"CI ab6b64b" is the CI rehearsal of ab6b64b, every corner (README, Results); other figures are
+"CI ab6b64b" is the CI rehearsal of ab6b64b, every corner (README, Results); "CI ab6b64b waves"
+is that rehearsal's six converter runs read again with the figures of N3 and N4; other figures are
 transistor schematic at tt unless the row says otherwise. A status other than met names its
 signoff/pending entry, review item or run.
 
@@ -192,6 +193,24 @@ signoff/pending entry, review item or run.
      - Latch NMOS 2u/1u, PMOS 3u/0.3u
      - cmp_offset 4.65 mV (CI ab6b64b); 4.42 mV over 200 (b669f29)
      - met; cost: converter_stop
+   * - N3
+     - Tracking read from the last re-lock: 10 conversions 95.5 LSB off passed
+     - serious
+     - err_max from the first lock; row track_lost
+     - tests/test_meas.py, test_converter_bench.py; track_lost 0 (CI ab6b64b waves)
+     - met
+   * - N4
+     - Agreement window down to 2 conversions; RMS blind to gain 6 to 9.5
+     - serious
+     - Window from the later first lock, ≥ 64, both locked; rows model_d_share, model_residue
+     - d_share 0.906 to 0.943, residue 0.10 to 0.41 LSB (CI ab6b64b waves)
+     - met
+   * - N5
+     - blocks.py and the converter's figures untested: noise ×2 passed
+     - serious
+     - Known-answer tests on synthetic flash, noise, array and converter files
+     - tests/test_blocks.py, test_converter_bench.py: 27 mutants, each fails
+     - met
    * - N6
      - Offset search passed a dead comparator (−31.97 mV, sigma 0)
      - serious
