@@ -66,6 +66,22 @@ def cases():
     for k in range(210, 240):
         x[k] = 23.0
     c["overrange_bottom"] = (x, None, None)
+    # a band-edge sine from the phase where one result's zero slope overruns, and outliers on its
+    # steep parts: slope overranges, each followed by the gap's in-range result (mid-point history)
+    x = sine_case(400, 20e3, math.radians(303), h)
+    for i, k in enumerate(range(60, 400, 23)):
+        x[k] += 300.0 if i % 2 else -300.0
+    c["steep_reacquire"] = (x, None, None)
+    # one in-range result, then at once beyond full scale (rail, not slope) or a step (a slope
+    # overrange whose gap overranges too)
+    x = [511.5] * (h + 10)
+    for _ in range(6):
+        x += [1300.0] * 3 + [1029.0] + [1300.0] * 3 + [1029.0] * 6 + [1300.0] * 3 + [1029.0, 1300.0] + [500.0] * 8
+    for _ in range(6):
+        x += [-300.0] * 3 + [-6.0] + [-300.0] * 3 + [-6.0] * 6 + [-300.0] * 3 + [-6.0, -300.0] + [500.0] * 8
+    for i in range(8):
+        x += [200.0] * 12 + [456.0 + 3 * i] + [800.0] * 10
+    c["after_one_result"] = (x, None, None)
     # EN low and high again while tracking, and while OVR is high
     x = sine_case(300, 3e3)
     en = [True] * 300

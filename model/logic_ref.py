@@ -28,7 +28,8 @@ def rtl_holdoff(path=RTL):
 SEED = 0xACE1
 MID = 512
 STEP0 = 256
-STEPMIN = 64
+STEPMIN = 96                          # the in-range window's width
+SLOPE2 = 96                           # move on a slope overrange
 HOLDOFF = rtl_holdoff()
 RESET_OUTPUTS = {"p1": 1, "p1e": 1, "p2": 0, "stb": 0, "dp": 0, "dn": 0, "dout": 0, "dvalid": 0,
                  "locked": 0, "ovr": 0}
@@ -93,7 +94,9 @@ class IpLogic:
     def reset(self):
         self.p = MID
         self.yh = MID
-        self.acq = True
+        self.acq = True                   # no history: the next in-range result starts it
+        self.one = False                  # the history holds a single result, at zero slope
+        self.gap = False                  # the conversion being read followed a slope overrange
         self.step = STEP0
         self.hold = self.holdoff
         self.en_q = False
@@ -113,7 +116,7 @@ class IpLogic:
         yc = clamp10(y)
         en_q, self.en_q = self.en_q, en
         if not en or not en_q or self.hold != 0:
-            self.p, self.yh, self.acq, self.step = MID, MID, True, STEP0
+            self.p, self.yh, self.acq, self.one, self.gap, self.step = MID, MID, True, False, False, STEP0
             self.hold = self.holdoff if (not en or not en_q) else self.hold - 1
             self.dvalid = self.locked = self.ovr = False
         elif over or under:
@@ -122,14 +125,21 @@ class IpLogic:
                 self.dout = 1023 if over else 0
             self.dvalid = self.ovr = rail
             self.locked = False
-            self.p = clamp10(self.p + self.step if over else self.p - self.step)
-            self.step = max(self.step >> 1, STEPMIN)
-            self.acq = True
+            # right after a single result (zero slope) the overrange is the input's slope
+            slope = self.one and not rail
+            mv = SLOPE2 if slope else self.step
+            self.p = clamp10(self.p + mv if over else self.p - mv)
+            if not slope:
+                self.step = max(self.step >> 1, STEPMIN)
+                self.acq = True
+            self.one, self.gap = False, slope
         else:
             self.dout, self.dvalid, self.locked, self.ovr = yc, True, True, False
-            self.p = clamp10(yc + d if self.acq else 2 * yc - self.yh + d)
+            # after a slope overrange the missed result is the mid-point of its neighbours
+            yp = (self.yh + yc) >> 1 if self.gap else self.yh
+            self.p = clamp10(yc + d if self.acq else 2 * yc - yp + d)
             self.yh = yc
-            self.acq = False
+            self.one, self.gap, self.acq = self.acq, False, False
             self.step = STEP0
         self.lfsr = lfsr_step16(self.lfsr)
 

@@ -200,6 +200,25 @@ class TestModel(unittest.TestCase):
         # up to 48 LSB beyond the rail the loop stays in range: clamped, LOCKED, OVR low
         self.assertEqual(ref.run([1023.0 + 47.0] * 60)[-1][1:], (1023, True, True, False))
 
+    def test_slope_overrange(self):
+        # one in-range result (zero slope), then an overrange on a 58 LSB a conversion ramp: p moves
+        # 96, and the next result (632) fills the missed conversion with the mid-point (506 + 632) / 2
+        lg = ref.IpLogic(holdoff=0, use_dither=False)
+        lg.boundary(0)                                  # boundary 0: the end of reset
+        ps, valid = [], []
+        for x in (512.0, 570.0, 628.0, 686.0):
+            ps.append(lg.p)
+            lg.boundary(ref.flash(x, lg.p))
+            valid.append(lg.dvalid)
+        self.assertEqual(ps, [512, 506, 602, 2 * 632 - (506 + 632) // 2])
+        self.assertEqual(valid, [True, False, True, True])
+        # the same overrange at the rail is beyond full scale, not a slope: acquisition goes on
+        lg = ref.IpLogic(holdoff=0, use_dither=False)
+        lg.boundary(0)
+        lg.p, lg.yh, lg.acq, lg.one = 1023, 1023, False, True
+        lg.boundary(ref.flash(1300.0, 1023))
+        self.assertEqual((lg.p, lg.ovr, lg.acq, lg.gap, lg.step), (1023, True, True, False, 128))
+
     def test_reset_mid_run(self):
         xs = [ref.sine(n, 400.0, 3e3, 1e6, 0.0) for n in range(200)]
         rst = [n == 90 for n in range(200)]

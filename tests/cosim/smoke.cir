@@ -135,12 +135,12 @@ compose ck3  values    1 (-1)  11.25    7   512   511     0 ; hold-off ignores o
 compose ck4  values    1    0  11.25    7   512   511     0 ; first acquisition step: over
 compose ck5  values    1    1  11.25    7   768   255     0 ; +256
 compose ck6  values    1    2  11.25    7   896   127     0 ; +128
-compose ck7  values    1    3  11.25    7   960    63     0 ; +64
-compose ck8  values    1    4  11.25    7  1023     0     0 ; +64, clamped; over at 1023
+compose ck7  values    1    3  11.25    7   992    31     0 ; +96, the floor
+compose ck8  values    1    4  11.25    7  1023     0     0 ; +96, clamped; over at 1023
 compose ck9  values    1    5   3.25   80     0     0  1023 ; beyond full scale: DVALID, OVR
 compose ck10 values    1    5  11.25   87  1023     0  1023 ; D stays at 1023; c = 0
 compose ck11 values    1    6   3.25   48     0     0   981 ; 1023 + 0 - 42: DVALID, LOCKED
-compose ck12 values    1    7  11.25    7  1023     0   981 ; over, clamped: DVALID, LOCKED low
+compose ck12 values    1    7  11.25    7  1023     0   981 ; over after one result: +96 (slope), clamped; DVALID, LOCKED low
 compose ck13 values    1    8   3.25   48     0     0   993 ; c = 1
 compose ck14 values    1    9  11.25    7  1023     0   993
 compose ck15 values    1   10   3.25   48     0     0  1005 ; c = 2
@@ -152,12 +152,12 @@ compose ck20 values    2 (-1)  11.25    7   512   511  1017 ; hold-off after EN 
 compose ck21 values    2    0  11.25    7   512   511  1017 ; first acquisition step: under
 compose ck22 values    2    1  11.25    7   256   767  1017 ; -256
 compose ck23 values    2    2  11.25    7   128   895  1017 ; -128
-compose ck24 values    2    3  11.25    7    64   959  1017 ; -64
-compose ck25 values    2    4  11.25    7     0  1023  1017 ; -64: 0; under at 0
+compose ck24 values    2    3  11.25    7    32   991  1017 ; -96, the floor
+compose ck25 values    2    4  11.25    7     0  1023  1017 ; -96: 0; under at 0
 compose ck26 values    2    5   3.25   80     0     0     0 ; beyond full scale: DVALID, OVR
 compose ck27 values    2    5  11.25   87     0  1023     0 ; D stays at 0; c = 4
 compose ck28 values    2    6   3.25   48     0     0     6 ; 0 + 48 - 42
-compose ck29 values    2    7  11.25    7     0  1023     6 ; under, clamped: DVALID, LOCKED low
+compose ck29 values    2    7  11.25    7     0  1023     6 ; under after one result: -96 (slope), clamped; DVALID, LOCKED low
 compose ck30 values    2    8   3.25   48     0     0    18 ; c = 5
 compose ck31 values    2   10   3.25   48     0     0    30 ; c = 6
 compose ck32 values    2   12   3.25   48     0     0    42 ; c = 7

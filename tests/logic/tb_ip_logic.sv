@@ -277,7 +277,8 @@ module tb_ip_logic;
       end
     end
 
-    // phase sweep of the 20 kHz sine at the first acquisition step; late phases listed, not failed
+    // phase sweep of the 20 kHz sine at the first acquisition step: every phase locks within NLOCK
+    // conversions from reset; any late phase is listed and fails the case
     nmiss = 0; worst = 0; misses = ""; e0 = errors;
     for (int deg = 0; deg < 360; deg++) begin
       kind = 1; s_amp = AMP; s_f = 20.0e3; s_ph = PI * deg / 180.0; s_n0 = HOLDOFF;
@@ -289,12 +290,13 @@ module tb_ip_logic;
     end
     $display("INFO phase sweep: %0d of 360 phases need more than %0d conversions (deg:conversions)%s",
              nmiss, NLOCK, misses);
-    if (worst <= NSTAY + 1 && errors == e0) begin
+    if (worst <= NLOCK && nmiss == 0 && errors == e0) begin
       passes++;
-      $display("PASS %-22s worst lock in %0d conversions (misses listed above: design finding)", "phase_sweep", worst);
+      $display("PASS %-22s worst lock in %0d conversions of %0d, every phase", "phase_sweep", worst, NLOCK);
     end else begin
       fails++;
-      $display("FAIL %-22s worst lock in %0d conversions, %0d check errors", "phase_sweep", worst, errors - e0);
+      $display("FAIL %-22s worst lock in %0d conversions of %0d, %0d phases late (listed above), %0d check errors",
+               "phase_sweep", worst, NLOCK, nmiss, errors - e0);
     end
 
     // dither: DOUT mod 12 on a slow ramp; without dither a, a, a+6, a+6 (2 classes, 50 %)
