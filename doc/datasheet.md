@@ -107,6 +107,37 @@ to 4 MHz before setting SPEED = 0, and set SPEED = 1 before raising the clock to
 to the bias unsynchronised, and the logic does not see it. A change of SPEED or of the clock while
 converting has not been simulated; DVALID is the only sign of a valid result.
 
+## Logic
+
+The logic (rtl/ip_logic.sv) runs every phase from flops on CLK. Tick k runs from the k-th rising
+CLK edge of a conversion to the next; k.5 is the falling edge inside it.
+
+| output | ticks | made by |
+|---|---|---|
+| P1, sampling: bottom plates on the input | 0 to 7 | a rising-edge flop |
+| P1E, autozero: summing nodes closed | 0.5 to 6.5 | a falling-edge flop: opens half a tick before P1 falls (bottom-plate sampling) |
+| P2, amplification: bottom plates on the DAC | 7.5 to 15.5 | a falling-edge flop: half-tick gaps to P1 |
+| DP, DN = P2 · D, P2 · D̄ | 7.5 to 15.5 | falling-edge flops beside P2 |
+| STB, flash strobe | 14.5 to 15 | the AND of a falling-edge flop (14.5 to 15.5) and a rising-edge flop (14 to 15), which never switch on the same edge, so it cannot glitch |
+
+The flash's latches hold their decision after STB. The logic reads them on the rising edge that
+ends tick 15, forms the result and the next prediction there, and changes D only there, while P2 is
+low.
+
+From the residue r = x − p (LSB) the flash gives c = q1 + … + q7 (0 to 7), under = not q0 (r ≤ −48)
+and over = q8 (r > 48). The result is y = p + 12c − 42, the mid-point of the decided 12-LSB bin,
+clamped to 0 to 1023; the history holds clamped results. In tracking, p = 2y[n−1] − y[n−2] + d,
+clamped. The dither d (−6 to 5, one flash bin) keeps the grid p − 42 + 12c from repeating along a
+slow input, which would make the quantization error tonal; the same p drives the DAC and the
+reconstruction, so d is subtracted exactly. d = floor(12 s / 256) − 6, where s is the top byte of a
+16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed ACE1h) stepped on every rising CLK edge; its period,
+65535, is odd, so the sequence sampled once a conversion keeps the full period.
+
+RST_N low clears every flop at once and holds phase 1 (P1 and P1E high, every other output low), so
+the core's nodes keep a DC path. Two flops synchronise the release, and P1 and P1E stay high from
+reset into conversion 0. EN passes through two flops. No flop has an initial value or an unknown
+source.
+
 ## Output timing
 
 DOUT and DVALID change together on the rising CLK edge that starts the next conversion (the edge
@@ -125,17 +156,30 @@ DOUT on any later CLK edge of a period in which DVALID is high, for example the 
 ## Acquisition and lock
 
 After the hold-off the prediction starts at mid-scale (512). While the residue lies beyond the
-flash's range of ±48 LSB, the prediction moves by 256 LSB towards the input, and the step halves on
-each further overrange to a floor of 64 LSB. The first in-range conversion loads both history
-registers with its result, so prediction resumes with zero slope, and DVALID and LOCKED rise. In
-tracking the prediction extrapolates the last two results. A −1 dBFS sine at the band edge (20 kHz
-at 1 MS/s, 5 kHz at 250 kS/s) stays within the flash's range (lock bench, stim 0; model records).
+flash's range of ±48 LSB, each overrange moves the prediction towards the input by 256 LSB, then
+128, then 96 on every further one. The floor of 96 LSB is the width of the in-range window, so a step
+never jumps across a still input, and it outruns a band-edge sine (at most 64 LSB a conversion at
+full scale). The first in-range conversion loads both history registers with its result, so
+prediction resumes with zero slope, and DVALID and LOCKED rise.
+
+A steep input overruns that zero slope at once: the next conversion overranges by its slope (36 to
+64 LSB a conversion). Then the prediction moves 96 LSB towards it, two conversions of such a slope,
+and keeps the first result in its history. The next in-range result fills the missed conversion
+with the mid-point of the two, so tracking resumes with the slope measured over them. If that
+conversion overranges too, acquisition goes on from 256 LSB. In tracking the prediction
+extrapolates the last two results. A −1 dBFS sine at the band edge (20 kHz at 1 MS/s, 5 kHz at 250
+kS/s) stays within the flash's range (lock bench, stim 0; model records).
 
 Any residue beyond ±48 LSB during tracking, from a step or a slope the predictor cannot follow,
 sends the converter back to acquisition: DVALID and LOCKED fall and DOUT keeps its last result until
-the next in-range conversion. The lock rows take at most 25 conversions from reset at every corner.
-In the logic's own bench, 20 of 360 starting phases of a −1 dBFS band-edge sine need 33 to 37
-conversions (Design review, R3). Lock is measured in fast mode only.
+the next in-range conversion. In the logic's own bench (`make logic-icarus`, phase_sweep) a −1 dBFS
+band-edge sine locks from every one of 360 starting phases at the first acquisition step within 28
+conversions from reset (limit 32); before the slope rule and the 96-LSB floor, 20 phases needed 33 to
+37 (Design failures, 'Late lock from some phases of a band-edge sine'). On transistors, after the
+change, the lock bench at ss_cold locked in 24 conversions in all nine runs of rows lock and lock_cm
+(stim −1, 0, 1 at VCM and at VCM ± 0.1 V), with no conversion locked on wrong data and no rerun
+(`signoff sim signoff/initpredict.toml lock --corner ss_cold --at stim=-1,0,1 -j 2` on 065ba18,
+extracted DAC array). Lock is measured in fast mode only.
 
 ## Overrange
 
@@ -154,15 +198,15 @@ While acquisition steps towards the rail, DVALID is low.
 | input comes back to | conversions to a locked result within 12 LSB, at most |
 |---|---|
 | within 48 LSB of the rail it left | 5 |
-| mid-scale | 9 |
-| the opposite end | 17 |
+| mid-scale | 6 |
+| the opposite end | 12 |
 
 Recovery counts conversions from the first one back inside the range to the first with DVALID and
 LOCKED high and |DOUT − x| ≤ 12 LSB, from which every later one stays so. The figures are from the
 reference model in the ideal loop, both rails, 30 to 600 LSB beyond for 1 to 100 conversions and 16
-dither phases (`make overrange-record` on commit 30bdcca, doc/records/overrange_recovery.csv). The
+dither phases (`make overrange-record` on commit 065ba18, doc/records/overrange_recovery.csv). The
 worst case is the return to the opposite end after 10 or more conversions beyond the range, because
-the acquisition step then sits at its floor of 64 LSB. The rtl bench checks the RTL against the
+the acquisition step then sits at its floor of 96 LSB. The rtl bench checks the RTL against the
 model on such steps, and the co-simulation smoke deck reads OVR at both rails.
 
 ## Results
@@ -280,7 +324,7 @@ Records outside CI, each with the run that made it:
 | doc/records/crossings.csv | the block benches once at each crossing of the corners' ranges (ss_cold, ff_hot_lv, ff_hot_wcs, ss_cold_bcs), DAC array extracted as tools/crossings.toml sets it | `make crossings` on 350a93c with the comparator and core changed in the work tree (its header lists them), 2026-12-23 |
 | doc/records/flash_tt.csv, flash_ss_cold.csv, flash_ff_hot.csv | the nine flash thresholds, all comparators strobed together on the real amplifier output: within 0.53 LSB of nominal | `make flash` (benches/flash.py record at each corner), 2026-12-23 18:16 UTC |
 | doc/records/flash_mc_tt.csv | the same with mismatch at tt, six seeds (one stopped with 'timestep too small'): sigma 0.78 to 1.71 LSB, worst −3.08 LSB | `make flash-mc`, 2026-12-23 18:16 UTC |
-| doc/records/overrange_recovery.csv | conversions to a locked result after the input comes back from beyond full scale | `make overrange-record` on 30bdcca |
+| doc/records/overrange_recovery.csv | conversions to a locked result after the input comes back from beyond full scale: at most 12 | `make overrange-record` on 065ba18 |
 | doc/records/model_sndr.md, model_sndr_fs.csv, model_sndr_gain.csv | the model's SNDR against sampling rate and residue gain, ideal parameters, and how the gain sweep compares with the method's paper | `make model-records` on fbe6f51 |
 
 The start-up record was made before the comparators' gates were reset to VREFN and has not been run

@@ -592,3 +592,45 @@ deck).
 Fix: the comment gives about 12 fF; the eight other comparators in the bench are switched input
 networks sized to that figure, about 90 fF a side in phase 2, besides 80 fF for Cf, the CMFB's C1
 and the wire.
+
+## Late lock from some phases of a band-edge sine
+
+Symptom: in the logic's own bench (phase sweep: a −1 dBFS 20 kHz sine at 1 MS/s, 360 starting
+phases at the first acquisition step) 20 phases needed 33 to 37 conversions from reset to lock,
+against 32 (design review, item N10); the lock bench's stimulus, from the sine's peak, locked in 25.
+
+Cause: the acquisition, not the hold-off. The first in-range result loads the history with zero
+slope, so on a steep part of the sine (up to 57 LSB a conversion) the next conversion overranges,
+and the step then restarts at 256 LSB away from an input that was known to a few LSB; the loop
+went in range, out by 256, and back, three or four times. Where the steps reached their floor of 64
+LSB while the input ran the same way, they gained only 7 LSB a conversion on it.
+
+Fix: an overrange right after a single in-range result is taken as the input's slope. The
+prediction moves 96 LSB (two conversions of 36 to 64 LSB a conversion), the result stays in the
+history, and the next in-range result fills the missed conversion with the mid-point of the two,
+so tracking resumes with their slope. The step's floor is 96 LSB, the in-range window's width. The
+phase sweep then locks every phase within 28 conversions (`make logic-icarus`). The hold-off stays
+at 20: the start-up at ss_cold, run again after the comparators' gate reset moved to VREFN, settles
+in 13 (low power) and 15 (fast) conversions (`signoff sim ... startup --corner ss_cold --at
+speed=0,1`), where the record before the change read 11 and 12, and a hold-off of 16 had locked once
+on wrong data (section 'The CMFB starts from the wrong charge when EN and reset rise together').
+
+What was tried, each in the reference model (the rules changed in model/logic_ref.py) on the phase
+sweep's stimulus, 360 phases, hold-off 20, the slope move 100 LSB where it applies; a still input
+at every code for the last column:
+
+| acquisition | −1 dBFS: worst (phases over 32) | 0 dBFS: worst (phases over 32) | still input, worst |
+|---|---|---|---|
+| as signed off: 256, halving to 64; zero slope after one result | 37 (20) | 40 (59) | 25 |
+| floor 96 alone | 36 (21) | 39 (64) | 24 |
+| slope rule, floor 96, no mid-point: zero slope again after the gap | 40 (24) | 57 over 32, some with no lock within 40 | not run |
+| slope rule with mid-point, floor 64 | 33 (1) | 36 (18) | 25 |
+| the same, floor 32 | 54 over 32, some with no lock within 40 | 78 over 32, some with no lock within 40 | 25 |
+| the same, floor 64, step kept while the overrange keeps its sign | 31 (0) | 33 (1) | 26 |
+| the same, floor 64, step doubled (to 256) while the overrange keeps its sign | 30 (0) | 33 (3) | 27 |
+| slope rule with mid-point, floor 112 | 28 (0) | 28 (0) | no lock: the step jumps across the input |
+| slope rule with mid-point, floor 96 (kept; move 96 as kept: the same figures) | 28 (0) | 29 (0) | 24 |
+
+The slope move made no difference between 84 and 112 LSB at −1 dBFS (28 at each); 96 is the floor's
+constant. With the kept rules a hold-off of 16 would lock every phase within 24 conversions but
+leave one conversion over the start-up's 15 at ss_cold, and was not taken.
