@@ -298,7 +298,7 @@ def startup(t, w, ts, tck):
     just before each strobe of the hold-off (the prediction stays at 512, so the residue is the
     offset alone) against the last held conversion's, and the first conversion from which both
     stay within a quarter of an LSB (differential, 8 x 0.25 LSB at the output) and 10 mV (common
-    mode). The hold-off (Design review, S2) is set from this at ss_cold, with margin."""
+    mode). The hold-off (Design review, S2) is set from this at every corner, with margin."""
     n = logic_ref.HOLDOFF
     if ts.size < n:
         sys.exit(f"converter.py: {ts.size} conversions seen, the hold-off has {n}")

@@ -5,7 +5,7 @@
 // and Acquisition and lock sections give the rules, and model/logic_ref.py is its bit-exact reference.
 module ip_logic #(
     // conversions held after reset release or EN rising, 0..31: at mid-scale the outputs settle
-    // (CMFB within 10 mV, residue within 1/4 LSB) in 9 to 12 conversions (make startup-record);
+    // (CMFB within 10 mV, residue within 1/4 LSB) in 12 to 16 conversions (make startup-record);
     // with 16 the lock bench at ss_cold locked once on wrong data (stim 1, and stim 0 at VCM + 0.1 V)
     parameter int HOLDOFF = 20
 ) (

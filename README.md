@@ -98,6 +98,12 @@ a converter run about 34 core-minutes, against the aim of 45 minutes and 200 cor
 (doc/records/ci_cost.csv; signoff/pending, ci_cost). The drawn OTA's configuration,
 signoff/ip_ota.toml, ends SIGNOFF OPEN until the OTA is drawn.
 
+The acquisition changed after that run (review item N10; datasheet, Acquisition and lock): every
+starting phase of the logic bench's band-edge sine now locks within 28 conversions (limit 32), and
+the lock bench locked in 24 conversions with no false lock and no rerun in all nine lock and lock_cm
+runs at ss_cold and three at tt (`signoff sim`, the logic of 065ba18). The OpenROAD flow on it: setup
+slack 17.45 / 18.08 ns, hold 0.31 / 0.10 ns (slow / fast), 0 route violations.
+
 Records outside CI, each naming its run, are listed in the datasheet: the flash thresholds with all
 nine comparators strobed together (within 0.53 LSB of nominal at the three corners; sigma 0.78 to
 1.71 LSB over six mismatch seeds at tt), the start-up that sets the hold-off, the block benches at

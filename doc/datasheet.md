@@ -91,11 +91,11 @@ pin's share (p_vrefp_uw, p_vrefn_uw, p_vcm_uw); no record holds it yet.
    earliest; the lock bench locks at 24 or 25 conversions (lock), about 25 us in fast mode.
 
 The hold-off is set from the measured start-up: with EN and reset rising together at mid-scale, the
-amplifier's outputs settle (common mode within 10 mV, residue within a quarter LSB) in 9 to 12
-conversions at the three corners in both modes (doc/records/startup.txt). The common-mode feedback
-starts from the wrong charge while the bias is off, so the outputs' common mode starts 0.27 to 0.55
-V high. A hold-off of 16 let the lock bench lock once on wrong data at ss_cold (CI run of 6687b3f);
-20 gives none (lock_no_false).
+amplifier's outputs settle (common mode within 10 mV, residue within a quarter LSB) in 12 to 16
+conversions at the three corners in both modes, 16 at ff_hot in fast mode (doc/records/startup.txt,
+`make startup-record` on 56f3666). The common-mode feedback starts from the wrong charge while the
+bias is off, so the outputs' common mode starts 0.43 to 0.63 V high. A hold-off of 16 let the lock
+bench lock once on wrong data at ss_cold (CI run of 6687b3f); 20 gives none (lock_no_false).
 
 When EN falls, the bias turns off, and DVALID and LOCKED fall on the first CLK edge at which the
 synchronised EN is low. When EN rises again, the conversion in progress is discarded and then 20
@@ -176,10 +176,11 @@ the next in-range conversion. In the logic's own bench (`make logic-icarus`, pha
 band-edge sine locks from every one of 360 starting phases at the first acquisition step within 28
 conversions from reset (limit 32); before the slope rule and the 96-LSB floor, 20 phases needed 33 to
 37 (Design failures, 'Late lock from some phases of a band-edge sine'). On transistors, after the
-change, the lock bench at ss_cold locked in 24 conversions in all nine runs of rows lock and lock_cm
-(stim −1, 0, 1 at VCM and at VCM ± 0.1 V), with no conversion locked on wrong data and no rerun
-(`signoff sim signoff/initpredict.toml lock --corner ss_cold --at stim=-1,0,1 -j 2` on 065ba18,
-extracted DAC array). Lock is measured in fast mode only.
+change, the lock bench locked in 24 conversions in all nine runs of rows lock and lock_cm at
+ss_cold (stim −1, 0, 1 at VCM and at VCM ± 0.1 V) and in the three at tt (stim 0), with no
+conversion locked on wrong data and no rerun (`signoff sim signoff/initpredict.toml lock --corner
+ss_cold --at stim=-1,0,1` and `--corner tt --at stim=0`, the logic of 065ba18, extracted DAC array).
+Lock is measured in fast mode only.
 
 ## Overrange
 
@@ -316,7 +317,7 @@ Records outside CI, each with the run that made it:
 
 | record | what it shows | run |
 |---|---|---|
-| doc/records/startup.txt | the amplifier's start-up with EN and reset rising together at mid-scale, three corners, both modes: 9 to 12 conversions; sets the hold-off | `make startup-record` on 667ca49, 2026-12-23 |
+| doc/records/startup.txt | the amplifier's start-up with EN and reset rising together at mid-scale, three corners, both modes: 12 to 16 conversions; sets the hold-off | `make startup-record` on 56f3666, 2026-12-25 |
 | doc/records/ci_cost.csv | core-minutes and reruns a bench of the CI run's spec part: 462 in all, 61 minutes on 8 cores; one converter rerun, no lock rerun | tools/ci_cost.py on the CI rehearsal of ab6b64b |
 | doc/records/converter_tolerance.csv | the converter (both modes) and lock (three stimuli) benches' step control against the tight set-up, tt: integer figures equal (lock conversions, false locks, reruns 0 on every run); err_max within 0.0016 LSB, power within 0.05%, residue gain within 0.013%; 36 to 41% fewer time points and 36 to 45% less analysis time. The -20 dBFS sine, which stopped an earlier set-up, ran with the step control only: no rerun, err_max 6.40 LSB | `make tolerance` on c2f2eb8, 2026-12-25 (the record made again from that run's printout and logs after a fix of the tool's log search, `tools/tolerance.py --reread`) |
 | doc/records/cmp_offset_mc.csv | one comparator's offset, 200 fixed-seed mismatch samples at tt: sigma 4.42 mV, one-sided 95% upper bound 4.82 mV | `make cmp-offset-record` on b669f29, 2026-12-24 |
@@ -327,5 +328,5 @@ Records outside CI, each with the run that made it:
 | doc/records/overrange_recovery.csv | conversions to a locked result after the input comes back from beyond full scale: at most 12 | `make overrange-record` on 065ba18 |
 | doc/records/model_sndr.md, model_sndr_fs.csv, model_sndr_gain.csv | the model's SNDR against sampling rate and residue gain, ideal parameters, and how the gain sweep compares with the method's paper | `make model-records` on fbe6f51 |
 
-The start-up record was made before the comparators' gates were reset to VREFN and has not been run
-again; the flash records were.
+The start-up record was made again after the comparators' gates were reset to VREFN: 12 to 16
+conversions, against 9 to 12 before.

@@ -160,7 +160,8 @@ trtol 7 run that does not stop. The rerun ladder stays: a NaN, once in, stops an
 The startup bench (EN and reset rising together at mid-scale, ``make startup-record``) finds the OTA
 outputs' common mode 0.27 to 0.55 V above its held value in the first conversion, settling with a
 ratio of about 0.66 a conversion (C1 against C1 + C2 of the switched-capacitor CMFB) to within 10 mV
-in 9 to 12 conversions (doc/records/startup.txt, run of 2026-12-23 on 667ca49). In reset the CMFB holds CMC at VBN,
+in 9 to 12 conversions (doc/records/startup.txt, run of 2026-12-23 on 667ca49; 12 to 16 in the run
+of 2026-12-25 on 56f3666, after the comparators' gate reset moved to VREFN). In reset the CMFB holds CMC at VBN,
 which is 0 while EN is low, so C1 starts with the bias off. With EN already high (the residue deck,
 the converter run) it starts within a few mV. A hold-off of 16 conversions (CI run of 6687b3f) let
 the lock bench at ss_cold lock once on wrong data (stim 1, and stim 0 at VCM + 0.1 V: one
@@ -610,10 +611,14 @@ prediction moves 96 LSB (two conversions of 36 to 64 LSB a conversion), the resu
 history, and the next in-range result fills the missed conversion with the mid-point of the two,
 so tracking resumes with their slope. The step's floor is 96 LSB, the in-range window's width. The
 phase sweep then locks every phase within 28 conversions (`make logic-icarus`). The hold-off stays
-at 20: the start-up at ss_cold, run again after the comparators' gate reset moved to VREFN, settles
-in 13 (low power) and 15 (fast) conversions (`signoff sim ... startup --corner ss_cold --at
-speed=0,1`), where the record before the change read 11 and 12, and a hold-off of 16 had locked once
-on wrong data (section 'The CMFB starts from the wrong charge when EN and reset rise together').
+at 20: the start-up record, made again after the comparators' gate reset moved to VREFN (`make
+startup-record` on 56f3666), settles in 12 to 16 conversions (15 at ss_cold and 16 at ff_hot, fast
+mode), where the record before read 9 to 12, and a hold-off of 16 had locked once on wrong data
+(section 'The CMFB starts from the wrong charge when EN and reset rise together'). On transistors
+the lock bench then locked in 24 conversions in all nine runs of rows lock and lock_cm at ss_cold
+and in the three at tt (stim 0, VCM and VCM ± 0.1 V), with false_locked 0 and reruns 0 in each
+(`signoff sim ... lock --corner ss_cold --at stim=-1,0,1` and `--corner tt --at stim=0`, the logic
+of 065ba18).
 
 What was tried, each in the reference model (the rules changed in model/logic_ref.py) on the phase
 sweep's stimulus, 360 phases, hold-off 20, the slope move 100 LSB where it applies; a still input
@@ -633,4 +638,4 @@ at every code for the last column:
 
 The slope move made no difference between 84 and 112 LSB at −1 dBFS (28 at each); 96 is the floor's
 constant. With the kept rules a hold-off of 16 would lock every phase within 24 conversions but
-leave one conversion over the start-up's 15 at ss_cold, and was not taken.
+leave no conversion over the start-up's 16 at ff_hot, and was not taken.
