@@ -6,7 +6,8 @@
 module ip_logic #(
     // conversions held after reset release or EN rising, 0..31: at mid-scale the outputs settle
     // (CMFB within 10 mV, residue within 1/4 LSB) in 12 to 16 conversions (make startup-record);
-    // with 16 the lock bench at ss_cold locked once on wrong data (stim 1, and stim 0 at VCM + 0.1 V)
+    // with 16 the lock bench at ss_cold locked once on wrong data (stim 1, and stim 0 at VCM + 0.1 V).
+    // Set here only: the wrapper, the benches and model/logic_ref.py take this default.
     parameter int HOLDOFF = 20
 ) (
     input  logic       clk,
