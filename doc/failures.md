@@ -186,7 +186,8 @@ own; a run that stops runs again (section 'Timestep too small'). Open: signoff/p
 
 Symptom: with EN and reset rising together at mid-scale, the OTA outputs' common mode starts 0.27 to
 0.55 V above its held value and settles by about 0.66 a conversion (C1 against C1 + C2) to within 10
-mV in 9 to 12 conversions (`make startup-record` on 667ca49).
+mV in 9 to 12 conversions (`make startup-record` on 667ca49); 12 to 16 after the comparators'
+gate reset moved to VREFN (`make startup-record` on 56f3666).
 
 Cause: in reset the CMFB holds CMC at VBN, which is 0 while EN is low, so C1 starts with the bias
 off. With EN already high (residue deck, converter run) it starts within a few mV.
@@ -610,3 +611,45 @@ CMFB's C1 and the wire.
 | hard step, scratch deck, tt | 14.6 fF (the integration across the source's discontinuity, most likely) |
 | 0.3 ns edges, the same scratch deck | 11.36 fF |
 | bench, 30 samples a corner (`signoff sim ... comparator --corner C --samples 30 -j 1`, b669f29) | 11.24 fF mean at tt (10.7 to 12.4), 13.73 at ss_cold, 11.85 at ff_hot |
+
+## Late lock from some phases of a band-edge sine
+
+Symptom: in the logic's own bench (phase sweep: a −1 dBFS 20 kHz sine at 1 MS/s, 360 starting
+phases at the first acquisition step) 20 phases needed 33 to 37 conversions from reset to lock,
+against 32 (design review, item N10); the lock bench's stimulus, from the sine's peak, locked in 25.
+
+Cause: the acquisition, not the hold-off. The first in-range result loads the history with zero
+slope, so on a steep part of the sine (up to 57 LSB a conversion) the next conversion overranges,
+and the step then restarts at 256 LSB away from an input that was known to a few LSB; the loop
+went in range, out by 256, and back, three or four times. Where the steps reached their floor of 64
+LSB while the input ran the same way, they gained only 7 LSB a conversion on it.
+
+Fix: an overrange right after a single in-range result is taken as the input's slope: the
+prediction moves 96 LSB, the result stays in the history, and the next in-range result fills the
+missed conversion with the mid-point of the two, so tracking resumes with their slope. The step's
+floor is 96 LSB, the in-range window's width. The phase sweep locks every phase within 28
+conversions (`make logic-icarus`). The hold-off stays at 20: the start-up settles in 12 to 16
+conversions (`make startup-record` on 56f3666), and 16 had locked once on wrong data (section 'The
+CMFB starts from the wrong charge when EN and reset rise together'). Lock bench on transistors, the
+logic of 065ba18: 24 conversions, false_locked 0, reruns 0 in the nine runs of lock and lock_cm at
+ss_cold and three at tt (stim 0, VCM and VCM ± 0.1 V).
+
+What was tried, each in the reference model (the rules changed in model/logic_ref.py) on the phase
+sweep's stimulus, 360 phases, hold-off 20, the slope move 100 LSB where it applies; a still input
+at every code for the last column:
+
+| acquisition | −1 dBFS: worst (phases over 32) | 0 dBFS: worst (phases over 32) | still input, worst |
+|---|---|---|---|
+| as signed off: 256, halving to 64; zero slope after one result | 37 (20) | 40 (59) | 25 |
+| floor 96 alone | 36 (21) | 39 (64) | 24 |
+| slope rule, floor 96, no mid-point: zero slope again after the gap | 40 (24) | 57 over 32, some with no lock within 40 | not run |
+| slope rule with mid-point, floor 64 | 33 (1) | 36 (18) | 25 |
+| the same, floor 32 | 54 over 32, some with no lock within 40 | 78 over 32, some with no lock within 40 | 25 |
+| the same, floor 64, step kept while the overrange keeps its sign | 31 (0) | 33 (1) | 26 |
+| the same, floor 64, step doubled (to 256) while the overrange keeps its sign | 30 (0) | 33 (3) | 27 |
+| slope rule with mid-point, floor 112 | 28 (0) | 28 (0) | no lock: the step jumps across the input |
+| slope rule with mid-point, floor 96 (kept; move 96 as kept: the same figures) | 28 (0) | 29 (0) | 24 |
+
+The slope move made no difference between 84 and 112 LSB at −1 dBFS (28 at each); 96 is the floor's
+constant. With the kept rules a hold-off of 16 would lock every phase within 24 conversions but
+leave no conversion over the start-up's 16 at ff_hot, and was not taken.
