@@ -3,7 +3,7 @@ Design review
 
 Reviews: the plan before any circuit (R1 to R6), by reading alone (S1 to S3), the first circuits (L1
 to L9), closing the corners (L10), the model (M1 to M6), the flow (F1), the logic (O1) and the
-signed-off design (N1 to N12; N3 to N5 and N10 open, signoff/pending). Figures name their run.
+signed-off design (N1 to N12). Figures name their run.
 "CI ab6b64b" is the CI rehearsal of ab6b64b, every corner (README, Results); "CI ab6b64b waves"
 is that rehearsal's six converter runs read again with the figures of N3 and N4; other figures are
 transistor schematic at tt unless the row says otherwise. A status other than met names its
@@ -35,8 +35,8 @@ signoff/pending entry, review item or run.
      - Stale slope after acquisition: a band-edge sine never locks
      - serious
      - Both histories take the first in-range result; step 256 to 64
-     - lock 24 to 25 (CI ab6b64b); Icarus: 20 of 360 phases take 33 to 37
-     - met; phases: N10
+     - lock 24 to 25 (CI ab6b64b); every phase: N10
+     - met
    * - R4
      - Error budget open; ideal sampler on another scale than the DAC
      - serious
@@ -235,6 +235,12 @@ signoff/pending entry, review item or run.
      - Eight switched comparator inputs; phases through 1 kOhm
      - cin_ff 11.2 fF at tt (b669f29)
      - met
+   * - N10
+     - Lock: 20 of 360 starting phases take 33 to 37 conversions
+     - minor
+     - Overrange after one result read as slope; step floor 96 LSB; hold-off 20 kept
+     - Icarus sweep: worst 28, gated ≤ 32; lock 24, false 0 (12 runs, ss_cold and tt, 065ba18)
+     - met
    * - N11
      - Most converter and lock runs stopped: CI 90 min, 420 to 560 core-min
      - serious
@@ -242,11 +248,11 @@ signoff/pending entry, review item or run.
      - lock reruns 0 of 15, converter 1 (CI ab6b64b)
      - open: converter_stop
    * - N12
-     - Scales in four modules; a deck runner a bench
+     - Facts repeated and disagreeing; a 56-line RTL header; rows to 900 characters
      - minor
-     - model/scale.py; benches/benchrun.py
-     - tests/test_benchrun.py
-     - code met; documents: review_n12_documents
+     - model/scale.py; benches/benchrun.py; rows one line; failures as symptom, cause, fix, table
+     - tests/test_benchrun.py; flash mismatch from its record; OVR on the block diagram
+     - met
 
 Design failures behind the rows (case, cause, fix and what was tried):
 
@@ -270,6 +276,7 @@ Design failures behind the rows (case, cause, fix and what was tried):
 - N7: Design failures, 'Sampled noise taken in reset'
 - N8: Design failures, 'NMOS cascodes out of saturation at ff_hot'
 - N9: Design failures, 'The comparator's load on the OTA outputs'
+- N10: Design failures, 'Late lock from some phases of a band-edge sine'
 - N11: Design failures, 'Timestep too small'
 - N11: Design failures, 'Timestep too small was a NaN'
 - N11: Design failures, 'Timestep too small at a PULSE edge'
