@@ -26,8 +26,9 @@ class Record(unittest.TestCase):
             for n, log in ((1, "offset_mv           =  -3.33835e+00\n"), (2, "offset_v failed!\n")):
                 run = os.path.join(d, "spec", "comparator", f"tt_sample_{n}")
                 os.makedirs(run)
-                open(os.path.join(run, "run.sp"), "w").write(f".option seed={n} method=gear\n")
-                open(os.path.join(run, "run.log"), "w").write(log)
+                for name, text in (("run.sp", f".option seed={n} method=gear\n"), ("run.log", log)):
+                    with open(os.path.join(run, name), "w") as f:
+                        f.write(text)
             self.assertEqual(rec.samples(d), [(1, 1, -3.33835), (2, 2, None)])
 
 

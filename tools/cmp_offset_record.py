@@ -28,9 +28,13 @@ def samples(folder):
     out = []
     for run in glob.glob(os.path.join(folder, "spec", "comparator", "tt_sample_*")):
         n = int(run.rsplit("_", 1)[1])
-        deck = open(os.path.join(run, "run.sp")).read()
+        with open(os.path.join(run, "run.sp")) as f:
+            deck = f.read()
         log_path = os.path.join(run, "run.log")
-        log = open(log_path, errors="replace").read() if os.path.exists(log_path) else ""
+        log = ""
+        if os.path.exists(log_path):
+            with open(log_path, errors="replace") as f:
+                log = f.read()
         m, s = OFFSET.search(log), SEED.search(deck)
         out.append((n, int(s.group(1)) if s else None, float(m.group(1)) if m else None))
     return sorted(out)
