@@ -4,8 +4,7 @@ Design review
 Reviews: the plan before any circuit (R1 to R6), by reading alone (S1 to S3), the first circuits (L1
 to L9), closing the corners (L10), the model (M1 to M6), the flow (F1), the logic (O1) and the
 signed-off design (N1 to N12). Figures name their run.
-"CI ab6b64b" is the CI rehearsal of ab6b64b, every corner (README, Results); "CI ab6b64b waves"
-is that rehearsal's six converter runs read again with the figures of N3 and N4; other figures are
+"CI 99d4e06" is the CI run of 99d4e06, every corner (README, Results); other figures are
 transistor schematic at tt unless the row says otherwise. A status other than met names its
 signoff/pending entry, review item or run.
 
@@ -29,13 +28,13 @@ signoff/pending entry, review item or run.
      - Comparator inputs load the OTA beyond 120 fF: late settling or power
      - serious
      - PMOS single pair, 3x caps; OTA sized for 150 fF a side
-     - residue, ota_loop, converter with nine real comparators (CI ab6b64b)
+     - residue, ota_loop, converter with nine real comparators (CI 99d4e06)
      - met
    * - R3
      - Stale slope after acquisition: a band-edge sine never locks
      - serious
      - Both histories take the first in-range result; step 256 to 64
-     - lock 24 to 25 (CI ab6b64b); every phase: N10
+     - lock 24 (CI 99d4e06); every phase: N10
      - met
    * - R4
      - Error budget open; ideal sampler on another scale than the DAC
@@ -47,31 +46,31 @@ signoff/pending entry, review item or run.
      - Bridge's LSB node coupled to S breaks the weights once drawn
      - serious
      - LSB sub-array, bridge apart in dummy rings (ΔCb ≤ Cu/30, Cp ≤ Cu)
-     - ip_dac: DRC, LVS clean; array_ls 0.118 fF, array_lgnd 9.62 fF (CI ab6b64b)
+     - ip_dac: DRC, LVS clean; array_ls 0.118 fF, array_lgnd 9.62 fF (CI 99d4e06)
      - met
    * - R6
      - CI does not fit its time on a small machine
      - serious
      - Faults on short benches; no shared results; cheaper converter (L8)
-     - ``make ci-cost``: 61 min, 462 core-min (CI ab6b64b; aim 45, 200)
+     - ``make ci-cost``: 57 min, 438 core-min (CI 99d4e06; aim 45, 200)
      - open: ci_cost
    * - S1
      - Slow tones: tonal quantization error, 46 dB against 48
      - serious
      - Dither −6 to 5 on the prediction; one p for D and y
-     - Icarus ramp fills 12 classes; 45.7 dB without, 53.2 with (make test); sndr rows (CI ab6b64b)
+     - Icarus ramp fills 12 classes; 45.7 dB without, 53.2 with (make test); sndr rows (CI 99d4e06)
      - met
    * - S2
      - Unbiased OTA after EN looks in range: LOCKED on wrong data
      - serious
      - Hold-off of 20 conversions; start-up 9 to 12 (``make startup-record``)
-     - lock_no_false 0 (CI ab6b64b); 16 gave 1 at ss_cold (CI 6687b3f)
+     - lock_no_false 0 (CI 99d4e06); 16 gave 1 at ss_cold (CI 6687b3f)
      - met
    * - S3
      - Input common mode moves the summing nodes: pair starved at ss_cold
      - serious
      - VCM ± 0.1 V, differential drive; gates reset to VREFN
-     - res_*_cm, lock_cm, lock_no_false_cm, ss_cold (CI ab6b64b)
+     - res_*_cm, lock_cm, lock_no_false_cm, ss_cold (CI 99d4e06)
      - met
    * - L1
      - d_cosim aliases bit 32 up; node lists LSB first; one name, two domains
@@ -89,7 +88,7 @@ signoff/pending entry, review item or run.
      - CMFB with no defined start: residue gain read 3.9
      - serious
      - In reset CMC at VBN, outputs at VCM
-     - res_gain 7.84 to 7.89 from reset (CI ab6b64b)
+     - res_gain 7.84 to 7.89 from reset (CI 99d4e06)
      - met
    * - L4
      - Settling measure wrote a file and read the wrong vector
@@ -101,7 +100,7 @@ signoff/pending entry, review item or run.
      - bias_startup named a parameter its row does not sweep
      - serious
      - Deck stands alone, runs both modes
-     - bias_startup 0.13 to 1.05 us (CI ab6b64b)
+     - bias_startup 0.13 to 1.05 us (CI 99d4e06)
      - met
    * - L6
      - No Makefile; CI neither built the logic nor ran every test
@@ -119,7 +118,7 @@ signoff/pending entry, review item or run.
      - A converter run cost 35 core-minutes
      - serious
      - 4 ns clock edges; reruns on other set-ups
-     - ``make ci-cost``: 34 core-min a run (CI ab6b64b)
+     - ``make ci-cost``: 32 core-min a run (CI 99d4e06)
      - open: ci_cost
    * - L9
      - Passing rows stood in the pending list
@@ -131,7 +130,7 @@ signoff/pending entry, review item or run.
      - NOR latches metastable at the operating point: Q 0.61 V, 96 uA in reset
      - serious
      - NMOS clears Q while P1E is high
-     - flash deck, tt: every Q low, 13.5 uA; converter at every corner (CI ab6b64b)
+     - flash deck, tt: every Q low, 13.5 uA; converter at every corner (CI 99d4e06)
      - met
    * - M1
      - Thresholds from one long amplification read out of order
@@ -155,8 +154,8 @@ signoff/pending entry, review item or run.
      - A far or crossed comparator lies outside the first search: no figure
      - serious
      - Second search, whole range, both senses
-     - tests/test_model.py; crossed fault caught (CI 32d8704)
-     - open: missed in CI ab6b64b
+     - tests/test_model.py; crossed fault caught (CI 99d4e06; missed in ab6b64b)
+     - met
    * - M5
      - Residue within ±12 LSB: SNDR blind to the outer comparators (q3 on q5's taps: 49.4 to 50.3 dB, scratch, 2 samples)
      - note
@@ -185,25 +184,25 @@ signoff/pending entry, review item or run.
      - Settling read against the output at the strobe: 369 ns was 400
      - serious
      - Read against the settled output; OTA branches doubled
-     - res_settle 158 to 226 / 417 to 694 ns (CI ab6b64b)
+     - res_settle 158 to 226 / 417 to 694 ns (CI 99d4e06)
      - met
    * - N2
      - Comparator offset 7.34 mV (30 samples) could not show 8 mV
      - serious
      - Latch NMOS 2u/1u, PMOS 3u/0.3u
-     - cmp_offset 4.65 mV (CI ab6b64b); 4.42 mV over 200 (b669f29)
+     - cmp_offset 4.65 mV (CI 99d4e06); 4.42 mV over 200 (b669f29)
      - met; cost: converter_stop
    * - N3
      - Tracking read from the last re-lock: 10 conversions 95.5 LSB off passed
      - serious
      - err_max from the first lock; row track_lost
-     - tests/test_meas.py, test_converter_bench.py; track_lost 0 (CI ab6b64b waves)
+     - tests/test_meas.py, test_converter_bench.py; track_lost 0 (CI 99d4e06)
      - met
    * - N4
      - Agreement window down to 2 conversions; RMS blind to gain 6 to 9.5
      - serious
      - Window from the later first lock, ≥ 64, both locked; rows model_d_share, model_residue
-     - d_share 0.906 to 0.943, residue 0.10 to 0.41 LSB (CI ab6b64b waves)
+     - d_share 0.925 to 0.943, residue 0.10 to 0.41 LSB (CI 99d4e06)
      - met
    * - N5
      - blocks.py and the converter's figures untested: noise ×2 passed
@@ -215,13 +214,13 @@ signoff/pending entry, review item or run.
      - Offset search passed a dead comparator (−31.97 mV, sigma 0)
      - serious
      - Search ending at an end fails the run
-     - tests/test_comparator_bench.py; fault caught, 15 of 30 (CI ab6b64b)
+     - tests/test_comparator_bench.py; fault caught, 15 of 30 (CI 99d4e06)
      - met
    * - N7
      - Noise deck held RSTN low, left out the amplification
      - minor
      - RSTN high; amplification noise added
-     - 0.30 to 0.39 LSB rms (CI ab6b64b)
+     - 0.29 to 0.40 LSB rms (CI 99d4e06)
      - met
    * - N8
      - NMOS cascodes out of saturation at ±300 mV, ff_hot
@@ -239,13 +238,13 @@ signoff/pending entry, review item or run.
      - Lock: 20 of 360 starting phases take 33 to 37 conversions
      - minor
      - Overrange after one result read as slope; step floor 96 LSB; hold-off 20 kept
-     - Icarus sweep: worst 28, gated ≤ 32; lock 24, false 0 (12 runs, ss_cold and tt, 065ba18)
+     - Icarus sweep: worst 28, gated ≤ 32; lock 24, false 0 in all 15 (CI 99d4e06)
      - met
    * - N11
      - Most converter and lock runs stopped: CI 90 min, 420 to 560 core-min
      - serious
      - trtol 1; every edge's end a breakpoint
-     - lock reruns 0 of 15, converter 1 (CI ab6b64b)
+     - lock reruns 0 of 15, converter 1 (CI 99d4e06)
      - open: converter_stop
    * - N12
      - Facts repeated and disagreeing; a 56-line RTL header; rows to 900 characters

@@ -31,22 +31,21 @@ common mode outside VCM ± 0.1 V moves the amplifier's summing nodes with it.
 
 ## Results
 
-The figures below are from the CI rehearsal of ab6b64b (.ci/run on a clean clone, 8 cores, empty
-HOME, 2026-12-25): `signoff run` on signoff/initpredict.toml, signoff/ip_dac.toml and
-signoff/ip_ota.toml. The source
-column says where each comes from: extracted (transistor schematic with the DAC array extracted
-from its drawn layout, layout/ip_dac.py), schematic (transistors, no DAC array in the bench), model
-(Python model fed by block runs at the same corner and mismatch sample), or logic (the RTL and its
-routed netlist). Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C).
-The datasheet (doc/datasheet.md) has every row with its limit and notes.
+The figures below are from the CI run of 99d4e06 (.ci/run on a clean clone, 8 cores, empty HOME,
+2026-12-25): `signoff run` on signoff/initpredict.toml, signoff/ip_dac.toml and signoff/ip_ota.toml.
+The source column says where each comes from: extracted (transistor schematic with the DAC array
+extracted from its drawn layout, layout/ip_dac.py), schematic (transistors, no DAC array in the
+bench), model (Python model fed by block runs at the same corner and mismatch sample), or logic
+(the RTL and its routed netlist). Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot
+(1.32 V, 85 C). The datasheet has every row with its limit and notes.
 
 | row | figure | limit | corners | source, bench |
 |---|---|---|---|---|
-| track_tt, track | 6.19 to 6.51 LSB, both modes | ≤ 12 | all | extracted, converter |
+| track_tt, track | 6.19 to 6.51 LSB from the first lock, both modes | ≤ 12 | all | extracted, converter |
 | power_fast | 29.2 uW (49.7 at ff_hot) | ≤ 50 | tt | extracted, converter |
 | power_lp | 10.1 uW (6.12 at ss_cold, 16.8 at ff_hot) | ≤ 14 | tt | extracted, converter |
-| model_agree | 0.00 to 0.25 dB | ≤ 1.5 | all | model against extracted, converter |
-| lock, stim −1 / 0 / 1 | 25 / 24 / 25 conversions at every corner | ≤ 32 | all | extracted, lock |
+| model_agree | 0.00 to 0.04 dB | ≤ 1.5 | all | model against extracted, converter |
+| lock, stim −1 / 0 / 1 | 24 conversions in every run | ≤ 32 | all | extracted, lock |
 | lock_no_false | 0 in every run | 0 | all | extracted, lock |
 | bias_settle | 0.22 to 1.40 us | ≤ 20 | all | schematic, bias_enable |
 | bias_startup | 0.13 to 1.05 us | ≤ 20 | all | schematic, bias_startup |
@@ -56,44 +55,38 @@ The datasheet (doc/datasheet.md) has every row with its limit and notes.
 | ota_pm | 88.0 to 92.6° | ≥ 55 | all | extracted, ota_loop |
 | cmfb_pm | 89.4 to 92.4° | ≥ 55 | all | extracted, ota_loop |
 | cmp_offset | 4.65 mV sigma, 30 samples | ≤ 8 | tt | schematic, comparator |
-| sndr_fast | 52.6 to 53.5 dB, 4 samples a corner | ≥ 48 | all | model |
-| sndr_lp | 52.8 to 53.8 dB, 4 samples a corner | ≥ 48 | all | model |
-| sndr_fast_stretch | 52.6 to 53.5 dB | ≥ 50, gates nothing | all | model |
+| sndr_fast | 52.6 to 53.8 dB, 4 samples a corner | ≥ 48 | all | model |
+| sndr_lp | 52.8 to 53.6 dB, 4 samples a corner | ≥ 48 | all | model |
+| sndr_fast_stretch | 52.6 to 53.8 dB | ≥ 50, gates nothing | all | model |
 | model_lock (the project's own row) | 0 conversions not valid, 24 runs | 0 | all | model |
+| track_lost (own row) | 0 conversions out of lock or over 12 LSB after the first lock | 0 | all | extracted, converter |
+| model_d_share (own row) | 0.925 to 0.943 of 106 conversions | ≥ 0.85 | all | model against extracted, converter |
+| model_residue (own row) | 0.10 to 0.41 LSB rms | ≤ 0.75 | all | model against extracted, converter |
 | logic_bench, logic_reset | 0 mismatches, 0 unknown outputs | 0 | | logic, rtl |
-| flow_setup_slow / _fast | 17.43 / 18.06 ns | ≥ 0 | slow, fast | logic, flow |
-| flow_hold_slow / _fast | 0.32 / 0.10 ns | ≥ 0 | slow, fast | logic, flow |
+| flow_setup_slow / _fast | 17.45 / 18.08 ns | ≥ 0 | slow, fast | logic, flow |
+| flow_hold_slow / _fast | 0.31 / 0.10 ns | ≥ 0 | slow, fast | logic, flow |
 | flow_route | 0 violations | 0 | | logic, flow |
 | res_gain_cm (VCM ± 0.1 V) | 7.87 to 7.89 | 7.6 to 8.4 | ss_cold | extracted, residue |
 | res_settle_cm_fast / _lp | 216 to 237 / 653 to 740 ns | ≤ 400 / ≤ 1600 | ss_cold | extracted, residue |
-| lock_cm, lock_no_false_cm (stim −1, 0, 1) | 24 to 25 conversions; 0 false | ≤ 32, 0 | ss_cold | extracted, lock |
+| lock_cm, lock_no_false_cm (stim −1, 0, 1) | 24 conversions; 0 false | ≤ 32, 0 | ss_cold | extracted, lock |
 | ip_dac array_gain | 7.967 to 7.972 | 7.6 to 8.4 | all | extracted, array |
 | ip_dac array_ls, array_lgnd (the project's own rows) | 0.118 fF, 9.62 fF | ≤ 0.35, ≤ 10.5 fF | all | extracted, array |
 
-ip_dac is DRC-clean in the kit's KLayout deck and LVS-matched, and ended SIGNOFF PASS in that run.
-initpredict did not: two of its 24 model runs (tt, sample 3, both modes) stopped on every flash
-search set-up, so sndr_fast, sndr_lp and model_lock lacked a value (the figures above are of the
-other runs). Of the planted faults, ovr_rail_next_prediction, cmp_gate_reset_phase and
-ip_dac_msb_unit_off_bus were caught in that run and in the rehearsal of cc14e6f before it;
-adc_core_cmp4_inputs_crossed was not, in either, as one of its twelve model runs stopped on every
-set-up (ss_cold, sample 3 in cc14e6f; tt, sample 3 in ab6b64b, where sndr_fast had no value
-without the fault either), while its other runs read 32.2 to 37.0 dB against at least 48.
-The set-ups were changed after it; the eight model runs at tt then all gave a value (`signoff sim`
-of fd38b37's set-ups, tt, 4 samples each mode: sndr 52.63 to 53.63 dB, model_lock 0), and the whole of
-.ci/run has not been run again on the final commit (Design failures, 'Flash thresholds off under trap').
+initpredict and ip_dac ended SIGNOFF PASS in that run; signoff/ip_ota.toml ends SIGNOFF OPEN until
+the OTA is drawn (signoff/pending). The four planted faults were caught: ovr_rail_next_prediction
+(logic_bench, 290 mismatches), cmp_gate_reset_phase (cmp_offset, 15 of 30 runs with no value),
+adc_core_cmp4_inputs_crossed (sndr_fast 32.2 to 35.6 dB in all twelve runs) and
+ip_dac_msb_unit_off_bus (LVS).
 
-Lock runs no longer stop ('timestep too small'): reruns 0 in all 15. One converter run, ss_cold in
-low power, stopped once and ran through on its second set-up (signoff/pending, converter_stop). The
-cost is not down: the whole CI took 96 minutes, the spec part 61 minutes and 462 core-minutes, and
-a converter run about 34 core-minutes, against the aim of 45 minutes and 200 core-minutes for the whole CI
-(doc/records/ci_cost.csv; signoff/pending, ci_cost). The drawn OTA's configuration,
-signoff/ip_ota.toml, ends SIGNOFF OPEN until the OTA is drawn.
+Lock runs do not stop ('timestep too small'): reruns 0 in all 15. One converter run, ss_cold in low
+power, stopped once and ran through on its second set-up (signoff/pending, converter_stop); one flash
+search, in the tt fast converter run's model part, ran again on its second set-up. The cost is not
+down: the whole CI took 84 minutes, the spec part 57 minutes and 438 core-minutes, and a converter
+run about 32 core-minutes, against the aim of 45 minutes and 200 core-minutes for the whole CI
+(doc/records/ci_cost.csv; signoff/pending, ci_cost).
 
-The acquisition changed after that run (review item N10; datasheet, Acquisition and lock): every
-starting phase of the logic bench's band-edge sine now locks within 28 conversions (limit 32), and
-the lock bench locked in 24 conversions with no false lock and no rerun in all nine lock and lock_cm
-runs at ss_cold and three at tt (`signoff sim`, the logic of 065ba18). The OpenROAD flow on it: setup
-slack 17.45 / 18.08 ns, hold 0.31 / 0.10 ns (slow / fast), 0 route violations.
+Every starting phase of the logic bench's band-edge sine locks within 28 conversions (limit 32;
+datasheet, Acquisition and lock).
 
 Records outside CI, each naming its run, are listed in the datasheet: the flash thresholds with all
 nine comparators strobed together (within 0.53 LSB of nominal at the three corners; sigma 0.78 to

@@ -214,52 +214,52 @@ model on such steps, and the co-simulation smoke deck reads OVR at both rails.
 
 ## Results
 
-Every figure is from the CI rehearsal of ab6b64b (.ci/run on a clean clone, 2026-12-25), `signoff
-run` on signoff/initpredict.toml, signoff/ip_dac.toml and signoff/ip_ota.toml; the run column names
-the bench. ip_dac ended SIGNOFF PASS; initpredict did not, as two model runs (tt, sample 3, both
-modes) stopped on every flash search set-up. Their figures are from `signoff sim` of the model bench
-at tt with the set-ups changed after that run (fd38b37, 4 samples each mode). The whole of .ci/run
-has not been run on the final commit.
+Every figure is from the CI run of 99d4e06 (.ci/run on a clean clone, 2026-12-25), `signoff run` on
+signoff/initpredict.toml, signoff/ip_dac.toml and signoff/ip_ota.toml; the run column names the
+bench. initpredict and ip_dac ended SIGNOFF PASS; ip_ota is not drawn yet (SIGNOFF OPEN).
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C); "all" is the three.
-The flow rows are timed at the flow's own slow and fast corners. The last nine rows are the project's
-own, from its design review (S2, M6, S3, R5); the others are the specification's.
+The flow rows are timed at the flow's own slow and fast corners. The last twelve rows are the project's
+own, from its design reviews (S2, M6, S3, R5, N3, N4); the others are the specification's.
 
 | row | figure | limit | value | corners | source | run |
 |---|---|---|---|---|---|---|
-| track_tt | worst \|DOUT − x\| after lock, fast / low power | ≤ 12 LSB | 6.19 / 6.19 LSB | tt | extracted | CI ab6b64b, converter |
-| track | as track_tt, both modes | ≤ 12 LSB | 6.19 to 6.51 LSB (6.51 at ff_hot, low power) | all | extracted | CI ab6b64b, converter |
-| power_fast | power into VDDA and the references, fast | ≤ 50 uW | 29.2 uW (49.7 at ff_hot) | tt | extracted | CI ab6b64b, converter |
-| power_lp | as power_fast, low power | ≤ 14 uW | 10.1 uW (6.12 at ss_cold, 16.8 at ff_hot) | tt | extracted | CI ab6b64b, converter |
-| model_agree | model against transistors, RMS error ratio | ≤ 1.5 dB | 0.00 to 0.25 dB (0.25 at tt, fast) | all | model against extracted | CI ab6b64b, converter |
-| lock | conversions to lock, stim −1 / 0 / 1 | ≤ 32 | 25 / 24 / 25 | all | extracted | CI ab6b64b, lock |
-| bias_settle | bias within 2% after EN | ≤ 20 us | 0.22 to 1.40 us | all | schematic | CI ab6b64b, bias_enable |
-| bias_startup | bias within 2% after a supply ramp | ≤ 20 us | 0.13 to 1.05 us | all | schematic | CI ab6b64b, bias_startup |
-| res_gain | residue gain | 7.6 to 8.4 | 7.84 to 7.89 | all | extracted | CI ab6b64b, residue |
-| res_settle_fast | residue within 0.5% of its settled value, fast | ≤ 400 ns | 158 to 226 ns | all | extracted | CI ab6b64b, residue |
-| res_settle_lp | residue within 0.5% of its settled value, low power | ≤ 1600 ns | 417 to 694 ns | all | extracted | CI ab6b64b, residue |
-| ota_pm | phase margin, differential loop | ≥ 55° | 88.0 to 92.6° | all | extracted | CI ab6b64b, ota_loop |
-| cmfb_pm | phase margin, common-mode loop | ≥ 55° | 89.4 to 92.4° | all | extracted | CI ab6b64b, ota_loop |
-| cmp_offset | comparator offset, sigma of 30 samples | ≤ 8 mV | 4.65 mV | tt | schematic | CI ab6b64b, comparator |
-| sndr_fast | SNDR, −1 dBFS, 20 kHz band, 4 samples | ≥ 48 dB | 52.6 to 53.5 dB (11 of 12 runs; tt, sample 3: 52.63 dB in signoff sim of fd38b37) | all | model | CI ab6b64b, model |
-| sndr_lp | SNDR, −1 dBFS, 5 kHz band, 4 samples | ≥ 48 dB | 52.8 to 53.8 dB (11 of 12 runs; tt, sample 3: 52.75 dB in signoff sim of fd38b37) | all | model | CI ab6b64b, model |
-| sndr_fast_stretch | as sndr_fast, stretch goal, gates nothing | ≥ 50 dB | 52.6 to 53.5 dB | all | model | as sndr_fast |
-| logic_bench | conversions where the RTL and the model differ | 0 | 0 over 2,800 conversions |  | schematic | CI ab6b64b, rtl |
-| logic_reset | outputs unknown after reset | 0 | 0 |  | schematic | CI ab6b64b, rtl |
-| flow_setup_slow | worst setup slack, slow corner | ≥ 0 ns | 17.43 ns | flow's slow | extracted | CI ab6b64b, flow |
-| flow_hold_slow | worst hold slack, slow corner | ≥ 0 ns | 0.32 ns | flow's slow | extracted | CI ab6b64b, flow |
-| flow_setup_fast | worst setup slack, fast corner | ≥ 0 ns | 18.06 ns | flow's fast | extracted | CI ab6b64b, flow |
-| flow_hold_fast | worst hold slack, fast corner | ≥ 0 ns | 0.10 ns | flow's fast | extracted | CI ab6b64b, flow |
-| flow_route | detailed-route violations | 0 | 0 | flow's | extracted | CI ab6b64b, flow |
-| ip_dac array_gain | charge gain of the array alone | 7.6 to 8.4 | 7.967 to 7.972 | all | extracted | CI ab6b64b, array |
-| lock_no_false | conversions locked on wrong data, EN and reset together | 0 | 0 in every run | all | extracted | CI ab6b64b, lock |
-| model_lock | conversions not valid in the sndr rows' records | 0 | 0 in 22 of 24 runs; tt, sample 3, both modes: 0 in signoff sim of fd38b37 | all | model | CI ab6b64b, model |
-| res_gain_cm | as res_gain, VCM ± 0.1 V | 7.6 to 8.4 | 7.87 to 7.89 | ss_cold | extracted | CI ab6b64b, residue |
-| res_settle_cm_fast | as res_settle_fast, VCM ± 0.1 V | ≤ 400 ns | 216 to 237 ns | ss_cold | extracted | CI ab6b64b, residue |
-| res_settle_cm_lp | as res_settle_lp, VCM ± 0.1 V | ≤ 1600 ns | 653 to 740 ns | ss_cold | extracted | CI ab6b64b, residue |
-| lock_cm | as lock, VCM ± 0.1 V, stim −1, 0, 1 | ≤ 32 | 24 to 25 | ss_cold | extracted | CI ab6b64b, lock |
-| lock_no_false_cm | as lock_no_false, on the lock_cm runs | 0 | 0 | ss_cold | extracted | CI ab6b64b, lock |
-| ip_dac array_ls | L-to-S coupling beyond the bridge | ≤ 0.35 fF | 0.118 fF | all | extracted | CI ab6b64b, array |
-| ip_dac array_lgnd | LSB node to ground | ≤ 10.5 fF | 9.62 fF | all | extracted | CI ab6b64b, array |
+| track_tt | worst \|DOUT − x\| from the first lock, fast / low power | ≤ 12 LSB | 6.19 / 6.19 LSB | tt | extracted | CI 99d4e06, converter |
+| track | as track_tt, both modes | ≤ 12 LSB | 6.19 to 6.51 LSB (6.51 at ff_hot, low power) | all | extracted | CI 99d4e06, converter |
+| power_fast | power into VDDA and the references, fast | ≤ 50 uW | 29.2 uW (49.7 at ff_hot) | tt | extracted | CI 99d4e06, converter |
+| power_lp | as power_fast, low power | ≤ 14 uW | 10.1 uW (6.12 at ss_cold, 16.8 at ff_hot) | tt | extracted | CI 99d4e06, converter |
+| model_agree | model against transistors, RMS error ratio | ≤ 1.5 dB | 0.00 to 0.04 dB (0.04 at ff_hot, low power) | all | model against extracted | CI 99d4e06, converter |
+| lock | conversions to lock, stim −1 / 0 / 1 | ≤ 32 | 24 / 24 / 24 | all | extracted | CI 99d4e06, lock |
+| bias_settle | bias within 2% after EN | ≤ 20 us | 0.22 to 1.40 us | all | schematic | CI 99d4e06, bias_enable |
+| bias_startup | bias within 2% after a supply ramp | ≤ 20 us | 0.13 to 1.05 us | all | schematic | CI 99d4e06, bias_startup |
+| res_gain | residue gain | 7.6 to 8.4 | 7.84 to 7.89 | all | extracted | CI 99d4e06, residue |
+| res_settle_fast | residue within 0.5% of its settled value, fast | ≤ 400 ns | 158 to 226 ns | all | extracted | CI 99d4e06, residue |
+| res_settle_lp | residue within 0.5% of its settled value, low power | ≤ 1600 ns | 417 to 694 ns | all | extracted | CI 99d4e06, residue |
+| ota_pm | phase margin, differential loop | ≥ 55° | 88.0 to 92.6° | all | extracted | CI 99d4e06, ota_loop |
+| cmfb_pm | phase margin, common-mode loop | ≥ 55° | 89.4 to 92.4° | all | extracted | CI 99d4e06, ota_loop |
+| cmp_offset | comparator offset, sigma of 30 samples | ≤ 8 mV | 4.65 mV | tt | schematic | CI 99d4e06, comparator |
+| sndr_fast | SNDR, −1 dBFS, 20 kHz band, 4 samples | ≥ 48 dB | 52.6 to 53.8 dB | all | model | CI 99d4e06, model |
+| sndr_lp | SNDR, −1 dBFS, 5 kHz band, 4 samples | ≥ 48 dB | 52.8 to 53.6 dB | all | model | CI 99d4e06, model |
+| sndr_fast_stretch | as sndr_fast, stretch goal, gates nothing | ≥ 50 dB | 52.6 to 53.8 dB | all | model | as sndr_fast |
+| logic_bench | conversions where the RTL and the model differ | 0 | 0 over 2,800 conversions |  | schematic | CI 99d4e06, rtl |
+| logic_reset | outputs unknown after reset | 0 | 0 |  | schematic | CI 99d4e06, rtl |
+| flow_setup_slow | worst setup slack, slow corner | ≥ 0 ns | 17.45 ns | flow's slow | extracted | CI 99d4e06, flow |
+| flow_hold_slow | worst hold slack, slow corner | ≥ 0 ns | 0.31 ns | flow's slow | extracted | CI 99d4e06, flow |
+| flow_setup_fast | worst setup slack, fast corner | ≥ 0 ns | 18.08 ns | flow's fast | extracted | CI 99d4e06, flow |
+| flow_hold_fast | worst hold slack, fast corner | ≥ 0 ns | 0.10 ns | flow's fast | extracted | CI 99d4e06, flow |
+| flow_route | detailed-route violations | 0 | 0 | flow's | extracted | CI 99d4e06, flow |
+| ip_dac array_gain | charge gain of the array alone | 7.6 to 8.4 | 7.967 to 7.972 | all | extracted | CI 99d4e06, array |
+| lock_no_false | conversions locked on wrong data, EN and reset together | 0 | 0 in every run | all | extracted | CI 99d4e06, lock |
+| model_lock | conversions not valid in the sndr rows' records | 0 | 0 in 24 runs | all | model | CI 99d4e06, model |
+| track_lost | conversions after the first lock out of lock or over 12 LSB off | 0 | 0 in every run | all | extracted | CI 99d4e06, converter |
+| model_d_share | share of the agreement window where the model's D equals the transistors' | ≥ 0.85 | 0.925 to 0.943 (106 conversions) | all | model against extracted | CI 99d4e06, converter |
+| model_residue | residue at the strobe against the model's, RMS, input LSB | ≤ 0.75 LSB | 0.10 to 0.41 LSB (0.41 at ff_hot, low power) | all | model against extracted | CI 99d4e06, converter |
+| res_gain_cm | as res_gain, VCM ± 0.1 V | 7.6 to 8.4 | 7.87 to 7.89 | ss_cold | extracted | CI 99d4e06, residue |
+| res_settle_cm_fast | as res_settle_fast, VCM ± 0.1 V | ≤ 400 ns | 216 to 237 ns | ss_cold | extracted | CI 99d4e06, residue |
+| res_settle_cm_lp | as res_settle_lp, VCM ± 0.1 V | ≤ 1600 ns | 653 to 740 ns | ss_cold | extracted | CI 99d4e06, residue |
+| lock_cm | as lock, VCM ± 0.1 V, stim −1, 0, 1 | ≤ 32 | 24 | ss_cold | extracted | CI 99d4e06, lock |
+| lock_no_false_cm | as lock_no_false, on the lock_cm runs | 0 | 0 | ss_cold | extracted | CI 99d4e06, lock |
+| ip_dac array_ls | L-to-S coupling beyond the bridge | ≤ 0.35 fF | 0.118 fF | all | extracted | CI 99d4e06, array |
+| ip_dac array_lgnd | LSB node to ground | ≤ 10.5 fF | 9.62 fF | all | extracted | CI 99d4e06, array |
 
 "Extracted" means the DAC array extracted from its drawn layout, the rest schematic; the ip_dac rows
 are the extracted array alone. On the flow rows it means the routed logic with its extracted wiring,
@@ -320,7 +320,7 @@ Records outside CI, each with the run that made it:
 | record | what it shows | run |
 |---|---|---|
 | doc/records/startup.txt | the amplifier's start-up with EN and reset rising together at mid-scale, three corners, both modes: 12 to 16 conversions; sets the hold-off | `make startup-record` on 56f3666, 2026-12-25 |
-| doc/records/ci_cost.csv | core-minutes and reruns a bench of the CI run's spec part: 462 in all, 61 minutes on 8 cores; one converter rerun, no lock rerun | tools/ci_cost.py on the CI rehearsal of ab6b64b |
+| doc/records/ci_cost.csv | core-minutes and reruns a bench of the CI run's spec part: 438 in all, 57 minutes on 8 cores; one converter rerun and one flash-search rerun, no lock rerun | tools/ci_cost.py on the CI run of 99d4e06 |
 | doc/records/converter_tolerance.csv | the converter (both modes) and lock (three stimuli) benches' step control against the tight set-up, tt: integer figures equal (lock conversions, false locks, reruns 0 on every run); err_max within 0.0016 LSB, power within 0.05%, residue gain within 0.013%; 36 to 41% fewer time points and 36 to 45% less analysis time. The -20 dBFS sine, which stopped an earlier set-up, ran with the step control only: no rerun, err_max 6.40 LSB | `make tolerance` on c2f2eb8, 2026-12-25 (the record made again from that run's printout and logs after a fix of the tool's log search, `tools/tolerance.py --reread`) |
 | doc/records/cmp_offset_mc.csv | one comparator's offset, 200 fixed-seed mismatch samples at tt: sigma 4.42 mV, one-sided 95% upper bound 4.82 mV | `make cmp-offset-record` on b669f29, 2026-12-24 |
 | doc/records/cmp_offset_breakdown.md | the offset sigma with mismatch on one device group at a time (30 samples, tt), as signed off and for the latch sizes tried | scratch decks from the comparator bench's (`signoff sim`, 30 samples, tt), as signed off on 7c9e9f0 and with the latch sizes tried |
