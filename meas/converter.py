@@ -76,9 +76,10 @@ def agree_window(ok_tr, ok_model, min_len=AGREE_MIN):
     ok_tr, ok_model = np.asarray(ok_tr, bool), np.asarray(ok_model, bool)
     if ok_tr.size != ok_model.size:
         raise MeasureError(f"{ok_tr.size} transistor conversions against {ok_model.size} of the model")
-    if not ok_tr.any() or not ok_model.any():
+    k_tr, k_model = first_lock(ok_tr, ok_tr), first_lock(ok_model, ok_model)
+    if k_tr is None or k_model is None:
         raise MeasureError("the transistors or the model never locked: no agreement window")
-    first = max(int(np.argmax(ok_tr)), int(np.argmax(ok_model)))
+    first = max(k_tr, k_model)
     if ok_tr.size - first < min_len:
         raise MeasureError(f"agreement window of {ok_tr.size - first} conversions, {min_len} needed")
     for side, ok in (("transistors", ok_tr), ("model", ok_model)):

@@ -9,8 +9,8 @@ conversion k + 1. Each edge is a 1 ns ramp, so the sample falls 0.5 ns after tic
 """
 import numpy as np
 
+from meas import converter as cv
 from model import adc
-from model.scale import VR
 
 EDGES = (0.0, 0.5, 6.5, 7.5, 14.5, 15.5)      # ticks of a conversion where some signal moves
 RAMP = 1e-9
@@ -21,7 +21,7 @@ PINS = (("vdda", "vamdd", 1.2, 10e-6), ("vrefp", "vamrp", 0.8, 1e-6), ("vrefn", 
 
 def sine(t, amp_codes, f, t0):
     """Differential input, V: amp_codes LSB of a sine from t0."""
-    return amp_codes * 2 * VR / 1023 * np.sin(2 * np.pi * f * (np.asarray(t) - t0))
+    return amp_codes * cv.lsb_v() * np.sin(2 * np.pi * f * (np.asarray(t) - t0))
 
 
 def write(path, params, nconv, tck, amp_codes=480.0, lose=(), vddd=1.2):
@@ -30,7 +30,7 @@ def write(path, params, nconv, tck, amp_codes=480.0, lose=(), vddd=1.2):
     t0 = 2.25 * tck
     f = 1 / (16 * tck * nconv)
     ts = t0 + (16 * np.arange(nconv) + 6.5) * tck + RAMP / 2
-    x = (sine(ts, amp_codes, f, t0) + VR) * 1023 / (2 * VR)
+    x = cv.code_of(sine(ts, amp_codes, f, t0))
     m = adc.run(params, x, noise=False)
     dout, dvalid, locked = m.dout.copy(), m.dvalid.copy(), m.locked.copy()
     for k in lose:
