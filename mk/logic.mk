@@ -22,8 +22,9 @@ logic-so: $(LOGIC_SO)
 
 # Build in build/cosim/new and rename into place, so that a run with the old library open keeps it.
 # The project's own d_cosim interface (LOGIC_SHIM) replaces vlnggen's, which frees the model's
-# VerilatedContext while the model still uses it. -march=native is refused, as gcc 12 miscompiles
-# under it.
+# VerilatedContext while the model still uses it. Any -march flag in Verilator's compile lines (from
+# CXXFLAGS in the environment, say) fails the build: nothing is tuned to the host, as gcc 12
+# miscompiles host-tuned code on some hosts.
 LOGIC_SHIM    := benches/cosim/ip_logic_shim.cpp
 CXX           ?= g++
 VERILATOR_INC  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
@@ -44,8 +45,10 @@ $(LOGIC_SO): $(LOGIC_RTL) $(LOGIC_COSIM) $(LOGIC_SHIM)
 	  -I$(NGSPICE_INC) -c $(LOGIC_SHIM) -o $(COSIM_OBJ)/ip_logic_shim.o
 	$(CXX) -shared $(COSIM_OBJ)/ip_logic_shim.o $(COSIM_OBJ)/Vlng__ALL.a $(COSIM_OBJ)/verilated.o \
 	  $(COSIM_OBJ)/verilated_threads.o -pthread -o $(COSIM_NEW)/ip_logic_cosim.so
-	@! grep -q -e '-march=native' $(COSIM_NEW)/verilator.log \
-	  || { echo "logic-so: -march=native in the build (gcc 12 miscompiles under it)"; exit 1; }
+	@grep -q -e '-fPIC' $(COSIM_NEW)/verilator.log \
+	  || { echo "logic-so: no compile line in Verilator's log to check for -march"; exit 1; }
+	@! grep -q -e '-march=' $(COSIM_NEW)/verilator.log \
+	  || { echo "logic-so: a -march flag in Verilator's compile lines (see its log)"; exit 1; }
 	rm -rf build/cosim/obj
 	mv $(COSIM_OBJ) $(COSIM_NEW)/ip_logic_cosim.v $(COSIM_NEW)/verilator.log build/cosim/
 	mv -f $(COSIM_NEW)/ip_logic_cosim.so $@

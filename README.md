@@ -81,9 +81,8 @@ ip_dac_msb_unit_off_bus (LVS).
 Lock runs do not stop ('timestep too small'): reruns 0 in all 15. One converter run, ss_cold in low
 power, stopped once and ran through on its second set-up (signoff/pending, converter_stop); one flash
 search, in the tt fast converter run's model part, ran again on its second set-up. The cost is not
-down: the whole CI took 84 minutes, the spec part 57 minutes and 438 core-minutes, and a converter
-run about 32 core-minutes, against the aim of 45 minutes and 200 core-minutes for the whole CI
-(doc/records/ci_cost.csv; signoff/pending, ci_cost).
+down: CI's minutes and core-minutes stand unmet in signoff/pending (ci_cost), bench by bench in
+doc/records/ci_cost.csv.
 
 Every starting phase of the logic bench's band-edge sine locks within 28 conversions (limit 32;
 datasheet, Acquisition and lock).
