@@ -85,7 +85,8 @@ pin's share (p_vrefp_uw, p_vrefn_uw, p_vcm_uw); no record holds it yet.
 
 1. Apply the supplies and references, and run CLK at the mode's rate with SPEED set.
 2. Hold RST_N low. The core stays in its sampling phase, so every node has a DC path.
-3. Raise EN and RST_N, together or EN first. The bias settles within 0.71 us of EN (bias_settle).
+3. Raise EN and RST_N, together or EN first. The bias settles well inside the hold-off
+   (bias_settle in Results).
 4. Wait for DVALID. After RST_N rises (or EN rises), the logic discards 20 conversions, the
    hold-off (20 us fast, 80 us low power), with DVALID and LOCKED low. Conversion 0 starts on the
    third rising CLK edge after RST_N rises.
