@@ -4,7 +4,8 @@ Design review
 Reviews: the plan before any circuit (R1 to R6), by reading alone (S1 to S3), the first circuits (L1
 to L9), closing the corners (L10), the model (M1 to M6), the flow (F1), the logic (O1) and the
 signed-off design (N1 to N12). Figures name their run.
-"CI 99d4e06" is the CI run of 99d4e06, every corner (README, Results); other figures are
+"CI 99d4e06" is the CI run of 99d4e06, every corner (README, Results), "CI 1d801a0" the CI run of
+1d801a0, which added row flash_sense; other figures are
 transistor schematic at tt unless the row says otherwise. A status other than met names its
 signoff/pending entry, review item or run.
 
@@ -51,8 +52,8 @@ signoff/pending entry, review item or run.
    * - R6
      - CI does not fit its time on a small machine
      - serious
-     - Faults on short benches; no shared results; cheaper converter (L8)
-     - ``make ci-cost``: 57 min, 438 core-min (CI 99d4e06; aim 45, 200)
+     - Faults on short benches (the crossed comparator on flash_sense, one run); no shared results; cheaper converter (L8)
+     - ``make ci-cost``: 97 min, 751 core-min; CI 105 min, faults 7 (CI 1d801a0; aim 45, 200)
      - open: ci_cost
    * - S1
      - Slow tones: tonal quantization error, 46 dB against 48
@@ -154,7 +155,7 @@ signoff/pending entry, review item or run.
      - A far or crossed comparator lies outside the first search: no figure
      - serious
      - Second search, whole range, both senses
-     - tests/test_model.py; crossed fault caught (CI 99d4e06; missed in ab6b64b)
+     - tests/test_model.py; row flash_sense; crossed fault caught on it (CI 1d801a0)
      - met
    * - M5
      - Residue within ±12 LSB: SNDR blind to the outer comparators (q3 on q5's taps: 49.4 to 50.3 dB, scratch, 2 samples)
@@ -259,6 +260,7 @@ Design failures behind the rows (case, cause, fix and what was tried):
 - R2, N1: Design failures, 'Residue settling read against the output at the strobe'
 - R2, N1: Design failures, 'Residue amplifier short of its settling aim against the settled output'
 - R6, L8: Design failures, 'A converter run cost 35 core-minutes'
+- R6: Design failures, 'CI over its two hours'
 - S2: Design failures, 'The CMFB starts from the wrong charge when EN and reset rise together'
 - S3: Design failures, 'False lock at the top of the common-mode range'
 - L1: Design failures, 'Co-simulated outputs above bit 31 copied bits 0 to 3'

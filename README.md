@@ -59,6 +59,7 @@ bench), model (Python model fed by block runs at the same corner and mismatch sa
 | sndr_lp | 52.8 to 53.6 dB, 4 samples a corner | ≥ 48 | all | model |
 | sndr_fast_stretch | 52.6 to 53.8 dB | ≥ 50, gates nothing | all | model |
 | model_lock (the project's own row) | 0 conversions not valid, 24 runs | 0 | all | model |
+| flash_sense (own row; CI run of 1d801a0) | 0 comparators with their sense inverted | 0 | tt | model |
 | track_lost (own row) | 0 conversions out of lock or over 12 LSB after the first lock | 0 | all | extracted, converter |
 | model_d_share (own row) | 0.925 to 0.943 of 106 conversions | ≥ 0.85 | all | model against extracted, converter |
 | model_residue (own row) | 0.10 to 0.41 LSB rms | ≤ 0.75 | all | model against extracted, converter |
@@ -73,16 +74,17 @@ bench), model (Python model fed by block runs at the same corner and mismatch sa
 | ip_dac array_ls, array_lgnd (the project's own rows) | 0.118 fF, 9.62 fF | ≤ 0.35, ≤ 10.5 fF | all | extracted, array |
 
 initpredict and ip_dac ended SIGNOFF PASS in that run; signoff/ip_ota.toml ends SIGNOFF OPEN until
-the OTA is drawn (signoff/pending). The four planted faults were caught: ovr_rail_next_prediction
-(logic_bench, 290 mismatches), cmp_gate_reset_phase (cmp_offset, 15 of 30 runs with no value),
-adc_core_cmp4_inputs_crossed (sndr_fast 32.2 to 35.6 dB in all twelve runs) and
-ip_dac_msb_unit_off_bus (LVS).
+the OTA is drawn (signoff/pending). The four planted faults were caught in the CI run of 1d801a0:
+ovr_rail_next_prediction (logic_bench, 290 mismatches), cmp_gate_reset_phase (cmp_offset, 15 of 30
+runs with no value), adc_core_cmp4_inputs_crossed (flash_sense: 1 comparator inverted, its SNDR
+33.36 dB) and ip_dac_msb_unit_off_bus (LVS).
 
 Lock runs do not stop ('timestep too small'): reruns 0 in all 15. One converter run, ss_cold in low
 power, stopped once and ran through on its second set-up (signoff/pending, converter_stop); one flash
 search, in the tt fast converter run's model part, ran again on its second set-up. The cost is not
-down: CI's minutes and core-minutes stand unmet in signoff/pending (ci_cost), bench by bench in
-doc/records/ci_cost.csv.
+down: the CI run of 1d801a0 took 105 minutes on 8 cores (spec part 97, faults 7) against CI's two
+hours and an aim of 45 minutes; CI's minutes and core-minutes stand unmet in signoff/pending
+(ci_cost), bench by bench in doc/records/ci_cost.csv.
 
 Every starting phase of the logic bench's band-edge sine locks within 28 conversions (limit 32;
 datasheet, Acquisition and lock).

@@ -219,8 +219,9 @@ Every figure is from the CI run of 99d4e06 (.ci/run on a clean clone, 2026-12-25
 signoff/initpredict.toml, signoff/ip_dac.toml and signoff/ip_ota.toml; the run column names the
 bench. initpredict and ip_dac ended SIGNOFF PASS; ip_ota is not drawn yet (SIGNOFF OPEN).
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, −20 C) and ff_hot (1.32 V, 85 C); "all" is the three.
-The flow rows are timed at the flow's own slow and fast corners. The last twelve rows are the project's
-own, from its design reviews (S2, M6, S3, R5, N3, N4); the others are the specification's.
+The flow rows are timed at the flow's own slow and fast corners. The last thirteen rows are the project's
+own, from its design reviews (S2, M4, M6, S3, R5, N3, N4); the others are the specification's.
+flash_sense is from the CI run of 1d801a0, which added it.
 
 | row | figure | limit | value | corners | source | run |
 |---|---|---|---|---|---|---|
@@ -251,6 +252,7 @@ own, from its design reviews (S2, M6, S3, R5, N3, N4); the others are the specif
 | ip_dac array_gain | charge gain of the array alone | 7.6 to 8.4 | 7.967 to 7.972 | all | extracted | CI 99d4e06, array |
 | lock_no_false | conversions locked on wrong data, EN and reset together | 0 | 0 in every run | all | extracted | CI 99d4e06, lock |
 | model_lock | conversions not valid in the sndr rows' records | 0 | 0 in 24 runs | all | model | CI 99d4e06, model |
+| flash_sense | comparators that decide with their sense inverted, fast, no mismatch | 0 | 0 | tt | model | CI 1d801a0, model |
 | track_lost | conversions after the first lock out of lock or over 12 LSB off | 0 | 0 in every run | all | extracted | CI 99d4e06, converter |
 | model_d_share | share of the agreement window where the model's D equals the transistors' | ≥ 0.85 | 0.925 to 0.943 (106 conversions) | all | model against extracted | CI 99d4e06, converter |
 | model_residue | residue at the strobe against the model's, RMS, input LSB | ≤ 0.75 LSB | 0.10 to 0.41 LSB (0.41 at ff_hot, low power) | all | model against extracted | CI 99d4e06, converter |
@@ -321,7 +323,7 @@ Records outside CI, each with the run that made it:
 | record | what it shows | run |
 |---|---|---|
 | doc/records/startup.txt | the amplifier's start-up with EN and reset rising together at mid-scale, three corners, both modes: 12 to 16 conversions; sets the hold-off | `make startup-record` on 56f3666, 2026-12-25 |
-| doc/records/ci_cost.csv | core-minutes and reruns a bench of the CI run's spec part: 438 in all, 57 minutes on 8 cores; one converter rerun and one flash-search rerun, no lock rerun | tools/ci_cost.py on the CI run of 99d4e06 |
+| doc/records/ci_cost.csv | core-minutes and reruns a bench of the CI run's spec part: 751 in all, 97 minutes on 8 cores; one converter rerun and one flash-search rerun, no lock rerun | tools/ci_cost.py on the CI run of 1d801a0 |
 | doc/records/converter_tolerance.csv | the converter (both modes) and lock (three stimuli) benches' step control against the tight set-up, tt: integer figures equal (lock conversions, false locks, reruns 0 on every run); err_max within 0.0016 LSB, power within 0.05%, residue gain within 0.013%; 36 to 41% fewer time points and 36 to 45% less analysis time. The -20 dBFS sine, which stopped an earlier set-up, ran with the step control only: no rerun, err_max 6.40 LSB | `make tolerance` on c2f2eb8, 2026-12-25 (the record made again from that run's printout and logs after a fix of the tool's log search, `tools/tolerance.py --reread`) |
 | doc/records/cmp_offset_mc.csv | one comparator's offset, 200 fixed-seed mismatch samples at tt: sigma 4.42 mV, one-sided 95% upper bound 4.82 mV | `make cmp-offset-record` on b669f29, 2026-12-24 |
 | doc/records/cmp_offset_breakdown.md | the offset sigma with mismatch on one device group at a time (30 samples, tt), as signed off and for the latch sizes tried | scratch decks from the comparator bench's (`signoff sim`, 30 samples, tt), as signed off on 7c9e9f0 and with the latch sizes tried |

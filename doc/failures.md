@@ -653,3 +653,29 @@ at every code for the last column:
 The slope move made no difference between 84 and 112 LSB at −1 dBFS (28 at each); 96 is the floor's
 constant. With the kept rules a hold-off of 16 would lock every phase within 24 conversions but
 leave no conversion over the start-up's 16 at ff_hot, and was not taken.
+
+## CI over its two hours
+
+Symptom: the CI run of 5f4fd46 did not finish within CI's 7,200 s; its spec part alone took 5,944 s
+there. The same commit's CI here took 134 minutes on 8 cores: spec part 82 minutes (625
+core-minutes), faults 51.
+
+Cause: the crossed-comparator fault was caught on sndr_fast, so its copy ran that row's twelve model
+runs (three corners, four samples), two at a time: 51 minutes. Beneath it, run times here vary by
+up to two times from day to day (4.7 against 9.5 ms a Newton iteration on ff_hot fast flash searches:
+the CI run of 5f4fd46, sample 1, against a scratch run without mismatch), so a CI that fits one day
+misses on another.
+
+Fix: row flash_sense (the model bench at tt, fast, no mismatch: comparators found only with their
+sense inverted, at most 0); the fault is caught on it in one run. Open: signoff/pending, ci_cost.
+
+| attempt | result |
+|---|---|
+| fault on sndr_fast (CI run of 5f4fd46 here) | 12 model runs two at a time, 51 minutes |
+| fault caught by an own command, the model bench once through `signoff sim` | clean copy first, then the patched one: 13 + 11.5 minutes at tt (patched SNDR 33.36 dB), 8.5 + 10.5 at ff_hot |
+| row flash_sense (kept; `signoff run --only spec --items=flash_sense`) | clean 0 in 594 s; patched 1 in 514 s |
+| the same in CI (CI run of 1d801a0) | fault part 408 s, the patched run 1 comparator inverted, SNDR 33.36 dB; CI 105 minutes, spec part 97 (751 core-minutes) |
+| KLU, converter deck of 8 fast conversions at tt | slower: ended unfinished after 4 minutes, against 2.7 with Sparse |
+| xtrtol 2 / 3, the same deck | 11% fewer Newton iterations and the same seconds / stopped at 6.22 us |
+| trap, the same deck | 16% fewer Newton iterations; not taken (section 'Flash thresholds off under trap') |
+| gear with trtol 1, tt flash search that stops at 27.9 us | stopped at 12.9 us |
