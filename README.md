@@ -82,9 +82,8 @@ runs with no value), adc_core_cmp4_inputs_crossed (flash_sense: 1 comparator inv
 Lock runs do not stop ('timestep too small'): reruns 0 in all 15. One converter run, ss_cold in low
 power, stopped once and ran through on its second set-up (signoff/pending, converter_stop); one flash
 search, in the tt fast converter run's model part, ran again on its second set-up. The cost is not
-down: the CI run of 1d801a0 took 105 minutes on 8 cores (spec part 97, faults 7) against CI's two
-hours and an aim of 45 minutes; CI's minutes and core-minutes stand unmet in signoff/pending
-(ci_cost), bench by bench in doc/records/ci_cost.csv.
+down: CI's minutes and core-minutes stand unmet in signoff/pending (ci_cost), bench by bench in
+doc/records/ci_cost.csv.
 
 Every starting phase of the logic bench's band-edge sine locks within 28 conversions (limit 32;
 datasheet, Acquisition and lock).
