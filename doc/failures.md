@@ -675,7 +675,7 @@ sense inverted, at most 0); the fault is caught on it in one run. Open: signoff/
 | fault caught by an own command, the model bench once through `signoff sim` | clean copy first, then the patched one: 13 + 11.5 minutes at tt (patched SNDR 33.36 dB), 8.5 + 10.5 at ff_hot |
 | row flash_sense (kept; `signoff run --only spec --items=flash_sense`) | clean 0 in 594 s; patched 1 in 514 s |
 | the same in CI (CI run of 1d801a0) | fault part 408 s, the patched run 1 comparator inverted, SNDR 33.36 dB (CI's minutes: signoff/pending, ci_cost) |
-| KLU, converter deck of 8 fast conversions at tt | slower: ended unfinished after 4 minutes, against 2.7 with Sparse |
+| KLU, scratch deck of the tt fast converter run of 5f4fd46, cut to 8 conversions | slower: ended unfinished after 4 minutes, against 2.7 with Sparse |
 | xtrtol 2 / 3, the same deck | 11% fewer Newton iterations and the same seconds / stopped at 6.22 us |
 | trap, the same deck | 16% fewer Newton iterations; not taken (section 'Flash thresholds off under trap') |
-| gear with trtol 1, tt flash search that stops at 27.9 us | stopped at 12.9 us |
+| gear with trtol 1, scratch deck of the tt flash search that stops at 27.9 us | stopped at 12.9 us |
